@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------------
+* stscl_buf_stack2.cdl             two buffers stacked without flipping
+* ----------------------------------------------------------------------------
+.SUBCKT stscl_buf_stack2 A0 A_N0 Y0 Y_N0 A1 A_N1 Y1 Y_N1 VBP VBPL VBN VBN0 CK CKB VDD VSS
+X0 A0 A_N0 Y0 Y_N0 VBP VBPL VBN VBN0 CK CKB VDD VSS stscl_buf
+X1 A1 A_N1 Y1 Y_N1 VBP VBPL VBN VBN0 CK CKB VDD VSS stscl_buf
+.ENDS

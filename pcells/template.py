@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------------
+# template.py                      cell template of the STSCL library
+# ----------------------------------------------------------------------------
+"""One table of the cell template.
+
+The PCells, the LEF writer, the pin check and doc/template.rst read their
+numbers from here and nowhere else.  Lengths are in um.
+"""
+
+# ------------------------------------------------------------------ grid ---
+
+ROW_STEP     = 0.42
+CELL_ROWS    = 24
+CELL_HEIGHT  = 10.08          # CELL_ROWS * ROW_STEP, the bit pitch
+GRID_X       = 0.48           # Metal2 track pitch and cell width unit
+DBU          = 0.001
+
+# ---------------------------------------------------------------- straps ---
+
+STRAP_WIDTH  = 0.44           # Metal1 VDD and VSS straps
+STRAP_INSET  = 0.11           # from the top and bottom edges
+
+# -------------------------------------------------------- Metal2 tracks ---
+
+# Bias and clock tracks run the full height at these columns of GRID_X,
+# counted from the cell's left edge.
+TRACK_WIDTH  = 0.20
+TRACKS = (
+    ("VBP",  1),
+    ("VBPL", 2),
+    ("VBN",  3),
+    ("VBN0", 4),
+    ("CK",   5),
+    ("CKB",  6),
+)
+
+# -------------------------------------------------------------- data pins ---
+
+PIN_WIDTH    = 0.20           # Metal2
+PIN_LENGTH   = 0.84           # two Metal1 rows
+FIRST_DATA_COLUMN = 7
+
+# ----------------------------------------------------------------- wells ---
+
+# Every well is kept this far inside the left and right edges, so that two
+# wells of different nets in neighbouring cells keep NW.b1 (1.8 um).
+WELL_EDGE_KEEPOUT = 0.90
+
+# ------------------------------------------------------------------ taps ---
+
+TAP_RULES = (
+    ("ptap1 to VSS",    "every cell"),
+    ("n-tap to VDD",    "every cell with a VDD well"),
+    ("n-tap to output", "every output well"),
+)
+
+# ----------------------------------------------------------------- cells ---
+
+# Width in columns of GRID_X, whether the six tracks run through, and each
+# data pin as (column, centre y).  stscl_nfit is a test device, never abutted.
+CELLS = {
+    "stscl_nfit": {
+        "columns": 12,
+        "tracks": False,
+        "pins": {"D": (7, 5.04), "G": (9, 5.04), "S": (11, 5.04)},
+    },
+    "stscl_buf": {
+        "columns": 14,
+        "tracks": True,
+        "pins": {"A": (7, 3.405), "A_N": (12, 3.405),
+                 "Y": (9, 4.65), "Y_N": (8, 4.20)},
+    },
+    "stscl_bias": {
+        "columns": 40,
+        "tracks": True,
+        "pins": {"IREF": (7, 5.04), "VSWREF": (8, 5.04)},
+    },
+}
+
+
+# Arrays of one cell, drawn only to prove abutment: (cell, rows, columns).
+# Rows stack without flipping; columns abut side by side.
+ARRAYS = {
+    "stscl_buf_stack2": ("stscl_buf", 2, 1),
+    "stscl_buf_row2":   ("stscl_buf", 1, 2),
+}
+
+
+# ---------------------------------------------------------------- access ---
+
+def column_x(column):
+    """Centre x of a Metal2 column."""
+    return round(column * GRID_X, 3)
+
+
+def cell_width(cell):
+    return round(CELLS[cell]["columns"] * GRID_X, 3)
+
+
+def track_x(name):
+    return column_x(dict(TRACKS)[name])
+
+
+def strap_box(name, width):
+    """(x0, y0, x1, y1) of the VDD or VSS strap."""
+    if name == "VSS":
+        return (0.0, STRAP_INSET, width, round(STRAP_INSET + STRAP_WIDTH, 3))
+    if name == "VDD":
+        top = round(CELL_HEIGHT - STRAP_INSET, 3)
+        return (0.0, round(top - STRAP_WIDTH, 3), width, top)
+    raise KeyError(name)
+
+
+def pin_box(cell, pin):
+    """(x0, y0, x1, y1) of a data pin on Metal2."""
+    column, y = CELLS[cell]["pins"][pin]
+    x = column_x(column)
+    return (round(x - PIN_WIDTH / 2, 3), round(y - PIN_LENGTH / 2, 3),
+            round(x + PIN_WIDTH / 2, 3), round(y + PIN_LENGTH / 2, 3))
+
+
+def track_box(name):
+    x = track_x(name)
+    return (round(x - TRACK_WIDTH / 2, 3), 0.0,
+            round(x + TRACK_WIDTH / 2, 3), CELL_HEIGHT)
