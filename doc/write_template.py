@@ -33,7 +33,8 @@ def text():
     for cell, entry in t.CELLS.items():
         for pin, (column, y) in entry["pins"].items():
             pins.append((cell, pin, column, f"{t.column_x(column):.2f}", f"{y:.3f}"))
-    cells = [(cell, entry["columns"], f"{t.cell_width(cell):.2f}", "yes" if entry["tracks"] else "no")
+    cells = [(cell, entry["columns"], f"{t.cell_width(cell):.2f}", f"{t.cell_height(cell):.2f}",
+              "yes" if entry["tracks"] else "no")
              for cell, entry in t.CELLS.items()]
 
     parts = [
@@ -62,9 +63,9 @@ def text():
         "3. Cells and data pins",
         "----------------------",
         "",
-        "The width of each cell and whether the six tracks run through it are listed below.",
+        "The size of each cell and whether the six tracks run through it are listed below.",
         "",
-        table(("cell", "columns", "width", "tracks"), cells),
+        table(("cell", "columns", "width", "height", "tracks"), cells),
         "",
         "Each data pin is a Metal2 rectangle centred at the given x and y, with its",
         "column free of other Metal2 from the pin to the top and bottom edges.",

@@ -64,16 +64,27 @@ class Canvas:
 
     # ---------------------------------------------------------- devices ---
 
-    def device(self, kind, x, y, rotation=0, mirror=False, **params):
-        """Place a kit device with its origin at (x, y); returns a Device."""
+    def variant(self, kind, **params):
+        """The kit PCell variant of a device, not placed yet."""
         kit.load_kit()
         values = {key: str(value) for key, value in params.items()}
         variant = self.layout.create_cell(kind, kit.KIT_LIBRARY, values)
         if variant is None:
             raise kit.KitError(f"{kit.KIT_LIBRARY} has no {kind}")
+        return variant
+
+    def extent(self, variant, layer):
+        """Bounding box of one layer of an unplaced variant, in um."""
+        return to_um(variant.bbox(self.layers[layer]))
+
+    def insert(self, variant, x, y, rotation=0, mirror=False):
         trans = db.Trans(rotation // 90, mirror, um(x), um(y))
         self.cell.insert(db.CellInstArray(variant.cell_index(), trans))
         return Device(self, variant, trans)
+
+    def device(self, kind, x, y, rotation=0, mirror=False, **params):
+        """Place a kit device with its origin at (x, y); returns a Device."""
+        return self.insert(self.variant(kind, **params), x, y, rotation, mirror)
 
     # ------------------------------------------------------------- vias ---
 
@@ -109,12 +120,13 @@ class Canvas:
     def frame(self, name, tracks=True):
         """Boundary, straps and the bias and clock tracks of a cell."""
         width = template.cell_width(name)
-        self.rect("prBoundary", 0, 0, width, template.CELL_HEIGHT)
+        height = template.cell_height(name)
+        self.rect("prBoundary", 0, 0, width, height)
         for strap in ("VDD", "VSS"):
-            self.label("Metal1", strap, *template.strap_box(strap, width))
+            self.label("Metal1", strap, *template.strap_box(strap, width, height))
         if tracks:
             for track, _ in template.TRACKS:
-                self.label("Metal2", track, *template.track_box(track))
+                self.label("Metal2", track, *template.track_box(track, height))
         return width
 
     def data_pin(self, cell, pin):

@@ -56,24 +56,28 @@ TAP_RULES = (
 
 # ----------------------------------------------------------------- cells ---
 
-# Width in columns of GRID_X, whether the six tracks run through, and each
-# data pin as (column, centre y).  stscl_nfit is a test device, never abutted.
+# Width in columns of GRID_X, height in bit pitches, whether the six tracks
+# run through, and each data pin as (column, centre y).  stscl_nfit is a
+# test device, never abutted.
 CELLS = {
     "stscl_nfit": {
         "columns": 12,
+        "rows": 1,
         "tracks": False,
         "pins": {"D": (7, 5.04), "G": (9, 5.04), "S": (11, 5.04)},
     },
     "stscl_buf": {
         "columns": 14,
+        "rows": 1,
         "tracks": True,
         "pins": {"A": (7, 3.405), "A_N": (12, 3.405),
                  "Y": (9, 4.65), "Y_N": (8, 4.20)},
     },
     "stscl_bias": {
-        "columns": 40,
+        "columns": 64,
+        "rows": 2,
         "tracks": True,
-        "pins": {"IREF": (7, 5.04), "VSWREF": (8, 5.04)},
+        "pins": {"IREF": (7, 4.20), "VSWREF": (8, 4.62)},
     },
 }
 
@@ -97,16 +101,20 @@ def cell_width(cell):
     return round(CELLS[cell]["columns"] * GRID_X, 3)
 
 
+def cell_height(cell):
+    return round(CELLS[cell]["rows"] * CELL_HEIGHT, 3)
+
+
 def track_x(name):
     return column_x(dict(TRACKS)[name])
 
 
-def strap_box(name, width):
+def strap_box(name, width, height=CELL_HEIGHT):
     """(x0, y0, x1, y1) of the VDD or VSS strap."""
     if name == "VSS":
         return (0.0, STRAP_INSET, width, round(STRAP_INSET + STRAP_WIDTH, 3))
     if name == "VDD":
-        top = round(CELL_HEIGHT - STRAP_INSET, 3)
+        top = round(height - STRAP_INSET, 3)
         return (0.0, round(top - STRAP_WIDTH, 3), width, top)
     raise KeyError(name)
 
@@ -119,7 +127,7 @@ def pin_box(cell, pin):
             round(x + PIN_WIDTH / 2, 3), round(y + PIN_LENGTH / 2, 3))
 
 
-def track_box(name):
+def track_box(name, height=CELL_HEIGHT):
     x = track_x(name)
     return (round(x - TRACK_WIDTH / 2, 3), 0.0,
-            round(x + TRACK_WIDTH / 2, 3), CELL_HEIGHT)
+            round(x + TRACK_WIDTH / 2, 3), height)

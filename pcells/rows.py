@@ -1,0 +1,262 @@
+# ----------------------------------------------------------------------------
+# rows.py                          two device rows joined by a channel
+# ----------------------------------------------------------------------------
+"""Layout of an analog cell as an NMOS row, a PMOS row and a wiring channel.
+
+Every device terminal that is not a supply gets a Via1 and a Metal2 stub in a
+column of its own, so stubs never meet. Each net then runs along one Metal1
+track of the channel, and tracks are shared by nets whose column spans do not
+overlap (the left-edge channel assignment).
+"""
+import math
+from dataclasses import dataclass, field
+
+import template
+from draw import M2_WIDTH, POLY_PAD, VIA1_PAD, Canvas
+
+# ------------------------------------------------------------- distances ---
+
+GATE_BUS      = (0.17, 0.40)  # GatPoly bus, from the Activ edge outwards
+GATE_CONTACT  = 0.29          # contact centre from the Activ edge
+SOURCE_BUS    = 0.75          # Metal1 bus beyond the gate bus
+DRAIN_BUS     = 0.35          # Metal1 bus on the channel side
+CONTACT_GAP   = 0.35          # last strip edge to the gate contact centre
+DEVICE_GAP    = 0.60          # between neighbouring devices
+BUS_REACH     = 0.30          # how far a bus may run past its outer strips
+TRACK_PITCH   = 0.42
+STUB_END      = 0.15          # Metal2 past a Via1 centre, for the M2.c1 endcap
+WELL_SPACE    = 1.80          # NW.b1
+WELL_MARGIN   = 0.31          # NWell beyond a PMOS Activ, as the PCell draws it
+
+
+@dataclass
+class Device:
+    name:  str
+    kind:  str                # "nmos" or "pmos"
+    d:     str
+    g:     str
+    s:     str
+    b:     str
+    w:     float
+    l:     float
+    ng:    int = 1
+    ports: dict = field(default_factory=dict)   # terminal -> (column, y)
+
+
+def column(x):
+    return round(x / template.GRID_X)
+
+
+class Rows:
+    """Places devices left to right in two rows and routes the channel."""
+
+    def __init__(self, canvas: Canvas, width, height, nmos_y, pmos_y,
+                 channel, supplies=("VDD", "VSS"), reserved=()):
+        self.canvas = canvas
+        self.width = width
+        self.height = height
+        self.nmos_y = nmos_y        # Activ bottom of the NMOS row
+        self.pmos_y = pmos_y        # Activ top of the PMOS row
+        self.channel = channel      # (lowest, highest) track y
+        self.vdd, self.vss = supplies
+        self.reserved = set(reserved)
+        self.used = set()
+        self.stubs = {}             # net -> list of (column, y)
+        self.fixed = {}             # net -> track y
+
+    # ----------------------------------------------------------- columns ---
+
+    def take(self, x):
+        """The first free column at or right of x."""
+        c = column(x)
+        while c in self.used or c in self.reserved:
+            c += 1
+        self.used.add(c)
+        return c
+
+    # ----------------------------------------------------------- devices ---
+
+    def place(self, device: Device, x):
+        """Draw one device with its Activ starting at or right of x.
+
+        Its stub columns lie within the device's own span; where they are
+        taken, the device moves right by one column and tries again.
+        Returns the right edge of what was drawn.
+        """
+        canvas = self.canvas
+        up = 1 if device.kind == "nmos" else -1
+        edge = self.nmos_y if up == 1 else self.pmos_y
+        supply = self.vss if up == 1 else self.vdd
+        params = {"w": f"{device.w:.3f}u", "l": f"{device.l:.3f}u", "ng": str(device.ng)}
+        variant = canvas.variant(device.kind, **params)
+        activ = canvas.extent(variant, "Activ")
+        strips = sorted({b for b in
+                         (tuple(round(v, 3) for v in
+                                (s.bbox().left * template.DBU, s.bbox().bottom * template.DBU,
+                                 s.bbox().right * template.DBU, s.bbox().top * template.DBU))
+                          for s in variant.shapes(canvas.layers["Metal1"]).each())})
+        finger = activ[3] - activ[1]
+        strips = [b for b in strips if b[3] - b[1] >= min(finger, 0.26) - 1e-6]
+        if len(strips) != device.ng + 1:
+            raise ValueError(f"{device.name}: {len(strips)} diffusion strips for ng={device.ng}")
+
+        for _ in range(64):
+            shift = x - activ[0]
+            columns = self.columns(device, supply, [(b[0] + shift, b[2] + shift) for b in strips])
+            if columns is not None:
+                break
+            x += template.GRID_X
+        else:
+            raise ValueError(f"{device.name}: no free stub columns")
+
+        origin_y = edge - activ[1] if up == 1 else edge - activ[3]
+        placed = canvas.insert(variant, shift, origin_y)
+        strips = sorted(placed.pads(), key=lambda b: b[0])
+        strips = [b for b in strips if b[3] - b[1] >= min(finger, 0.26) - 1e-6]
+        gates = sorted(placed.gates(), key=lambda b: b[0])
+        sources, drains = strips[0::2], strips[1::2]
+
+        # gate bus on the supply side, contact beyond the last strip
+        low, high = GATE_BUS
+        bus_a, bus_b = (edge - high, edge - low) if up == 1 else (edge + low, edge + high)
+        contact_x = columns["g"] * template.GRID_X
+        canvas.rect("GatPoly", gates[0][0], bus_a, contact_x, bus_b)
+        for gate in gates:
+            y0, y1 = (bus_a, gate[1] + 0.01) if up == 1 else (gate[3] - 0.01, bus_b)
+            canvas.rect("GatPoly", gate[0], y0, gate[2], y1)
+        contact_y = edge - GATE_CONTACT * up
+        canvas.poly_contact(contact_x, contact_y)
+        canvas.via1(contact_x, contact_y, m2=False)
+        self.terminal(device, "g", device.g, columns["g"], contact_y)
+
+        # sources to the strap or a bus on the supply side, drains to the channel side
+        outer = edge + finger if up == 1 else edge - finger
+        for terminal, net, group, bus_y in (
+                ("s", device.s, sources, edge - SOURCE_BUS * up),
+                ("d", device.d, drains, outer + DRAIN_BUS * up)):
+            if net == supply:
+                self.strap(group, up)
+            else:
+                self.bus(device, terminal, net, group, bus_y, columns[terminal])
+        return max(contact_x + POLY_PAD / 2, strips[-1][2])
+
+    def columns(self, device, supply, strips):
+        """Free stub columns for the gate, source and drain, or None."""
+        free = lambda c: c not in self.used and c not in self.reserved
+        chosen = {}
+        last = strips[-1][1]
+        gate = math.ceil((last + CONTACT_GAP) / template.GRID_X - 1e-6)
+        if not free(gate):
+            return None
+        chosen["g"] = gate
+        for terminal, net, group in (("s", device.s, strips[0::2]), ("d", device.d, strips[1::2])):
+            if net == supply:
+                continue
+            low = min(a for a, _ in group) - BUS_REACH
+            high = max(b for _, b in group) + BUS_REACH
+            options = [c for c in range(column(low), column(high) + 1)
+                       if low <= c * template.GRID_X <= high and free(c) and c not in chosen.values()]
+            if not options:
+                return None
+            chosen[terminal] = options[0]
+        self.used.update(chosen.values())
+        return chosen
+
+    def strap(self, strips, up):
+        """Join strips straight to the row's supply strap."""
+        strap_y = template.STRAP_INSET + template.STRAP_WIDTH / 2
+        if up == -1:
+            strap_y = self.height - strap_y
+        for strip in strips:
+            cx = (strip[0] + strip[2]) / 2
+            self.canvas.wire("Metal1", [(cx, (strip[1] + strip[3]) / 2), (cx, strap_y)])
+
+    def bus(self, device, terminal, net, strips, bus_y, c):
+        canvas = self.canvas
+        xs = [(s[0] + s[2]) / 2 for s in strips]
+        for x, strip in zip(xs, strips):
+            start = strip[3] if bus_y > strip[3] else strip[1]
+            canvas.wire("Metal1", [(x, start), (x, bus_y)])
+        cx = c * template.GRID_X
+        # as tall as the via pad, so that pad and bus leave no notch
+        canvas.wire("Metal1", [(min(xs + [cx]), bus_y), (max(xs + [cx]), bus_y)], width=VIA1_PAD)
+        canvas.via1(cx, bus_y, m2=False)
+        self.terminal(device, terminal, net, c, bus_y)
+
+    def terminal(self, device, terminal, net, c, y):
+        device.ports[terminal] = (c, y)
+        self.stubs.setdefault(net, []).append((c, y))
+
+    # ------------------------------------------------------ supply ties ---
+
+    def tie(self, net, x, top):
+        """A stub from the channel to the VDD (top) or VSS strap at x."""
+        c = self.take(x)
+        y = template.STRAP_INSET + template.STRAP_WIDTH / 2
+        if top:
+            y = self.height - y
+        self.canvas.via1(c * template.GRID_X, y, m2=False)
+        self.stubs.setdefault(net, []).append((c, y))
+        return c
+
+    # ---------------------------------------------------------- channel ---
+
+    def fix(self, net, y):
+        """Route net on the track at y, for a pin drawn there."""
+        self.fixed[net] = y
+
+    def route(self, extra=None):
+        """Assign tracks left-edge first and draw tracks, vias and stubs.
+
+        extra maps a net to columns that its track must reach without a stub
+        (bias tracks and data pins that meet the track there).
+        """
+        canvas = self.canvas
+        extra = extra or {}
+        spans = {}
+        for net, points in self.stubs.items():
+            columns = [c for c, _ in points] + list(extra.get(net, ()))
+            spans[net] = (min(columns), max(columns))
+        for net, columns in extra.items():
+            if net not in spans:
+                raise ValueError(f"net {net} has no device terminal")
+
+        lowest, highest = self.channel
+        count = int(round((highest - lowest) / TRACK_PITCH)) + 1
+        tracks = [lowest + i * TRACK_PITCH for i in range(count)]
+        ends = {y: [] for y in tracks}
+        placed = {}
+        for net, y in self.fixed.items():
+            placed[net] = y
+            ends[y].append(spans[net])
+        for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+            if net in placed:
+                continue
+            left, right = spans[net]
+            for y in tracks:
+                if all(right < a - 1 or left > b + 1 for a, b in ends[y]):
+                    placed[net] = y
+                    ends[y].append((left, right))
+                    break
+            else:
+                raise ValueError(f"the channel has no free track for {net}")
+
+        half = VIA1_PAD / 2
+        for net, y in placed.items():
+            left, right = spans[net]
+            if left != right:
+                canvas.wire("Metal1", [(left * template.GRID_X, y), (right * template.GRID_X, y)])
+            for c, terminal_y in self.stubs[net]:
+                x = c * template.GRID_X
+                canvas.via1(x, y, m2=False)
+                low, high = sorted((terminal_y, y))
+                canvas.rect("Metal2", x - M2_WIDTH / 2, low - STUB_END, x + M2_WIDTH / 2, high + STUB_END)
+            for c in extra.get(net, ()):
+                canvas.via1(c * template.GRID_X, y, m2=False)
+
+            # Via pads in neighbouring columns leave a notch under M1.b: fill it.
+            columns = sorted({c for c, _ in self.stubs[net]} | set(extra.get(net, ())))
+            for a, b in zip(columns, columns[1:]):
+                if b - a == 1:
+                    canvas.rect("Metal1", a * template.GRID_X, y - half, b * template.GRID_X, y + half)
+        return placed
