@@ -101,3 +101,68 @@ the test or run that covers each one.
      - Generated views under build/; ``make views`` alone copies them.
      - tests/test_build.py runs ``make`` in a copy of the project and checks
        that the committed lef/ and doc/template.rst are left untouched.
+
+2. Second review
+----------------
+
+A second review of the plan filed five cases, found by reading. Each case was
+checked by the shortest simulation or calculation that shows it, and the
+result is given below. A case whose part is not built yet carries its rule in
+the reason of the matching row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 20 35
+
+   * - case
+     - failing case
+     - status
+     - rule and evidence
+   * - 1
+     - td taken inside the clocked chain, from one bit's carry crossing to the
+       next, is half the clock period, so the chain rows pass at any speed.
+     - holds for the plan; not built yet
+     - Neighbouring bits evaluate on opposite phases, so the crossing of bit
+       i+1 follows that of bit i by one half-period whatever the gate delay.
+       The chain benches will take td from a mid-chain slice held in
+       evaluation, from an A or B crossing to the resulting CO crossing, and
+       derive every chain period from it. The rule stands in the reasons of
+       chain_rate and chain_least in signoff/pending.
+   * - 2
+     - At a data period of 3·td a toggling output reaches only about 0.09 V
+       in its evaluation phase, below the hold-swing bound.
+     - holds; not built yet
+     - A schematic run of three stscl_buf in a chain at tt and ISS = 10 nA
+       (ideal VBN and VBP, input stepped between the STSCL levels) measured a
+       stage delay of 19.7 ns and an output difference of 0.091 V at 1.5·td
+       after the input crossing, against 0.088 V from the single-pole model.
+       The clocked stage and the chain are not built yet; chain_hold stays
+       pending with this rule, and the period of the chain bench must let the
+       output reach the bound (about 3.8·td at tt and 4.9·td at ss by the
+       same model) or the stage must be changed, for example by equalising
+       the outputs as evaluation starts.
+   * - 3
+     - No row checks that the CMOS sum outputs follow the data rate into a
+       register.
+     - not built yet
+     - chain.errors is to be counted at the converter output Z, loaded with
+       the routed wire and an sg13g2_dfrbp_1 D pin and sampled at the
+       register's clock edge. The rule stands in the reasons of chain_rate and
+       library:cell:stscl_s2c.
+   * - 4
+     - At ss and ISS = 10 nA the allowed leakages leave a held swing of about
+       0.15 V against 0.19 V, and the ISS/10 keeper fallback breaks
+       bias_keeper.
+     - not built yet
+     - The keeper and the clocked full adder come with stscl_fa. The leakage
+       of the off tail, the cut loads and the tree must be budgeted together
+       at ss, and the hold bench at ss with the inputs driven opposite decides
+       it. The rule stands in the reason of fa_hold.
+   * - 5
+     - The starved output inverter of the converter moves the crowbar current
+       into the register's D input.
+     - not built yet
+     - The converter must give Z an edge within the register's characterised
+       input transition, and its measurement must include Z's transition and
+       the converter and register supply current with the register attached.
+       The rule stands in the reason of library:cell:stscl_s2c.

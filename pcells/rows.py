@@ -60,18 +60,18 @@ class Rows:
         self.channel = channel      # (lowest, highest) track y
         self.vdd, self.vss = supplies
         self.reserved = set(reserved)
-        self.used = set()
+        self.used = {1: set(), -1: set()}   # stub columns from below and from above
         self.stubs = {}             # net -> list of (column, y)
         self.fixed = {}             # net -> track y
 
     # ----------------------------------------------------------- columns ---
 
-    def take(self, x):
-        """The first free column at or right of x."""
+    def take(self, x, side):
+        """The first column at or right of x that is free on this side."""
         c = column(x)
-        while c in self.used or c in self.reserved:
+        while c in self.used[side] or c in self.used[-side] or c in self.reserved:
             c += 1
-        self.used.add(c)
+        self.used[side].add(c)
         return c
 
     # ----------------------------------------------------------- devices ---
@@ -102,7 +102,7 @@ class Rows:
 
         for _ in range(64):
             shift = x - activ[0]
-            columns = self.columns(device, supply, [(b[0] + shift, b[2] + shift) for b in strips])
+            columns = self.columns(device, supply, [(b[0] + shift, b[2] + shift) for b in strips], up)
             if columns is not None:
                 break
             x += template.GRID_X
@@ -140,9 +140,13 @@ class Rows:
                 self.bus(device, terminal, net, group, bus_y, columns[terminal])
         return max(contact_x + POLY_PAD / 2, strips[-1][2])
 
-    def columns(self, device, supply, strips):
-        """Free stub columns for the gate, source and drain, or None."""
-        free = lambda c: c not in self.used and c not in self.reserved
+    def columns(self, device, supply, strips, side):
+        """Free stub columns for the gate, source and drain, or None.
+
+        A column may carry one stub from below and one from above; columns
+        that the other side has not taken are preferred.
+        """
+        free = lambda c: c not in self.used[side] and c not in self.reserved
         chosen = {}
         last = strips[-1][1]
         gate = math.ceil((last + CONTACT_GAP) / template.GRID_X - 1e-6)
@@ -158,8 +162,9 @@ class Rows:
                        if low <= c * template.GRID_X <= high and free(c) and c not in chosen.values()]
             if not options:
                 return None
+            options.sort(key=lambda c: (c in self.used[-side], c))
             chosen[terminal] = options[0]
-        self.used.update(chosen.values())
+        self.used[side].update(chosen.values())
         return chosen
 
     def strap(self, strips, up):
@@ -187,11 +192,16 @@ class Rows:
         device.ports[terminal] = (c, y)
         self.stubs.setdefault(net, []).append((c, y))
 
+    def width_used(self):
+        """Right edge of the rightmost stub column taken."""
+        columns = self.used[1] | self.used[-1]
+        return max(columns) * template.GRID_X if columns else 0.0
+
     # ------------------------------------------------------ supply ties ---
 
     def tie(self, net, x, top):
         """A stub from the channel to the VDD (top) or VSS strap at x."""
-        c = self.take(x)
+        c = self.take(x, -1 if top else 1)
         y = template.STRAP_INSET + template.STRAP_WIDTH / 2
         if top:
             y = self.height - y
@@ -206,40 +216,64 @@ class Rows:
         self.fixed[net] = y
 
     def route(self, extra=None):
-        """Assign tracks left-edge first and draw tracks, vias and stubs.
+        """Assign tracks and draw tracks, vias and stubs.
 
         extra maps a net to columns that its track must reach without a stub
-        (bias tracks and data pins that meet the track there).
+        (bias tracks and data pins that meet the track there). Tracks are
+        filled from the bottom, left edge first; where a column carries a
+        stub from below (net a) and one from above (net b), a must lie at
+        least two tracks under b so that the two stubs keep M2.b.
         """
         canvas = self.canvas
         extra = extra or {}
-        spans = {}
+        spans, below = {}, {}
         for net, points in self.stubs.items():
             columns = [c for c, _ in points] + list(extra.get(net, ()))
             spans[net] = (min(columns), max(columns))
-        for net, columns in extra.items():
+        for net in extra:
             if net not in spans:
                 raise ValueError(f"net {net} has no device terminal")
 
         lowest, highest = self.channel
+        middle = (lowest + highest) / 2
+        sides = {}
+        for net, points in self.stubs.items():
+            for c, y in points:
+                sides.setdefault(c, {}).setdefault(1 if y < middle else -1, set()).add(net)
+        for c, by_side in sides.items():
+            for a in by_side.get(1, ()):
+                for b in by_side.get(-1, ()):
+                    if a != b:
+                        below.setdefault(b, set()).add(a)
+
         count = int(round((highest - lowest) / TRACK_PITCH)) + 1
-        tracks = [lowest + i * TRACK_PITCH for i in range(count)]
-        ends = {y: [] for y in tracks}
-        placed = {}
+        index = {}
+        ends = [[] for _ in range(count)]
         for net, y in self.fixed.items():
-            placed[net] = y
-            ends[y].append(spans[net])
-        for net in sorted(spans, key=lambda n: (spans[n][0], n)):
-            if net in placed:
-                continue
-            left, right = spans[net]
-            for y in tracks:
-                if all(right < a - 1 or left > b + 1 for a, b in ends[y]):
-                    placed[net] = y
-                    ends[y].append((left, right))
-                    break
-            else:
-                raise ValueError(f"the channel has no free track for {net}")
+            t = int(round((y - lowest) / TRACK_PITCH))
+            if abs(lowest + t * TRACK_PITCH - y) > 1e-6:
+                raise ValueError(f"{net} is fixed off the track grid at {y}")
+            index[net] = t
+            ends[t].append(spans[net])
+        order = sorted((n for n in spans if n not in index), key=lambda n: (spans[n][0], n))
+        for t in range(count):
+            for net in order:
+                if net in index:
+                    continue
+                if any(a not in index or index[a] > t - 2 for a in below.get(net, ())):
+                    continue
+                left, right = spans[net]
+                if all(right < a - 1 or left > b + 1 for a, b in ends[t]):
+                    index[net] = t
+                    ends[t].append((left, right))
+        missing = [n for n in spans if n not in index]
+        if missing:
+            raise ValueError(f"the channel has no track for {', '.join(sorted(missing))}")
+        for b, nets in below.items():
+            for a in nets:
+                if index[a] > index[b] - 2:
+                    raise ValueError(f"{a} must run two tracks under {b}")
+        placed = {net: lowest + t * TRACK_PITCH for net, t in index.items()}
 
         half = VIA1_PAD / 2
         for net, y in placed.items():

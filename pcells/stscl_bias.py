@@ -11,42 +11,45 @@ NAME = "stscl_bias"
 
 # -------------------------------------------------------------- devices ---
 
-#          name    kind    d       g       s       b       w      l     ng
+# Multi-finger devices are drawn with the fingers that fit the rows; LVS
+# merges parallel fingers, so only w and l are compared with the CDL.
+#          name   kind    d       g         s       b       w      l     ng
 NMOS = [
-    Device("MBN",  "nmos", "CSN",  "VBN",  "VSS",  "VSS",  1.0,   2.0),
-    Device("MXN",  "nmos", "IREF", "VDD",  "CSN",  "VSS",  0.5,   0.13),
-    Device("MDN",  "nmos", "VBN",  "VBN",  "VSS",  "VSS",  0.3,   0.13),
-    Device("MC",   "nmos", "CSC",  "VBN",  "VSS",  "VSS",  1.0,   2.0),
-    Device("MXC",  "nmos", "PB",   "VDD",  "CSC",  "VSS",  0.5,   0.13),
-    Device("MBK",  "nmos", "NK",   "VBN0", "VSS",  "VSS",  3.0,   0.13, 3),
-    Device("MDK",  "nmos", "VBN0", "VBN0", "VSS",  "VSS",  0.3,   0.13),
-    Device("MXG",  "nmos", "REPG", "VDD",  "CSG",  "VSS",  0.5,   0.13),
-    Device("MTG",  "nmos", "CSG",  "VBN",  "VSS",  "VSS",  1.0,   2.0),
-    Device("MIG",  "nmos", "OAG",  "REPG", "TG",   "VSS",  1.0,   1.0),
-    Device("MRG",  "nmos", "VBP",  "VSWREF", "TG", "VSS",  1.0,   1.0),
-    Device("MSG",  "nmos", "TG",   "VBN",  "VSS",  "VSS",  1.0,   2.0),
-    Device("MTK",  "nmos", "REPK", "VBN0", "VSS",  "VSS",  0.3,   0.13),
-    Device("MIK",  "nmos", "OAK",  "REPK", "TK",   "VSS",  1.0,   1.0),
-    Device("MRK",  "nmos", "VBPL", "VSWREF", "TK", "VSS",  1.0,   1.0),
-    Device("MSK",  "nmos", "TK",   "VBN0", "VSS",  "VSS",  0.3,   0.13),
+    Device("MNT", "nmos", "CSN",  "VBN",    "VSS",  "VSS",  1.0,   2.0),
+    Device("MNP", "nmos", "IREF", "VDD",    "CSN",  "VSS",  0.5,   0.13),
+    Device("MND", "nmos", "VBN",  "VBN",    "VSS",  "VSS",  1.0,   0.13),
+    Device("MCT", "nmos", "CSC",  "VBN",    "VSS",  "VSS",  1.0,   2.0),
+    Device("MCP", "nmos", "PB",   "VDD",    "CSC",  "VSS",  0.5,   0.13),
+    Device("MKT", "nmos", "NK",   "VBN0",   "VSS",  "VSS",  3.0,   0.13, 10),
+    Device("MKD", "nmos", "VBN0", "VBN0",   "VSS",  "VSS",  0.3,   0.13),
+    Device("MGT", "nmos", "CSG",  "VBN",    "VSS",  "VSS",  1.0,   2.0),
+    Device("MGP", "nmos", "REPG", "VDD",    "CSG",  "VSS",  0.5,   0.13),
+    Device("MGS", "nmos", "TG",   "VBN",    "VSS",  "VSS",  0.5,   2.0),
+    Device("MGA", "nmos", "OAG",  "REPG",   "TG",   "VSS",  0.5,   0.5),
+    Device("MGB", "nmos", "VBP",  "VSWREF", "TG",   "VSS",  0.5,   0.5),
+    Device("MLT", "nmos", "REPK", "VBN0",   "VSS",  "VSS",  0.3,   0.13),
+    Device("MLS", "nmos", "TK",   "VBN0",   "VSS",  "VSS",  0.3,   0.13),
+    Device("MLA", "nmos", "OAK",  "REPK",   "TK",   "VSS",  0.5,   0.5),
+    Device("MLB", "nmos", "VBPL", "VSWREF", "TK",   "VSS",  0.5,   0.5),
 ]
 
 # PMOS with their bulk at VDD share one well; each load has a well of its own.
 PMOS_VDD = [
-    Device("MGN",  "pmos", "VBN",  "CSN",  "IREF", "VDD",  0.15,  2.0),
-    Device("MPD",  "pmos", "PB",   "PB",   "VDD",  "VDD",  10.0,  2.0, 4),
-    Device("MPO",  "pmos", "NK",   "PB",   "VDD",  "VDD",  1.0,   2.0),
-    Device("MGK",  "pmos", "VBN0", "CSC",  "NK",   "VDD",  0.3,   0.13),
-    Device("MAG",  "pmos", "OAG",  "OAG",  "VDD",  "VDD",  1.0,   2.0),
-    Device("MBG",  "pmos", "VBP",  "OAG",  "VDD",  "VDD",  1.0,   2.0),
-    Device("MCG",  "pmos", "VDD",  "VBP",  "VDD",  "VDD",  5.0,   5.0),
-    Device("MAK",  "pmos", "OAK",  "OAK",  "VDD",  "VDD",  1.0,   2.0),
-    Device("MBK2", "pmos", "VBPL", "OAK",  "VDD",  "VDD",  1.0,   2.0),
-    Device("MCK",  "pmos", "VDD",  "VBPL", "VDD",  "VDD",  5.0,   5.0),
+    Device("MNS", "pmos", "VBN",  "CSN",    "IREF", "VDD",  0.5,   0.5),
+    Device("MNF", "pmos", "IREF", "VBN",    "IREF", "VDD",  1.0,   4.0),
+    Device("MCD", "pmos", "PB",   "PB",     "VDD",  "VDD",  5.0,   2.0, 2),
+    Device("MCO", "pmos", "NK",   "PB",     "VDD",  "VDD",  0.5,   2.0),
+    Device("MKS", "pmos", "VBN0", "CSC",    "NK",   "VDD",  0.15,  0.13),
+    Device("MGM", "pmos", "OAG",  "OAG",    "VDD",  "VDD",  0.5,   2.0),
+    Device("MGO", "pmos", "VBP",  "OAG",    "VDD",  "VDD",  0.5,   2.0),
+    Device("MGC", "pmos", "VDD",  "VBP",    "VDD",  "VDD",  3.5,   3.5),
+    Device("MLM", "pmos", "OAK",  "OAK",    "VDD",  "VDD",  1.0,   2.0),
+    Device("MLO", "pmos", "VBPL", "OAK",    "VDD",  "VDD",  1.0,   2.0),
+    Device("MLC", "pmos", "VDD",  "VBPL",   "VDD",  "VDD",  5.0,   5.0),
 ]
 PMOS_LOADS = [
-    Device("MLG",  "pmos", "REPG", "VBP",  "VDD",  "REPG", 0.15,  0.13),
-    Device("MLK",  "pmos", "REPK", "VBPL", "VDD",  "REPK", 0.15,  2.0),
+    Device("MGL", "pmos", "REPG", "VBP",    "VDD",  "REPG", 0.15,  0.13),
+    Device("MLL", "pmos", "REPK", "VBPL",   "VDD",  "REPK", 0.15,  2.0),
 ]
 
 # ------------------------------------------------------------- geometry ---
@@ -54,7 +57,7 @@ PMOS_LOADS = [
 NMOS_Y       = 2.00           # NMOS Activ bottom
 PMOS_TOP     = 2.00           # PMOS Activ top, below the cell top
 CHANNEL      = (4.20, 12.60)  # lowest and highest track
-FIRST_X      = 4.50           # clear of the tracks and the data pin columns
+FIRST_X      = 1.30           # devices may sit under the tracks; their stubs may not
 GAP          = 0.60
 TAP_STEP     = 12.0           # ptap pitch along the VSS strap, for LU.b
 WELL_TAP_STEP = 15.0          # n-tap pitch in the VDD well, for LU.a
@@ -93,6 +96,9 @@ def draw(layout, cell):
     well_right = x - GAP + WELL_MARGIN
     canvas.rect("NWell", well_left, lowest - WELL_MARGIN, well_right, top)
 
+    # gates tied to VDD reach the strap through the channel
+    rows.tie("VDD", well_right - 1.0, top=True)
+
     x = well_right + WELL_SPACE + WELL_MARGIN + 0.1
     for device in PMOS_LOADS:
         left = x
@@ -102,10 +108,8 @@ def draw(layout, cell):
         canvas.ntap(*tap, well=False)
         canvas.wire("Metal1", [tap, (tap[0], drain_y), (drain_x * template.GRID_X, drain_y)])
         canvas.rect("NWell", left - WELL_MARGIN, lowest - WELL_MARGIN, tap[0] + 0.42, top)
-        x = tap[0] + 0.42 + WELL_SPACE + WELL_MARGIN + 0.1
-
-    # gates tied to VDD reach the strap through the channel
-    rows.tie("VDD", x, top=True)
+        drawn = tap[0] + 0.42
+        x = drawn + WELL_SPACE + WELL_MARGIN + 0.1
 
     # pins and the bias tracks meet the channel
     extra = {name: [c] for name, c in template.TRACKS if name in rows.stubs}
@@ -114,6 +118,10 @@ def draw(layout, cell):
         rows.fix(pin, y)
         extra[pin] = [c]
     rows.route(extra)
+
+    drawn = max(drawn, rows.width_used())
+    if drawn > width - template.WELL_EDGE_KEEPOUT:
+        raise ValueError(f"{NAME} needs {drawn:.2f} um of its {width:.2f} um width")
 
     # substrate taps along the VSS strap
     tap = 0.3

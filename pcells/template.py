@@ -74,10 +74,10 @@ CELLS = {
                  "Y": (9, 4.65), "Y_N": (8, 4.20)},
     },
     "stscl_bias": {
-        "columns": 64,
+        "columns": 145,
         "rows": 2,
         "tracks": True,
-        "pins": {"IREF": (7, 4.20), "VSWREF": (8, 4.62)},
+        "pins": {"IREF": (7, 8.40), "VSWREF": (8, 8.82)},
     },
 }
 

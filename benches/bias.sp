@@ -1,0 +1,91 @@
+stscl_bias bench
+* ----------------------------------------------------------------------------
+* bias.sp                          stscl_bias currents, swings and start-up
+* ----------------------------------------------------------------------------
+
+* ---------------------------------------------------------------- supplies ---
+
+VDD    vdd     0       pwl(0 0 1u {vdd})
+VSW    vdd     vswref  0.3
+IREF   vdd     iref    {iss}
+
+* ------------------------------------------------------------- bias cell ---
+
+xbias  iref vswref vbp vbpl vbn vbn0 0 0 vdd 0 stscl_bias
+
+* ------------------------------------------------------------ tail check ---
+
+* inputs as a legal pair
+VAN    vdd     an      0.3
+VBUF   vdd     vddbuf  0
+xbuf   vdd an y yn vbp vbpl vbn vbn0 0 0 vddbuf 0 stscl_buf
+
+* ---------------------------------------------------------- keeper check ---
+
+* stscl_keep is not drawn yet, so one bare device of the keeper tail size
+* stands in for its tail. Its drain is held one swing below VDD, where the
+* on keeper pair device, which runs in triode, leaves the keeper tail node.
+VKEEP  vdd     keep    0.3
+XKEEP  keep    vbn0    0       0     sg13_lv_nmos w=300n l=130n ng=1 m=1
+
+* ------------------------------------------------------ eight-slice load ---
+
+* Each line carries the devices it drives in 32 gates (8 slices of 4), each
+* gate with its own keeper, and 80 um of Metal2.
+VLOAD  vdd     low     0.3
+XLN    vdd     vbn     0       0     sg13_lv_nmos w=1u   l=2u   ng=1 m=32
+XLP    low     vbp     vdd     low   sg13_lv_pmos w=150n l=130n ng=1 m=64
+XLN0   low     vbn0    0       0     sg13_lv_nmos w=300n l=130n ng=1 m=32
+XLPL   low     vbpl    vdd     low   sg13_lv_pmos w=150n l=2u   ng=1 m=64
+CWN    vbn     0       8f
+CWP    vbp     0       8f
+CWN0   vbn0    0       8f
+CWPL   vbpl    0       8f
+
+* ------------------------------------------------------------- transient ---
+
+.csparam iss = {iss}
+
+* 2 ms at 10 nA and 0.2 ms at 100 nA, each in a fixed number of steps
+.tran {1e-14/iss} {2e-11/iss} 0 {5e-15/iss}
+
+.control
+run
+
+* final state
+let last  = length(time) - 1
+let vfin  = v(vdd)[last]
+let ibuf  = i(vbuf)[last]
+let ikeep = i(vkeep)[last]
+let swg   = vfin - v(xbias.repg)[last]
+let swk   = vfin - v(xbias.repk)[last]
+let fn    = v(vbn)[last]
+let fn0   = v(vbn0)[last]
+let fp    = v(vbp)[last]
+let fpl   = v(vbpl)[last]
+
+* currents and swings
+let tail_error_pct  = 100 * abs(ibuf - iss) / iss
+let keeper_ratio    = iss / ikeep
+let errg            = abs(swg - 0.3)
+let errk            = abs(swk - 0.3)
+let swing_error_pct = 100 * ((errg ge errk) * errg + (errg lt errk) * errk) / 0.3
+
+* start-up, last time any line is out of 2% of its final value
+let out = abs(v(vbn) - fn) gt 0.02 * abs(fn)
+let out = out + (abs(v(vbn0) - fn0) gt 0.02 * abs(fn0))
+let out = out + (abs(v(vbp) - fp) gt 0.02 * abs(fp))
+let out = out + (abs(v(vbpl) - fpl) gt 0.02 * abs(fpl))
+let settle_us = 1e6 * vecmax((out gt 0) * time)
+
+echo "tail_error_pct = $&tail_error_pct"
+echo "keeper_ratio = $&keeper_ratio"
+echo "swing_error_pct = $&swing_error_pct"
+echo "settle_us = $&settle_us"
+echo "vbn_v = $&fn"
+echo "vbn0_v = $&fn0"
+echo "vbp_v = $&fp"
+echo "vbpl_v = $&fpl"
+.endc
+
+.end
