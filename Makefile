@@ -12,7 +12,10 @@ SOURCES := $(wildcard pcells/*.py)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views test pytest signoff extract doc clean
+TABLED  := stscl_bias stscl_nfit stscl_buf
+TABLES  := $(TABLED:%=build/doc/%_table.rst)
+
+.PHONY: all views datasheets test pytest signoff extract clean
 
 # ---------------------------------------------------------------- build ---
 
@@ -30,12 +33,25 @@ build/doc/template.rst: pcells/template.py doc/write_template.py
 	@mkdir -p build/doc
 	$(PYTHON) doc/write_template.py -o $@
 
+# ----------------------------------------------------------- datasheets ---
+
+# Every bench on the extracted netlists at both corners and both currents;
+# the measured table of each datasheet is written from this run.
+datasheets: all
+	rm -rf build/datasheet
+	signoff sim $(CONFIG) bias nfit buf buf_timing --at iss=10n,100n --out build/datasheet
+	@mkdir -p build/doc
+	for cell in $(TABLED); do \
+	    $(PYTHON) characterise/datasheet.py $$cell build/datasheet -o build/doc/$${cell}_table.rst || exit 1; \
+	done
+
 # ---------------------------------------------------------------- views ---
 
 # The only target that writes the committed views.
-views: all
+views: all datasheets
 	cp $(LEF) lef/
 	cp build/doc/template.rst doc/template.rst
+	for cell in $(TABLED); do cp build/doc/$${cell}_table.rst cells/$$cell/measured.rst; done
 
 # ----------------------------------------------------------------- test ---
 

@@ -44,48 +44,16 @@ CWPL   vbpl    0       8f
 
 * ------------------------------------------------------------- transient ---
 
-.csparam iss = {iss}
-
 * 2 ms at 10 nA and 0.2 ms at 100 nA, each in a fixed number of steps
 .tran {1e-14/iss} {2e-11/iss} 0 {5e-15/iss}
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
 
-* final state
-let last  = length(time) - 1
-let vfin  = v(vdd)[last]
-let ibuf  = i(vbuf)[last]
-let ikeep = i(vkeep)[last]
-let swg   = vfin - v(xbias.repg)[last]
-let swk   = vfin - v(xbias.repk)[last]
-let fn    = v(vbn)[last]
-let fn0   = v(vbn0)[last]
-let fp    = v(vbp)[last]
-let fpl   = v(vbpl)[last]
-
-* currents and swings
-let tail_error_pct  = 100 * abs(ibuf - iss) / iss
-let keeper_ratio    = iss / ikeep
-let errg            = abs(swg - 0.3)
-let errk            = abs(swk - 0.3)
-let swing_error_pct = 100 * ((errg ge errk) * errg + (errg lt errk) * errk) / 0.3
-
-* start-up, last time any line is out of 2% of its final value
-let out = abs(v(vbn) - fn) gt 0.02 * abs(fn)
-let out = out + (abs(v(vbn0) - fn0) gt 0.02 * abs(fn0))
-let out = out + (abs(v(vbp) - fp) gt 0.02 * abs(fp))
-let out = out + (abs(v(vbpl) - fpl) gt 0.02 * abs(fpl))
-let settle_us = 1e6 * vecmax((out gt 0) * time)
-
-echo "tail_error_pct = $&tail_error_pct"
-echo "keeper_ratio = $&keeper_ratio"
-echo "swing_error_pct = $&swing_error_pct"
-echo "settle_us = $&settle_us"
-echo "vbn_v = $&fn"
-echo "vbn0_v = $&fn0"
-echo "vbp_v = $&fp"
-echo "vbpl_v = $&fpl"
+* waveforms for the bias measurement
+wrdata bias_wave.txt v(vdd) v(vbn) v(vbn0) v(vbp) v(vbpl) v(xbias.repg) v(xbias.repk) i(vbuf) i(vkeep)
 .endc
 
 .end

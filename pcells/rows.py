@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 """Layout of an analog cell as an NMOS row, a PMOS row and a wiring channel.
 
-Every device terminal that is not a supply gets a Via1 and a Metal2 stub in a
-column of its own, so stubs never meet. Each net then runs along one Metal1
-track of the channel, and tracks are shared by nets whose column spans do not
-overlap (the left-edge channel assignment).
+Every device terminal that is not a supply gets a Via1 and a Metal2 stub to
+the channel. Within a row each stub has a column of its own; a column may
+carry one stub from each row where the two nets' tracks keep the stubs apart.
+Each net runs along one Metal1 track, and tracks are shared by nets whose
+column spans do not overlap (the left-edge channel assignment).
 """
 import math
 from dataclasses import dataclass, field

@@ -51,7 +51,13 @@ def test_make_leaves_committed_views_untouched(copy):
         assert digest(view) == before[view], f"make wrote {view.relative_to(copy)}"
 
 
-def test_views_target_is_the_only_writer(copy):
-    subprocess.run(["make", "views"], cwd=copy, check=True, capture_output=True)
-    for view in committed_views(copy):
-        assert "# stale marker" not in view.read_text()
+def test_only_views_names_the_committed_folders():
+    """A dry run of every other target writes nothing under lef/, lib/ or doc/."""
+    for target in ("all", "pytest", "signoff", "extract"):
+        plan = subprocess.run(["make", "-n", "-B", target], cwd=ROOT, capture_output=True, text=True)
+        assert plan.returncode == 0, plan.stderr
+        for line in plan.stdout.splitlines():
+            for folder in (" lef/", " lib/", " doc/template.rst", "/measured.rst"):
+                assert folder not in f" {line}", f"make {target} writes {folder.strip()}: {line}"
+    views = subprocess.run(["make", "-n", "views"], cwd=ROOT, capture_output=True, text=True)
+    assert " lef/" in views.stdout

@@ -1,0 +1,332 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# datasheet.py                     measured-figure table of a cell's datasheet
+# ----------------------------------------------------------------------------
+# usage: datasheet.py CELL REPORT [-o OUT.rst] [--corners tt,ss]
+
+import argparse
+import datetime
+import json
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from characterise.nfit import MeasurementError       # noqa: E402
+from characterise.swing_load import spice_number      # noqa: E402
+
+# -------------------------------------------------------------- constants ---
+
+ROOT        = Path(__file__).resolve().parents[1]
+LIMITS      = ROOT / "signoff" / "stscl.limits.toml"
+ISS_POINTS  = ("10n", "100n")
+TITLE       = re.compile(r"\* run at ([^,\s]+), ([-+.\deE]+) V, ([-+.\deE]+) C\b")
+VALUE       = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+NUMBER      = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+RUN_ERROR   = re.compile(r"(?im)^\s*(?:error|fatal)\b(?!\s*=)|aborted|timestep too small")
+POST_ERROR  = re.compile(r"(?m)^(?:\w+\.py: .*|Traceback .*)$")
+EXTRACTED   = re.compile(r"(?im)^\*\s*(\S+), extracted by\b")
+SUBCIRCUIT  = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass
+class Column:
+    heading: str
+    bench:   str
+    figure:  str
+    form:    str
+    only:    tuple = ()            # ISS points where it applies; empty for all
+
+
+@dataclass
+class Table:
+    columns:  list
+    per_iss:  bool
+    text:     list = field(default_factory=list)
+    notes:    list = field(default_factory=list)
+
+
+RATE_TEXT = [
+    "Delay is measured in a chain of three buffers with a fanout of one, from the differential zero",
+    "crossing of the input of the middle buffer to that of its output, and is the mean of the rising",
+    "and the falling edge. Supply current is that of the middle buffer alone, averaged over whole",
+    "periods. Rate is the largest toggle rate at which the output swing still reaches 4·nn·UT. With",
+    "td the larger of the two edge delays and VSW the least settled swing of the same run, a full",
+    "opposite swing settles as D(t) = VSW·(1 − 2·2^(−t/td)), and the rate is 1/(2·t_min) where",
+    "D(t_min) = 4·nn·UT, with nn fitted in the same run.",
+]
+
+TABLES = {
+    "stscl_buf": Table(
+        [Column("Swing (mV)",          "buf",        "swing_mv",    "{:.1f}"),
+         Column("Supply current (nA)", "buf_timing", "supply_na",   "{:.2f}"),
+         Column("Delay (ns)",          "buf_timing", "delay_ns",    "{:.4g}"),
+         Column("Rate (MHz)",          "buf_timing", "rate_mhz",    "{:.4g}"),
+         Column("Swing ratio",         "buf",        "swing_ratio", "{:.3f}")],
+        per_iss=True,
+        text=RATE_TEXT + ["", "Swing is the least static output swing over both input states, and swing ratio",
+                          "is that swing over 4·nn·UT."]),
+    "stscl_nfit": Table(
+        [Column("nn", "nfit", "nn", "{:.4f}")],
+        per_iss=False,
+        text=["nn is the subthreshold slope factor fitted to the gate sweep of the extracted device."]),
+    "stscl_bias": Table(
+        [Column("Tail error (%)",  "bias", "tail_error_pct",  "{:.2f}"),
+         Column("Keeper ratio",    "bias", "keeper_ratio",    "{:.1f}"),
+         Column("Swing error (%)", "bias", "swing_error_pct", "{:.2f}"),
+         Column("Settling (us)",   "bias", "settle_us",       "{:.1f}", only=("10n",))],
+        per_iss=True,
+        text=["Tail error is the tail current against ISS, keeper ratio is ISS over the keeper tail",
+              "current, swing error is the replica swing against its set point, and settling is the",
+              "time for all four bias voltages to come within 2% of their final values after VDD ramps."],
+        notes=["Start-up is measured at 10 nA only."]),
+}
+
+
+@dataclass
+class Run:
+    bench:   str
+    folder:  Path
+    corner:  str
+    vdd:     float
+    temp:    float
+    iss:     float
+    figures: dict
+
+
+# ------------------------------------------------------------------ input ---
+
+def read_report(path):
+    """(folder, words naming the run, date) of a report.json or a signoff sim folder."""
+    path = Path(path)
+    if path.is_file():
+        try:
+            report = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise DatasheetError(f"{path}: not a readable JSON report ({error})") from None
+        if not isinstance(report, dict) or not {"name", "verdict"} <= report.keys():
+            raise DatasheetError(f"{path}: the report has no name or verdict")
+        if "spec" in report.get("not_run", []):
+            raise DatasheetError(f"{path}: the run left out the spec check, so it simulated no bench")
+        words = f"signoff run of configuration {report['name']} (SIGNOFF {report['verdict']})"
+        return path.parent, words, file_date(path)
+    if path.is_dir():
+        if not (path / ".signoff").exists():
+            raise DatasheetError(f"{path}: not a folder that signoff wrote")
+        if (path / "report.json").exists():
+            return read_report(path / "report.json")
+        config, _, benches = path.name.partition(".sim.")
+        words = f"signoff sim of configuration {config}" if benches else "signoff sim"
+        return path, words + ", not a sign-off", None
+    raise DatasheetError(f"{path}: no such report or folder")
+
+
+def file_date(path):
+    return datetime.datetime.fromtimestamp(Path(path).stat().st_mtime, datetime.timezone.utc).date().isoformat()
+
+
+def printed_figures(text, source):
+    """{name: value} of the 'name = value' lines; a name printed twice must repeat its value."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if not match:
+            continue
+        name, word = match[1].lower(), match[2]
+        value = float(word) if NUMBER.fullmatch(word) else math.nan
+        if name in found and not (found[name] == value or math.isnan(found[name]) and math.isnan(value)):
+            raise DatasheetError(f"{source}: {name} is printed as both {found[name]:g} and {value:g}")
+        found[name] = value
+    return found
+
+
+def read_run(folder):
+    deck = folder / "run.sp"
+    log = folder / "run.log"
+    for path in (deck, log):
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no such file")
+    deck_text = deck.read_text(errors="replace")
+    title = TITLE.match(deck_text.split("\n", 1)[0])
+    if not title:
+        raise DatasheetError(f"{deck}: the title line does not name the corner")
+    currents = re.findall(r"(?im)^\.param\s+iss\s*=\s*(\S+)\s*$", deck_text)
+    iss = spice_number(currents[-1]) if currents else None
+
+    text = log.read_text(errors="replace")
+    if error := RUN_ERROR.search(text):
+        raise DatasheetError(f"{log}: the simulation failed ({error[0].strip()})")
+    figures = printed_figures(text, log)
+    if (folder / "post.log.cmd").is_file():
+        post = folder / "post.log"
+        if not post.is_file():
+            raise DatasheetError(f"{post}: no such file, though the run has a post script")
+        post_text = post.read_text(errors="replace")
+        if error := POST_ERROR.search(post_text):
+            raise DatasheetError(f"{post}: the post script failed ({error[0]})")
+        for name, value in printed_figures(post_text, post).items():
+            if name in figures and figures[name] != value:
+                raise DatasheetError(f"{folder}: {name} is {figures[name]:g} in run.log and {value:g} in post.log")
+            figures[name] = value
+    return Run(folder.parent.name, folder, title[1], float(title[2]), float(title[3]), iss, figures)
+
+
+def read_runs(folder, benches):
+    spec = folder / "spec"
+    if not spec.is_dir():
+        raise DatasheetError(f"{spec}: no such folder")
+    runs = []
+    for bench in sorted(benches):
+        found = sorted((spec / bench).glob("*/run.sp"))
+        if not found:
+            raise DatasheetError(f"{spec}: bench {bench} has no run here. signoff run simulates only the benches "
+                                 f"that a specification row uses, and signoff sim only those that it is given")
+        runs += [read_run(path.parent) for path in found]
+    return runs
+
+
+def netlists(runs):
+    """The cells that some run simulated from a schematic."""
+    plain = set()
+    for run in runs:
+        path = run.folder / "cells.spice"
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no such file")
+        text = path.read_text(errors="replace")
+        extracted = {name.lower() for name in EXTRACTED.findall(text)}
+        plain |= {name for name in SUBCIRCUIT.findall(text) if name.lower() not in extracted}
+    return sorted(plain)
+
+
+def default_corners():
+    try:
+        limits = tomllib.loads(LIMITS.read_text())
+        return [corner["name"] for corner in limits["corner"]]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{LIMITS}: no corner names ({error})") from None
+
+
+# ------------------------------------------------------------------ table ---
+
+def pick(runs, bench, corner, iss):
+    """The one run of a bench at a corner and, where given, a tail current."""
+    chosen = [run for run in runs if run.bench == bench and run.corner == corner
+              and (iss is None or run.iss is not None and math.isclose(run.iss, iss, rel_tol=1e-6))]
+    where = f"{corner}" + (f" iss={iss:g}" if iss is not None else "")
+    if not chosen:
+        raise DatasheetError(f"bench {bench} has no run at {where}")
+    if len({(run.vdd, run.temp) for run in chosen}) > 1 or iss is not None and len(chosen) > 1:
+        folders = ", ".join(run.folder.name for run in chosen)
+        raise DatasheetError(f"bench {bench} has {len(chosen)} runs at {where} ({folders}), and the table takes one")
+    return chosen
+
+
+def figure(chosen, column):
+    values = set()
+    for run in chosen:
+        value = run.figures.get(column.figure)
+        if value is None:
+            raise DatasheetError(f"{run.folder}: bench {column.bench} printed no {column.figure}")
+        if not math.isfinite(value):
+            raise DatasheetError(f"{run.folder}: {column.figure} is not a finite number")
+        values.add(value)
+    if len(values) > 1:
+        raise DatasheetError(f"{column.bench}.{column.figure} differs between runs at one corner: {sorted(values)}")
+    return values.pop()
+
+
+def listed(names):
+    names = list(names)
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else names[0]
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def rst_table(header, rows):
+    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()  # noqa: E731
+    return [rule, line(header), rule, *map(line, rows), rule]
+
+
+def write(cell, report, corners):
+    if cell not in TABLES:
+        raise DatasheetError(f"no table is defined for {cell}; there are {', '.join(TABLES)}")
+    table = TABLES[cell]
+    folder, words, date = read_report(report)
+    runs = read_runs(folder, {column.bench for column in table.columns})
+
+    rows, used = [], []
+    for corner in corners:
+        for point in ISS_POINTS if table.per_iss else (None,):
+            iss = spice_number(point) if point else None
+            cells = [corner] + ([f"{iss * 1e9:g}"] if point else [])
+            for column in table.columns:
+                if column.only and point not in column.only:
+                    cells.append("--")
+                    continue
+                chosen = pick(runs, column.bench, corner, iss)
+                used += chosen
+                cells.append(column.form.format(figure(chosen, column)))
+            rows.append(cells)
+
+    header = ["Corner"] + (["ISS (nA)"] if table.per_iss else []) + [column.heading for column in table.columns]
+    plain = netlists(used)
+    place = shown(folder)
+    date = date or max(file_date(run.folder / "run.log") for run in used)
+    benches = {}
+    for column in table.columns:
+        benches.setdefault(column.bench, []).append(column.heading.split(" (")[0].lower())
+    made = ", and ".join(f"bench {bench} gives {listed(names)}" for bench, names in benches.items())
+    sources = "on extracted netlists" + (f" except {listed(plain)}, simulated from the schematic" if plain else "")
+    caption = (f"{cell} measured by {words}, in {place} on {date}. "
+               f"B{made[1:]}, {sources}.")
+
+    lines = [f".. Generated by characterise/datasheet.py from {place}; do not edit.", ""]
+    lines += table.text + [""]
+    lines += [f"The following table gives the measured figures of {cell} at each corner"
+              + (" and tail current." if table.per_iss else "."), ""]
+    lines += [f".. table:: {caption}", ""]
+    lines += ["   " + line for line in rst_table(header, rows)]
+    lines += [""] + [note for note in table.notes] + ([""] if table.notes else [])
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+# ------------------------------------------------------------------- main ---
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="measured-figure table of a cell's datasheet")
+    parser.add_argument("cell")
+    parser.add_argument("report", help="report.json of a signoff run, or the output folder of a signoff sim; "
+                                        "the figures are read from the run folders under its spec/")
+    parser.add_argument("-o", "--output", help="the .rst file to write; standard output if left out")
+    parser.add_argument("--corners", help="corner names with commas between them; default: the specification's")
+    args = parser.parse_args(argv)
+    try:
+        corners = args.corners.split(",") if args.corners else default_corners()
+        text = write(args.cell, args.report, corners)
+    except (DatasheetError, MeasurementError) as error:
+        print(f"datasheet.py: {error}", file=sys.stderr)
+        return 1
+
+    if args.output:
+        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.output).write_text(text)
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
