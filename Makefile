@@ -13,7 +13,6 @@ SOURCES := $(wildcard pcells/*.py)
 export OMP_NUM_THREADS = 1
 
 TABLED  := stscl_bias stscl_nfit stscl_buf
-TABLES  := $(TABLED:%=build/doc/%_table.rst)
 
 .PHONY: all views datasheets test pytest signoff extract clean
 
@@ -39,11 +38,12 @@ build/doc/template.rst: pcells/template.py doc/write_template.py
 # the measured table of each datasheet is written from this run.
 datasheets: all
 	rm -rf build/datasheet
-	signoff sim $(CONFIG) bias nfit buf buf_timing --at iss=10n,100n --out build/datasheet
+	signoff sim $(CONFIG) nfit --out build/datasheet/nfit
+	signoff sim $(CONFIG) bias buf buf_timing --at iss=10n,100n --out build/datasheet/iss
 	@mkdir -p build/doc
-	for cell in $(TABLED); do \
-	    $(PYTHON) characterise/datasheet.py $$cell build/datasheet -o build/doc/$${cell}_table.rst || exit 1; \
-	done
+	$(PYTHON) characterise/datasheet.py stscl_nfit build/datasheet/nfit -o build/doc/stscl_nfit_table.rst
+	$(PYTHON) characterise/datasheet.py stscl_bias build/datasheet/iss -o build/doc/stscl_bias_table.rst
+	$(PYTHON) characterise/datasheet.py stscl_buf build/datasheet/iss -o build/doc/stscl_buf_table.rst
 
 # ---------------------------------------------------------------- views ---
 
