@@ -399,7 +399,7 @@ MODEL_HIGH = 1.4
 
 def real_run_figures():
     found = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run_log.txt", "post_log.txt"):
         found |= {key.lower(): float(value) for key, value in
                   re.findall(r"(?m)^(\w+)\s*=\s*([-+\d.eE]+)\s*$", (REAL_RUN / name).read_text())}
     return found
