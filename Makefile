@@ -4,9 +4,10 @@
 
 PYTHON  ?= python3
 CELLS   := stscl_nfit stscl_buf stscl_bias
+ARRAYS  := stscl_buf_stack2 stscl_buf_row2
 CONFIG  := signoff/stscl.toml
 
-GDS     := $(CELLS:%=build/gds/%.gds)
+GDS     := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 SOURCES := $(wildcard pcells/*.py)
 
