@@ -13,7 +13,8 @@ block LEF written from its layout and a datasheet.
 | command | what it does |
 |---|---|
 | `make` | builds every cell's GDS, LEF and the template document under build/ |
-| `make views` | copies the built LEF files and the template document into the committed lef/ and doc/ (the only target that writes them) |
+| `make datasheets` | runs every bench with `signoff sim` on the extracted netlists and writes each cell's measured table under build/doc/ |
+| `make views` | copies the built LEF files, the template document and the measured tables into lef/, doc/ and cells/CELL/measured.rst (the only target that writes them) |
 | `make test` | runs pytest and then `signoff run signoff/stscl.toml` |
 | `make extract` | writes the extracted netlists with `signoff extract` |
 
@@ -41,7 +42,7 @@ package was served by its registry, so nothing was replaced.
 | cells/CELL/ | CELL.cdl, CELL.v and datasheet.rst |
 | lef/ | committed block LEF of every cell, written by flow/write_lef.py |
 | benches/ | ngspice decks of the specification's benches |
-| characterise/ | the nn fit and the swing measurement |
+| characterise/ | the nn fit, swing, bias and timing measurements and the datasheet table writer |
 | flow/ | the LEF writer |
 | signoff/ | stscl.toml, the locked stscl.limits.toml and the pending list |
 | tests/ | pytest; tests/cases/ holds own inputs |
