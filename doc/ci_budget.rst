@@ -23,14 +23,15 @@ run                                     cores     seconds
 --------------------------
 
 Each sign-off check's time is the one that ``signoff run`` printed in the
-2-core run above. pytest holds 272 tests, of which the ngspice tests of the
+2-core run above; pip and ``make all`` were timed again apart on two cores
+after it. pytest holds 272 tests, of which the ngspice tests of the
 nn fit, swing and timing benches take most of the time.
 
 ======================================  =======
 step                                    seconds
 ======================================  =======
-pip install (packages present)          2
-make all (5 GDS, 3 LEF, template)       6
+pip install (packages present)          1.3
+make all (5 GDS, 3 LEF, template)       3.5
 pytest                                  33
 signoff: lock, lef, rebuilt, original   0
 signoff: lvs                            2
