@@ -44,13 +44,24 @@ def build(cell):
     return layout, top
 
 
+class Declaration(db.PCellDeclarationHelper):
+    """A fixed library cell as a PCell; it has no parameters."""
+
+    def __init__(self, cell):
+        super().__init__()
+        self.name = cell
+
+    def display_text_impl(self):
+        return self.name
+
+    def produce_impl(self):
+        module(self.name).draw(self.layout, self.cell)
+
+
 class Library(db.Library):
     def __init__(self):
         super().__init__()
         self.description = "STSCL cells for SG13G2"
         for cell in CELLS:
-            declaration = [value for name, value in vars(module(cell)).items()
-                           if isinstance(value, type) and issubclass(value, db.PCellDeclarationHelper)
-                           and value is not db.PCellDeclarationHelper]
-            self.layout().register_pcell(cell, declaration[0]())
+            self.layout().register_pcell(cell, Declaration(cell))
         self.register(LIBRARY)

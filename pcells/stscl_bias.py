@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # stscl_bias.py                    bias generator PCell
 # ----------------------------------------------------------------------------
-import klayout.db as db
-
 import template
 from draw import Canvas
 from rows import Device, Rows, WELL_MARGIN, WELL_SPACE
@@ -130,13 +128,3 @@ def draw(layout, cell):
         tap += TAP_STEP
     return width
 
-
-class Bias(db.PCellDeclarationHelper):
-    def __init__(self):
-        super().__init__()
-
-    def display_text_impl(self):
-        return NAME
-
-    def produce_impl(self):
-        draw(self.layout, self.cell)

@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # stscl_buf.py                     STSCL buffer PCell, Y = A
 # ----------------------------------------------------------------------------
-import klayout.db as db
-
 import template
 from draw import Canvas
 
@@ -105,13 +103,3 @@ def draw(layout, cell):
     canvas.device("ptap1", 4.5, 0.12, w="0.78u", l="0.78u")
     return width
 
-
-class Buf(db.PCellDeclarationHelper):
-    def __init__(self):
-        super().__init__()
-
-    def display_text_impl(self):
-        return NAME
-
-    def produce_impl(self):
-        draw(self.layout, self.cell)

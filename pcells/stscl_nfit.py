@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # stscl_nfit.py                    test NMOS for the subthreshold slope fit
 # ----------------------------------------------------------------------------
-import klayout.db as db
-
 import template
 from draw import Canvas
 
@@ -42,13 +40,3 @@ def draw(layout, cell):
     tap = canvas.device("ptap1", 0.6, 0.12, w="0.78u", l="0.78u")
     return width
 
-
-class Nfit(db.PCellDeclarationHelper):
-    def __init__(self):
-        super().__init__()
-
-    def display_text_impl(self):
-        return NAME
-
-    def produce_impl(self):
-        draw(self.layout, self.cell)
