@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
 # stscl_bias.py                    bias generator PCell
 # ----------------------------------------------------------------------------
-import template
-from draw import Canvas
-from rows import Device, Rows, WELL_MARGIN, WELL_SPACE
+import rowcell
+from rowcell import Geometry
+from rows import Device
 
 NAME = "stscl_bias"
 
@@ -52,79 +52,9 @@ PMOS_LOADS = [
 
 # ------------------------------------------------------------- geometry ---
 
-NMOS_Y       = 2.00           # NMOS Activ bottom
-PMOS_TOP     = 2.00           # PMOS Activ top, below the cell top
-CHANNEL      = (4.20, 12.60)  # lowest and highest track
-FIRST_X      = 1.30           # devices may sit under the tracks; their stubs may not
-GAP          = 0.60
-TAP_STEP     = 12.0           # ptap pitch along the VSS strap, for LU.b
-WELL_TAP_STEP = 15.0          # n-tap pitch in the VDD well, for LU.a
-TAP_CLEAR    = 1.2            # n-tap centre to the next device
+GEOMETRY = Geometry(nmos_y=2.00, pmos_top=2.00, channel=(4.20, 12.60))
 
 
 def draw(layout, cell):
-    canvas = Canvas(layout, cell)
-    width = canvas.frame(NAME)
-    height = template.cell_height(NAME)
-    reserved = {c for _, c in template.TRACKS}
-    reserved |= {c for c, _ in template.CELLS[NAME]["pins"].values()}
-    rows = Rows(canvas, width, height, NMOS_Y, height - PMOS_TOP, CHANNEL, reserved=reserved)
-
-    # NMOS row
-    x = FIRST_X
-    for device in NMOS:
-        x = rows.place(device, x) + GAP
-
-    # PMOS row: VDD well, then one well for each load
-    # The well's n-taps sit between devices, at most WELL_TAP_STEP apart (LU.a).
-    x = FIRST_X
-    well_left = x - WELL_MARGIN - 0.6
-    top = height - template.STRAP_INSET - template.STRAP_WIDTH - 0.05
-    tap_y = height - PMOS_TOP - 0.2
-    last_tap = -WELL_TAP_STEP
-    lowest = height
-    for device in PMOS_VDD:
-        if x - last_tap > WELL_TAP_STEP - 6.0:
-            canvas.ntap(x, tap_y, well=False)
-            canvas.wire("Metal1", [(x, tap_y), (x, height - 0.33)])
-            last_tap = x
-            x += TAP_CLEAR
-        x = rows.place(device, x) + GAP
-        lowest = min(lowest, height - PMOS_TOP - device.w / device.ng)
-    well_right = x - GAP + WELL_MARGIN
-    canvas.rect("NWell", well_left, lowest - WELL_MARGIN, well_right, top)
-
-    # gates tied to VDD reach the strap through the channel
-    rows.tie("VDD", well_right - 1.0, top=True)
-
-    x = well_right + WELL_SPACE + WELL_MARGIN + 0.1
-    for device in PMOS_LOADS:
-        left = x
-        right = rows.place(device, x)
-        drain_x, drain_y = device.ports["d"]
-        tap = (right + 0.5, height - PMOS_TOP - 0.2)
-        canvas.ntap(*tap, well=False)
-        canvas.wire("Metal1", [tap, (tap[0], drain_y), (drain_x * template.GRID_X, drain_y)])
-        canvas.rect("NWell", left - WELL_MARGIN, lowest - WELL_MARGIN, tap[0] + 0.42, top)
-        drawn = tap[0] + 0.42
-        x = drawn + WELL_SPACE + WELL_MARGIN + 0.1
-
-    # pins and the bias tracks meet the channel
-    extra = {name: [c] for name, c in template.TRACKS if name in rows.stubs}
-    for pin, (c, y) in template.CELLS[NAME]["pins"].items():
-        canvas.data_pin(NAME, pin)
-        rows.fix(pin, y)
-        extra[pin] = [c]
-    rows.route(extra)
-
-    drawn = max(drawn, rows.width_used())
-    if drawn > width - template.WELL_EDGE_KEEPOUT:
-        raise ValueError(f"{NAME} needs {drawn:.2f} um of its {width:.2f} um width")
-
-    # substrate taps along the VSS strap
-    tap = 0.3
-    while tap < width - 1.0:
-        canvas.device("ptap1", tap, 0.12, w="0.78u", l="0.78u")
-        tap += TAP_STEP
-    return width
-
+    wells = [("VDD", PMOS_VDD)] + [(device.d, [device]) for device in PMOS_LOADS]
+    rowcell.draw(layout, cell, NAME, NMOS, wells, GEOMETRY, vdd_tie=True)

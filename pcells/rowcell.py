@@ -1,0 +1,106 @@
+# ----------------------------------------------------------------------------
+# rowcell.py                       a whole cell from device rows and wells
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass
+
+import template
+from draw import Canvas
+from rows import Rows, WELL_MARGIN, WELL_SPACE
+
+# ------------------------------------------------------------- distances ---
+
+TAP_STEP      = 12.0          # ptap pitch along the VSS strap, for LU.b
+WELL_TAP_STEP = 15.0          # n-tap pitch in a VDD well, for LU.a
+TAP_CLEAR     = 1.2           # n-tap centre to the next device
+TAP_REACH     = 0.5           # last device edge to the n-tap of a signal well
+TAP_HALF      = 0.42          # n-tap centre to its well edge
+TAP_DROP      = 0.2           # n-tap centre below the PMOS Activ top
+
+
+@dataclass
+class Geometry:
+    nmos_y:   float           # NMOS Activ bottom
+    pmos_top: float           # PMOS Activ top, measured down from the cell top
+    channel:  tuple           # lowest and highest track
+    first_x:  float = 1.30    # devices may sit under the tracks; their stubs may not
+    gap:      float = 0.60
+
+
+def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False):
+    """Draw a cell of one NMOS row and one PMOS row of wells, and route it.
+
+    wells lists (net, devices) from left to right; a VDD well gets n-taps
+    to the VDD strap, any other well one n-tap tied to its net's drain bus.
+    With vdd_tie, a channel stub reaches the VDD strap at the end of the
+    first VDD well, for gates tied to VDD.
+    Returns the Rows object, for the caller's checks.
+    """
+    canvas = Canvas(layout, cell)
+    width = canvas.frame(name)
+    height = template.cell_height(name)
+    reserved = {c for _, c in template.TRACKS}
+    reserved |= {c for c, _ in template.CELLS[name]["pins"].values()}
+    pmos_y = height - geometry.pmos_top
+    rows = Rows(canvas, width, height, geometry.nmos_y, pmos_y, geometry.channel, reserved=reserved)
+
+    # NMOS row
+    x = geometry.first_x
+    for device in nmos:
+        x = rows.place(device, x) + geometry.gap
+
+    # PMOS row, one well after another
+    top = height - template.STRAP_INSET - template.STRAP_WIDTH - 0.05
+    tap_y = pmos_y - TAP_DROP
+    lowest = min(pmos_y - d.w / d.ng for _, devices in wells for d in devices) - WELL_MARGIN
+    x = geometry.first_x
+    drawn = 0.0
+    for net, devices in wells:
+        left = x - WELL_MARGIN
+        if net == rows.vdd:
+            left -= 0.6
+            last_tap = -WELL_TAP_STEP
+            for device in devices:
+                if x - last_tap > WELL_TAP_STEP - 6.0:
+                    canvas.ntap(x, tap_y, well=False)
+                    canvas.wire("Metal1", [(x, tap_y), (x, height - 0.33)])
+                    last_tap = x
+                    x += TAP_CLEAR
+                x = rows.place(device, x) + geometry.gap
+            right = x - geometry.gap + WELL_MARGIN
+            if vdd_tie:
+                rows.tie(rows.vdd, right - 1.0, top=True)
+                vdd_tie = False
+        else:
+            for device in devices:
+                end = rows.place(device, x)
+                x = end + geometry.gap
+            owner = [d for d in devices if d.d == net]
+            if not owner:
+                raise ValueError(f"{name}: no device in the {net} well has its drain on {net}")
+            drain_column, drain_y = owner[-1].ports["d"]
+            tap = (end + TAP_REACH, tap_y)
+            canvas.ntap(*tap, well=False)
+            canvas.wire("Metal1", [tap, (tap[0], drain_y), (drain_column * template.GRID_X, drain_y)])
+            right = tap[0] + TAP_HALF
+        canvas.rect("NWell", left, lowest, right, top)
+        drawn = right
+        x = right + WELL_SPACE + WELL_MARGIN + 0.1
+
+    # pins and the bias tracks meet the channel
+    extra = {track: [c] for track, c in template.TRACKS if track in rows.stubs}
+    for pin, (c, y) in template.CELLS[name]["pins"].items():
+        canvas.data_pin(name, pin)
+        rows.fix(pin, y)
+        extra[pin] = [c]
+    rows.route(extra)
+
+    drawn = max(drawn, rows.width_used())
+    if drawn > width - template.WELL_EDGE_KEEPOUT:
+        raise ValueError(f"{name} needs {drawn:.2f} um of its {width:.2f} um width")
+
+    # substrate taps along the VSS strap
+    tap = 0.3
+    while tap < width - 1.0:
+        canvas.device("ptap1", tap, 0.12, w="0.78u", l="0.78u")
+        tap += TAP_STEP
+    return rows
