@@ -15,8 +15,11 @@ VIA1         = 0.19
 VIA1_PAD     = 0.31           # Metal1 around Via1, square for M1.d (0.09 um2)
 M1_WIDTH     = 0.16
 M2_WIDTH     = 0.20
+M3_WIDTH     = 0.20
+VIA2         = 0.19
 TAP_ACTIV    = 0.36
 WELL_OVER_TAP = 0.24          # NWell enclosure of N+ Activ
+PSD_OVER_TAP = 0.05           # pSD enclosure of P+ Activ
 
 
 def um(value):
@@ -96,6 +99,11 @@ class Canvas:
         if m2:
             self.rect("Metal2", x - M2_WIDTH / 2, y - p, x + M2_WIDTH / 2, y + p)
 
+    def via2(self, x, y):
+        """Via2 alone; the Metal2 and Metal3 around it are the caller's."""
+        h = VIA2 / 2
+        self.rect("Via2", x - h, y - h, x + h, y + h)
+
     def poly_contact(self, x, y):
         """GatPoly pad with one Cont and its Metal1 pad, centred at (x, y)."""
         h = POLY_PAD / 2
@@ -114,6 +122,19 @@ class Canvas:
         if well:
             w = a + WELL_OVER_TAP
             self.rect("NWell", x - w, y - w, x + w, y + w)
+
+    def ptap(self, x, y):
+        """P+ substrate tap centred at (x, y), low enough to sit on a strap.
+
+        It is twice as long as high, so that its pSD meets pSD.k (0.25 um2).
+        """
+        a = TAP_ACTIV / 2
+        c = CONT / 2
+        p = a + PSD_OVER_TAP
+        self.rect("Activ", x - 2 * a, y - a, x + 2 * a, y + a)
+        self.rect("pSD", x - 2 * a - PSD_OVER_TAP, y - p, x + 2 * a + PSD_OVER_TAP, y + p)
+        self.rect("Cont", x - c, y - c, x + c, y + c)
+        self.rect("Metal1", x - c - 0.05, y - c - 0.05, x + c + 0.05, y + c + 0.05)
 
     # ---------------------------------------------------------- template ---
 

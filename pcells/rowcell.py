@@ -4,7 +4,7 @@
 from dataclasses import dataclass
 
 import template
-from draw import Canvas
+from draw import TAP_ACTIV, WELL_OVER_TAP, Canvas
 from rows import Rows, WELL_MARGIN, WELL_SPACE
 
 # ------------------------------------------------------------- distances ---
@@ -15,6 +15,7 @@ TAP_CLEAR     = 1.2           # n-tap centre to the next device
 TAP_REACH     = 0.5           # last device edge to the n-tap of a signal well
 TAP_HALF      = 0.42          # n-tap centre to its well edge
 TAP_DROP      = 0.2           # n-tap centre below the PMOS Activ top
+DOGBONE       = 0.30          # Activ height of a PMOS narrower than its contacts
 
 
 @dataclass
@@ -26,13 +27,15 @@ class Geometry:
     gap:      float = 0.60
 
 
-def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False):
+def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upper=()):
     """Draw a cell of one NMOS row and one PMOS row of wells, and route it.
 
-    wells lists (net, devices) from left to right; a VDD well gets n-taps
-    to the VDD strap, any other well one n-tap tied to its net's drain bus.
+    wells lists (net, devices) or (net, devices, x) from left to right, x
+    being the least left edge of the well's first device; a VDD well gets
+    n-taps to the VDD strap, any other well one n-tap tied to its net's drain
+    bus.
     With vdd_tie, a channel stub reaches the VDD strap at the end of the
-    first VDD well, for gates tied to VDD.
+    first VDD well, for gates tied to VDD. Nets in upper run on Metal3.
     Returns the Rows object, for the caller's checks.
     """
     canvas = Canvas(layout, cell)
@@ -51,10 +54,13 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False):
     # PMOS row, one well after another
     top = height - template.STRAP_INSET - template.STRAP_WIDTH - 0.05
     tap_y = pmos_y - TAP_DROP
-    lowest = min(pmos_y - d.w / d.ng for _, devices in wells for d in devices) - WELL_MARGIN
+    lowest = min([pmos_y - max(d.w / d.ng, DOGBONE) - WELL_MARGIN for _, devices, *_ in wells for d in devices]
+                 + [tap_y - TAP_ACTIV / 2 - WELL_OVER_TAP])
     x = geometry.first_x
     drawn = 0.0
-    for net, devices in wells:
+    for net, devices, *start in wells:
+        if start:
+            x = max(x, start[0])
         left = x - WELL_MARGIN
         if net == rows.vdd:
             left -= 0.6
@@ -86,21 +92,31 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False):
         drawn = right
         x = right + WELL_SPACE + WELL_MARGIN + 0.1
 
-    # pins and the bias tracks meet the channel
+    # Pins in the channel fix their net's track; a pin at the top or bottom
+    # edge reaches its net's track by a Metal2 stub in its own column.
     extra = {track: [c] for track, c in template.TRACKS if track in rows.stubs}
+    low, high = geometry.channel
     for pin, (c, y) in template.CELLS[name]["pins"].items():
-        canvas.data_pin(name, pin)
-        rows.fix(pin, y)
-        extra[pin] = [c]
-    rows.route(extra)
+        if low <= y <= high:
+            if pin in upper:
+                canvas.label("Metal2", pin, *template.pin_box(name, pin))
+            else:
+                canvas.data_pin(name, pin)
+            rows.fix(pin, y)
+            extra[pin] = [c]
+        else:
+            canvas.label("Metal2", pin, *template.pin_box(name, pin))
+            rows.stubs.setdefault(pin, []).append((c, y))
+    rows.route(extra, upper)
 
     drawn = max(drawn, rows.width_used())
     if drawn > width - template.WELL_EDGE_KEEPOUT:
         raise ValueError(f"{name} needs {drawn:.2f} um of its {width:.2f} um width")
 
-    # substrate taps along the VSS strap
-    tap = 0.3
-    while tap < width - 1.0:
-        canvas.device("ptap1", tap, 0.12, w="0.78u", l="0.78u")
+    # Substrate taps sit on the VSS strap itself, clear of the source buses.
+    strap_y = template.STRAP_INSET + template.STRAP_WIDTH / 2
+    tap = 0.7
+    while tap < width - 0.7:
+        canvas.ptap(tap, strap_y)
         tap += TAP_STEP
     return rows

@@ -13,7 +13,7 @@ import math
 from dataclasses import dataclass, field
 
 import template
-from draw import M2_WIDTH, POLY_PAD, VIA1_PAD, Canvas
+from draw import M2_WIDTH, M3_WIDTH, POLY_PAD, VIA1_PAD, Canvas
 
 # ------------------------------------------------------------- distances ---
 
@@ -216,17 +216,19 @@ class Rows:
         """Route net on the track at y, for a pin drawn there."""
         self.fixed[net] = y
 
-    def route(self, extra=None):
+    def route(self, extra=None, upper=()):
         """Assign tracks and draw tracks, vias and stubs.
 
         extra maps a net to columns that its track must reach without a stub
-        (bias tracks and data pins that meet the track there). Tracks are
-        filled from the bottom, left edge first; where a column carries a
-        stub from below (net a) and one from above (net b), a must lie at
-        least two tracks under b so that the two stubs keep M2.b.
+        (bias tracks and data pins that meet the track there). Nets named in
+        upper run on Metal3 tracks over the Metal1 ones, on the same grid.
+        Tracks are filled from the bottom, left edge first; where a column
+        carries a stub from below (net a) and one from above (net b), a must
+        lie at least two tracks under b so that the two stubs keep M2.b.
         """
         canvas = self.canvas
         extra = extra or {}
+        upper = set(upper)
         spans, below = {}, {}
         for net, points in self.stubs.items():
             columns = [c for c, _ in points] + list(extra.get(net, ()))
@@ -249,13 +251,13 @@ class Rows:
 
         count = int(round((highest - lowest) / TRACK_PITCH)) + 1
         index = {}
-        ends = [[] for _ in range(count)]
+        ends = {layer: [[] for _ in range(count)] for layer in (False, True)}
         for net, y in self.fixed.items():
             t = int(round((y - lowest) / TRACK_PITCH))
             if abs(lowest + t * TRACK_PITCH - y) > 1e-6:
                 raise ValueError(f"{net} is fixed off the track grid at {y}")
             index[net] = t
-            ends[t].append(spans[net])
+            ends[net in upper][t].append(spans[net])
         order = sorted((n for n in spans if n not in index), key=lambda n: (spans[n][0], n))
         for t in range(count):
             for net in order:
@@ -263,10 +265,12 @@ class Rows:
                     continue
                 if any(a not in index or index[a] > t - 2 for a in below.get(net, ())):
                     continue
+                if self.beside_complement(net, t, index, spans, upper):
+                    continue
                 left, right = spans[net]
-                if all(right < a - 1 or left > b + 1 for a, b in ends[t]):
+                if all(right < a - 1 or left > b + 1 for a, b in ends[net in upper][t]):
                     index[net] = t
-                    ends[t].append((left, right))
+                    ends[net in upper][t].append((left, right))
         missing = [n for n in spans if n not in index]
         if missing:
             raise ValueError(f"the channel has no track for {', '.join(sorted(missing))}")
@@ -278,6 +282,9 @@ class Rows:
 
         half = VIA1_PAD / 2
         for net, y in placed.items():
+            if net in upper:
+                self.draw_upper(net, y, spans[net], extra.get(net, ()))
+                continue
             left, right = spans[net]
             if left != right:
                 canvas.wire("Metal1", [(left * template.GRID_X, y), (right * template.GRID_X, y)])
@@ -295,3 +302,32 @@ class Rows:
                 if b - a == 1:
                     canvas.rect("Metal1", a * template.GRID_X, y - half, b * template.GRID_X, y + half)
         return placed
+
+    @staticmethod
+    def beside_complement(net, t, index, spans, upper):
+        """Whether the net's complement runs alongside on the next track.
+
+        The two halves of a differential pair swing in opposite senses, so
+        their coupling counts twice; they are kept a track apart.
+        """
+        other = net[:-2] if net.endswith("_N") else net + "_N"
+        if other not in index or (other in upper) != (net in upper):
+            return False
+        if abs(index[other] - t) != 1:
+            return False
+        (a, b), (c, d) = spans[net], spans[other]
+        return not (b < c or d < a)
+
+    def draw_upper(self, net, y, span, extra):
+        """A Metal3 track with Via2 at each stub and extra column."""
+        canvas = self.canvas
+        left, right = span
+        canvas.rect("Metal3", left * template.GRID_X - STUB_END, y - M3_WIDTH / 2,
+                    right * template.GRID_X + STUB_END, y + M3_WIDTH / 2)
+        for c, terminal_y in self.stubs[net]:
+            x = c * template.GRID_X
+            canvas.via2(x, y)
+            low, high = sorted((terminal_y, y))
+            canvas.rect("Metal2", x - M2_WIDTH / 2, low - STUB_END, x + M2_WIDTH / 2, high + STUB_END)
+        for c in extra:
+            canvas.via2(c * template.GRID_X, y)

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# keep.py                          keeper held swing over 4*nn*UT
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from characterise.bias import LOG_FILE                                              # noqa: E402
+from characterise.fa import analysis_rows, read_counted, read_counted_sweep        # noqa: E402
+from characterise.nfit import SWEEP_FILE, MeasurementError, corner_number, fit_slope  # noqa: E402
+from characterise.swing import swing_ratio                                         # noqa: E402
+
+# -------------------------------------------------------------- constants ---
+
+WAVE_FILE     = "keep_wave.txt"
+WAVE_NAMES    = ("time", "v(qhi)", "v(qhi_n)", "v(qlo)", "v(qlo_n)")
+ANALYSES      = (WAVE_FILE, SWEEP_FILE)
+
+HOLD_TIME     = 100e-6             # s
+TIME_SLACK    = 1e-6               # of the hold time
+
+
+@dataclass
+class Keeper:
+    name:   str
+    high:   bool                   # the state that the deck forces on Q
+    start:  float                  # V, Q - Q_N in that sense at time 0
+    held:   float                  # V, the same after the hold time
+
+
+# ------------------------------------------------------------------ input ---
+
+def read_wave(path, rows):
+    table = read_counted(path, WAVE_NAMES, rows)
+    if len(table) < 2:
+        raise MeasurementError(f"{path}: {len(table)} time points")
+    time = table[:, 0]
+    if time[0] != 0:
+        raise MeasurementError(f"{path}: the time column starts at {time[0]:.6g} s, not at 0")
+    if np.any(np.diff(time) <= 0):
+        where = int(np.argmax(np.diff(time) <= 0)) + 1
+        raise MeasurementError(f"{path}: the time column does not rise at row {where + 1}")
+    if time[-1] < HOLD_TIME * (1 - TIME_SLACK):
+        raise MeasurementError(f"{path}: the run ends at {time[-1] * 1e6:.6g} us, "
+                               f"before the hold time of {HOLD_TIME * 1e6:g} us")
+    return table
+
+
+# ---------------------------------------------------------------- figures ---
+
+def keepers(table):
+    """Both keepers, each with its swing in the sense that the deck forces at the start."""
+    time = table[:, 0]
+    found = []
+    for name, high, true, complement in (("Q high", True, 1, 2), ("Q low", False, 3, 4)):
+        difference = table[:, true] - table[:, complement]
+        if not high:
+            difference = -difference
+        held = float(np.interp(HOLD_TIME, time, difference))
+        found.append(Keeper(name, high, float(difference[0]), held))
+
+    for keeper in found:
+        if not keeper.start > 0:
+            raise MeasurementError(f"the keeper set to {keeper.name} starts at {keeper.start * 1e3:.2f} mV in "
+                                   f"that sense, so its forced state did not take")
+    return found
+
+
+def least_held(found):
+    return min(found, key=lambda keeper: keeper.held)
+
+
+# ------------------------------------------------------------------- main ---
+
+def main():
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasurementError("SIGNOFF_DIR is not set")
+        folder = Path(folder)
+        temp  = corner_number("SIGNOFF_TEMP")
+        vdd   = corner_number("SIGNOFF_VDD")
+        rows  = analysis_rows(folder / LOG_FILE, ANALYSES)
+        found = keepers(read_wave(folder / WAVE_FILE, rows[WAVE_FILE]))
+        fit   = fit_slope(*read_counted_sweep(folder / SWEEP_FILE, vdd, rows[SWEEP_FILE]), temp)
+    except MeasurementError as error:
+        print(f"keep.py: {error}", file=sys.stderr)
+        return 1
+
+    for keeper in found:
+        print(f"keeper {keeper.name}: {keeper.start * 1e3:.2f} mV at the start, "
+              f"{keeper.held * 1e3:.2f} mV after {HOLD_TIME * 1e6:g} us")
+    least = least_held(found)
+    print(f"hold_ratio = {swing_ratio(least.held, fit.nn, temp):.4f}")
+    print(f"held_mV_q_high = {found[0].held * 1e3:.2f}")
+    print(f"held_mV_q_low = {found[1].held * 1e3:.2f}")
+    print(f"nn = {fit.nn:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
