@@ -51,12 +51,23 @@ the test or run that covers each one.
      - high
      - A keeper at ISS/100 against loads sized for ISS cannot hold the swing.
      - Full keeper latch with its own loads at VBPL.
-     - Not built yet: stscl_keep and the hold bench.
+     - stscl_keep and the keepers of stscl_fa are full latches at ISS/100
+       with loads at VBPL. In ``signoff run`` on the extracted netlists the
+       keep bench held 1.52 times 4·nn·UT at ss and 10 nA (keep_hold) and the
+       hold bench held 1.47 times the bound after 100 us at ss and 10 nA
+       (fa_hold), the least of both polarities of S and CO.
    * - R6
      - high
      - Off-tail leakage at 125 C exceeds the keeper current.
      - Leakage budget of ISS_L/4 at ss; long or stacked tail switch.
-     - Not built yet: the hold bench at ss.
+     - The hold bench at ss drives the inputs to the opposite state during
+       the hold (fa_hold, above). A 150 nm by 130 nm tail switch leaked
+       15 pA at ss and 125 C in a schematic run, under the 25 pA budget; a
+       long switch leaked more, because a longer lv NMOS has a lower
+       threshold here. Output switches on CK were added between the trees
+       and the outputs, because charge sharing from the floating tree flipped
+       the held carry at ss with the tail switch alone (second review,
+       case 4).
    * - R7
      - high
      - An NMOS pair with a PMOS mirror load cannot pull the converter output
@@ -153,11 +164,13 @@ the reason of the matching row of signoff/pending.
      - At ss and ISS = 10 nA the allowed leakages leave a held swing of about
        0.15 V against 0.19 V, and the ISS/10 keeper fallback breaks
        bias_keeper.
-     - not built yet
-     - The keeper and the clocked full adder come with stscl_fa. The leakage
-       of the off tail, the cut loads and the tree must be budgeted together
-       at ss, and the hold bench at ss with the inputs driven opposite decides
-       it. The rule stands in the reason of fa_hold.
+     - held for the plan; fixed
+     - Schematic runs of the hold bench at ss and 10 nA flipped the held
+       carry with only the tail switched, and a stack of two tail switches
+       held 0.96 times the bound. stscl_fa therefore carries NMOS output
+       switches on CK between each tree and its outputs, which cut the tree
+       and the tail from the outputs in hold, and the ISS/10 keeper is not
+       needed. On the extracted netlists fa_hold is 1.47 at ss and 10 nA.
    * - 5
      - The starved output inverter of the converter moves the crowbar current
        into the register's D input.

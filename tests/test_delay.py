@@ -497,12 +497,12 @@ HAND_SOURCES = {"CO": ["X18", "X44"], "CO_N": ["X12", "X7"]}
 JUNCTION   = {"sg13_lv_nmos": (0.97636e-3, 2.5279e-11, 3e-11),       # F/m2, F/m, F/m at tt
               "sg13_lv_pmos": (0.86306e-3, 3.1915e-11, 2.7474e-11)}
 
-# The model's CL leaves out the keeper gate and the junctions, which are 4%
-# of the hand sum here. The measured carry delay is about 1.3 times
-# ln2*VSW*CL/ISS. In a schematic probe with an ideal step on CI the rising
-# output took twice as long as the falling one to reach its midpoint, which
-# the single-pole model does not describe. These bounds hold both ratios and
-# fail a factor of 2 either way.
+# The model's CL leaves out the keeper gate and the junctions, 4 to 5% of
+# the hand sum here. The measured carry delay is about 1.3 times
+# ln2*VSW*CL/ISS with the hand sum. In a schematic probe with an ideal step
+# on CI the rising output took twice as long as the falling one to reach its
+# midpoint, which a single pole does not describe. These bounds hold both
+# ratios and fail a factor of 2 either way.
 LOAD_LOW   = 0.9
 MODEL_LOW  = 1.0
 MODEL_HIGH = 1.8
@@ -547,13 +547,22 @@ def test_hand_lists_are_whole():
     for net, load_input in (("CO", "CI"), ("CO_N", "CI_N")):
         touching = {name for name, words in adder.items() if name[0] == "C" and {net, load_input} & set(words[1:3])}
         assert set(HAND_WIRING[net]) == touching, net
-        devices = {name for name, words in adder.items() if name[0] == "X" and net in words[1:5]}
-        assert set(HAND_GATES[net]) - devices == {name for name in HAND_GATES[net] if adder[name][2] == load_input}
-        assert devices == {name for name in HAND_GATES[net] + HAND_DRAINS[net] + HAND_SOURCES[net]
-                           if adder[name][2] != load_input}
-        assert all(adder[name][2] in (net, load_input) for name in HAND_GATES[net])
+
+        def devices(node):
+            return {name for name, words in adder.items() if name[0] == "X" and node in words[1:5]}
+
+        gates = {node: {name for name in HAND_GATES[net] if adder[name][2] == node} for node in (net, load_input)}
+        assert devices(load_input) == gates[load_input], net
+        assert devices(net) == gates[net] | set(HAND_DRAINS[net] + HAND_SOURCES[net]), net
+        assert gates[net] | gates[load_input] == set(HAND_GATES[net])
         assert all(adder[name][1] == net for name in HAND_DRAINS[net])
         assert all(adder[name][1] == adder[name][4] == net for name in HAND_SOURCES[net])
+
+
+def test_hand_sum_by_numbers():
+    # wiring 35.40 and 29.28 fF, three gates of 1.00 fF and four junctions of 0.63 fF in all on each
+    assert hand_load("CO") == pytest.approx(39.03e-15, rel=1e-3)
+    assert hand_load("CO_N") == pytest.approx(32.91e-15, rel=1e-3)
 
 
 def test_model_load_against_hand_sum():
@@ -577,5 +586,5 @@ def test_delay_against_hand_model():
     load = (hand_load("CO") + hand_load("CO_N")) / 2
     hand = math.log(2) * measured["swing"] * load / ISS
     assert MODEL_LOW < measured["carry_delay_ns"] * 1e-9 / hand < MODEL_HIGH
-    assert measured["model_ratio"] == pytest.approx(
-        measured["carry_delay_ns"] / (math.log(2) * measured["swing"] * measured["cl_ff"] * 1e-15 / ISS) * 1e-9, rel=1e-3)
+    model = math.log(2) * measured["swing"] * measured["cl_ff"] * 1e-15 / ISS
+    assert measured["model_ratio"] == pytest.approx(measured["carry_delay_ns"] * 1e-9 / model, rel=1e-3)
