@@ -13,7 +13,7 @@ SOURCES := $(wildcard pcells/*.py)
 
 export OMP_NUM_THREADS = 1
 
-TABLED  := stscl_bias stscl_nfit stscl_buf
+TABLED  := stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa
 
 .PHONY: all views datasheets test pytest signoff extract clean
 
@@ -36,15 +36,21 @@ build/doc/template.rst: pcells/template.py doc/write_template.py
 # ----------------------------------------------------------- datasheets ---
 
 # Every bench on the extracted netlists at both corners and both currents;
-# the measured table of each datasheet is written from this run.
+# the measured table of each datasheet is written from this run. Bench delay
+# runs at the points of its specification rows, so the run at the deck's own
+# ISS, which alone gives the decade ratio, comes with those at both currents.
 datasheets: all
 	rm -rf build/datasheet
 	signoff sim $(CONFIG) nfit --out build/datasheet/nfit
 	signoff sim $(CONFIG) bias buf buf_timing --at iss=10n,100n --out build/datasheet/iss
+	signoff sim $(CONFIG) keep fa hold --at iss=10n,100n --samples 0 --out build/datasheet/cells
+	signoff sim $(CONFIG) delay --out build/datasheet/delay
 	@mkdir -p build/doc
 	$(PYTHON) characterise/datasheet.py stscl_nfit build/datasheet/nfit -o build/doc/stscl_nfit_table.rst
 	$(PYTHON) characterise/datasheet.py stscl_bias build/datasheet/iss -o build/doc/stscl_bias_table.rst
 	$(PYTHON) characterise/datasheet.py stscl_buf build/datasheet/iss -o build/doc/stscl_buf_table.rst
+	$(PYTHON) characterise/datasheet.py stscl_keep build/datasheet/cells -o build/doc/stscl_keep_table.rst
+	$(PYTHON) characterise/datasheet.py stscl_fa build/datasheet/cells build/datasheet/delay -o build/doc/stscl_fa_table.rst
 
 # ---------------------------------------------------------------- views ---
 

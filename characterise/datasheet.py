@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # datasheet.py                     measured-figure table of a cell's datasheet
 # ----------------------------------------------------------------------------
-# usage: datasheet.py CELL REPORT [-o OUT.rst] [--corners tt,ss]
+# usage: datasheet.py CELL REPORT [REPORT ...] [-o OUT.rst] [--corners tt,ss]
 
 import argparse
 import datetime
@@ -44,6 +44,7 @@ class Column:
     figure:  str
     form:    str
     only:    tuple = ()            # ISS points where it applies; empty for all
+    plain:   bool  = False         # from the run at the deck's own ISS, which signoff did not set
 
 
 @dataclass
@@ -88,6 +89,53 @@ TABLES = {
               "current, swing error is the replica swing against its set point, and settling is the",
               "time for all four bias voltages to come within 2% of their final values after VDD ramps."],
         notes=["Start-up is measured at 10 nA only."]),
+    "stscl_keep": Table(
+        [Column("Held high (mV)", "keep", "held_mv_q_high", "{:.1f}"),
+         Column("Held low (mV)",  "keep", "held_mv_q_low",  "{:.1f}"),
+         Column("Hold ratio",     "keep", "hold_ratio",     "{:.3f}")],
+        per_iss=True,
+        text=["Two keepers are placed with their clocks in hold (CK low, CKB high), their bias from a",
+              "stscl_bias at ISS and nothing else on Q and Q_N. An initial condition sets one keeper with",
+              "Q high and the other with Q low, at VDD and VDD − 0.3 V, and releases both at time zero.",
+              "Held high is Q − Q_N of the first keeper and held low is Q_N − Q of the second, each read",
+              "100 us after the release. Hold ratio is the lesser of the two over 4·nn·UT, with nn fitted",
+              "to the gate sweep of the slope device in the same run and UT the thermal voltage at the",
+              "corner temperature."]),
+    "stscl_fa": Table(
+        [Column("Swing (mV)",       "fa",    "swing_mv",       "{:.1f}"),
+         Column("Swing ratio",      "fa",    "swing_ratio",    "{:.3f}"),
+         Column("Held swing ratio", "hold",  "swing_ratio",    "{:.3f}"),
+         Column("Carry delay (ns)", "delay", "carry_delay_ns", "{:.4g}"),
+         Column("Decade ratio",     "delay", "decade_ratio",   "{:.3f}", only=("10n",), plain=True),
+         Column("CL (fF)",          "delay", "cl_ff",          "{:.2f}"),
+         Column("Model ratio",      "delay", "model_ratio",    "{:.3f}"),
+         Column("Supply ratio",     "delay", "supply_ratio",   "{:.3f}")],
+        per_iss=True,
+        text=["Swing is the least static output swing over the eight input states and both outputs, S and",
+              "CO, with the clock held in evaluation (CK high, CKB low) and the inputs at VDD and",
+              "VDD − 0.3 V. Each output swing is taken in the sense that the logic sets, so an output in",
+              "the wrong sense counts as negative. Swing ratio is that swing over 4·nn·UT, with nn fitted",
+              "to the gate sweep of the slope device in the same run and UT the thermal voltage at the",
+              "corner temperature.",
+              "",
+              "Held swing ratio is measured on two adders, one evaluating A B CI = 1 1 1 and the other",
+              "0 0 0 for 1 us·(10 nA/ISS). The clock then stops in hold, and the inputs are driven to the",
+              "opposite state 100 ns·(10 nA/ISS) later. Each output is read in the sense that it evaluated,",
+              "100 us after CK leaves its high level, and the least of the four held swings (S and CO of",
+              "both adders) is divided by 4·nn·UT.",
+              "",
+              "Carry delay is measured with the clock held in evaluation, A high and B low, so CO follows",
+              "CI. CI is driven by a stscl_buf and CO drives the CI input of a second stscl_fa. The delay",
+              "runs from the differential zero crossing of CI to that of CO and is the mean of the rising",
+              "and the falling edge, leaving out the first edge, which starts from the operating point.",
+              "Supply ratio is the carry delay at a supply of 0.8 V over that at the corner supply, at the",
+              "same ISS. Decade ratio is the carry delay at 10 nA over that at 100 nA at the corner supply,",
+              "both taken from the run at the bench's own ISS of 10 nA. Model ratio is the carry delay over",
+              "ln2·VSW·CL/ISS, with VSW the mean settled swing of CO, read at 90% of each half-period, and",
+              "CL the mean capacitance of CO and CO_N. CL adds the extracted wiring of the adder on CO and",
+              "of the second adder on CI, with a capacitor to the complement net counted twice, and the",
+              "gate area of the second adder on CI times Cox from the corner's model file."],
+        notes=["The decade ratio is measured at 10 nA only."]),
 }
 
 
@@ -100,6 +148,11 @@ class Run:
     temp:    float
     iss:     float
     figures: dict
+
+    @property
+    def plain(self):
+        """A run at the corner as it stands, with no condition changed and no mismatch sample."""
+        return self.folder.name == self.corner
 
 
 # ------------------------------------------------------------------ input ---
@@ -179,17 +232,24 @@ def read_run(folder):
     return Run(folder.parent.name, folder, title[1], float(title[2]), float(title[3]), iss, figures)
 
 
-def read_runs(folder, benches):
-    spec = folder / "spec"
-    if not spec.is_dir():
-        raise DatasheetError(f"{spec}: no such folder")
+def read_runs(folders, benches):
+    """The runs of each bench, all from the one folder that holds it."""
+    specs = [folder / "spec" for folder in folders]
+    for spec in specs:
+        if not spec.is_dir():
+            raise DatasheetError(f"{spec}: no such folder")
     runs = []
     for bench in sorted(benches):
-        found = sorted((spec / bench).glob("*/run.sp"))
-        if not found:
-            raise DatasheetError(f"{spec}: bench {bench} has no run here. signoff run simulates only the benches "
-                                 f"that a specification row uses, and signoff sim only those that it is given")
-        runs += [read_run(path.parent) for path in found]
+        holding = [sorted((spec / bench).glob("*/run.sp")) for spec in specs]
+        holding = [found for found in holding if found]
+        if not holding:
+            raise DatasheetError(f"{listed(map(str, specs))}: bench {bench} has no run here. signoff run simulates "
+                                 f"only the benches that a specification row uses, and signoff sim only those "
+                                 f"that it is given")
+        if len(holding) > 1:
+            places = listed(str(found[0].parents[2]) for found in holding)
+            raise DatasheetError(f"bench {bench} has runs in {places}, and the table takes each bench from one")
+        runs += [read_run(path.parent) for path in holding[0]]
     return runs
 
 
@@ -216,11 +276,16 @@ def default_corners():
 
 # ------------------------------------------------------------------ table ---
 
-def pick(runs, bench, corner, iss):
-    """The one run of a bench at a corner and, where given, a tail current."""
+def pick(runs, bench, corner, iss, plain=False):
+    """The one run of a bench at a corner and, where given, a tail current.
+
+    A run at a tail current that signoff set is never taken for one at the
+    deck's own current, nor the other way round, although both name the same ISS.
+    """
     chosen = [run for run in runs if run.bench == bench and run.corner == corner
-              and (iss is None or run.iss is not None and math.isclose(run.iss, iss, rel_tol=1e-6))]
-    where = f"{corner}" + (f" iss={iss:g}" if iss is not None else "")
+              and (iss is None or run.iss is not None and math.isclose(run.iss, iss, rel_tol=1e-6))
+              and (run.plain if plain else iss is None or not run.plain)]
+    where = f"{corner}" + (f" iss={iss:g}" if iss is not None else "") + (" with the deck's own ISS" if plain else "")
     if not chosen:
         raise DatasheetError(f"bench {bench} has no run at {where}")
     if len({(run.vdd, run.temp) for run in chosen}) > 1 or iss is not None and len(chosen) > 1:
@@ -253,6 +318,11 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
+def caption_words(heading):
+    """The heading without its unit, in lower case except for a word in capitals."""
+    return " ".join(word if word.isupper() else word.lower() for word in heading.split(" (")[0].split())
+
+
 def rst_table(header, rows):
     widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
@@ -260,12 +330,12 @@ def rst_table(header, rows):
     return [rule, line(header), rule, *map(line, rows), rule]
 
 
-def write(cell, report, corners):
+def write(cell, reports, corners):
     if cell not in TABLES:
         raise DatasheetError(f"no table is defined for {cell}; there are {', '.join(TABLES)}")
     table = TABLES[cell]
-    folder, words, date = read_report(report)
-    runs = read_runs(folder, {column.bench for column in table.columns})
+    sources = [read_report(report) for report in reports]
+    runs = read_runs([folder for folder, _, _ in sources], {column.bench for column in table.columns})
 
     rows, used = [], []
     for corner in corners:
@@ -276,22 +346,30 @@ def write(cell, report, corners):
                 if column.only and point not in column.only:
                     cells.append("--")
                     continue
-                chosen = pick(runs, column.bench, corner, iss)
+                chosen = pick(runs, column.bench, corner, iss, column.plain)
                 used += chosen
                 cells.append(column.form.format(figure(chosen, column)))
             rows.append(cells)
 
     header = ["Corner"] + (["ISS (nA)"] if table.per_iss else []) + [column.heading for column in table.columns]
-    plain = netlists(used)
-    place = shown(folder)
-    date = date or max(file_date(run.folder / "run.log") for run in used)
+    schematic = netlists(used)
+    named = []
+    for folder, words, date in sources:
+        taken = [run for run in used if run.folder.is_relative_to(folder)]
+        if not taken:
+            raise DatasheetError(f"{folder}: the table takes no figure from this folder")
+        date = date or max(file_date(run.folder / "run.log") for run in taken)
+        named.append(f"{words}, in {shown(folder)} on {date}")
+    place = listed(shown(folder) for folder, _, _ in sources)
     benches = {}
     for column in table.columns:
-        benches.setdefault(column.bench, []).append(column.heading.split(" (")[0].lower())
-    made = ", and ".join(f"bench {bench} gives {listed(names)}" for bench, names in benches.items())
-    sources = "on extracted netlists" + (f" except {listed(plain)}, simulated from the schematic" if plain else "")
-    caption = (f"{cell} measured by {words}, in {place} on {date}. "
-               f"B{made[1:]}, {sources}.")
+        benches.setdefault(column.bench, []).append(caption_words(column.heading))
+    made = [f"bench {bench} gives {listed(names)}" for bench, names in benches.items()]
+    made = ", ".join(made[:-1]) + ", and " + made[-1] if len(made) > 1 else made[0]
+    netlist = "on extracted netlists" + (f" except {listed(schematic)}, simulated from the schematic"
+                                         if schematic else "")
+    caption = (f"{cell} measured by {', and by '.join(named)}. "
+               f"B{made[1:]}, {netlist}.")
 
     lines = [f".. Generated by characterise/datasheet.py from {place}; do not edit.", ""]
     lines += table.text + [""]
@@ -308,14 +386,15 @@ def write(cell, report, corners):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="measured-figure table of a cell's datasheet")
     parser.add_argument("cell")
-    parser.add_argument("report", help="report.json of a signoff run, or the output folder of a signoff sim; "
-                                        "the figures are read from the run folders under its spec/")
+    parser.add_argument("reports", nargs="+", metavar="report",
+                        help="report.json of a signoff run, or the output folder of a signoff sim; the figures "
+                             "are read from the run folders under its spec/, each bench from the one that holds it")
     parser.add_argument("-o", "--output", help="the .rst file to write; standard output if left out")
     parser.add_argument("--corners", help="corner names with commas between them; default: the specification's")
     args = parser.parse_args(argv)
     try:
         corners = args.corners.split(",") if args.corners else default_corners()
-        text = write(args.cell, args.report, corners)
+        text = write(args.cell, args.reports, corners)
     except (DatasheetError, MeasurementError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1

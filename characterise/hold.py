@@ -12,11 +12,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from characterise.bias import LOG_FILE                                              # noqa: E402
-from characterise.fa import (OUTPUTS, analysis_rows, logic, read_counted,          # noqa: E402
-                             read_counted_sweep, sensed)
+from characterise.bias import LOG_FILE, current_setting                            # noqa: E402
+from characterise.delay import DECK_FILE, deck_lines                               # noqa: E402
+from characterise.fa import (INPUTS, OUTPUTS, analysis_rows, input_bit, logic,     # noqa: E402
+                             read_counted, read_counted_sweep, sensed)
 from characterise.nfit import SWEEP_FILE, MeasurementError, corner_number, fit_slope  # noqa: E402
-from characterise.swing import swing_ratio                                         # noqa: E402
+from characterise.swing import INPUT_STEP, LEVEL_SLACK, swing_ratio                # noqa: E402
 from characterise.timing import crossings                                          # noqa: E402
 
 # -------------------------------------------------------------- constants ---
@@ -24,16 +25,35 @@ from characterise.timing import crossings                                       
 WAVE_FILE     = "hold_wave.txt"
 WAVE_NAMES    = ("time", "v(ck)", "v(ckb)",
                  "v(shi)", "v(shi_n)", "v(cohi)", "v(cohi_n)",
-                 "v(slo)", "v(slo_n)", "v(colo)", "v(colo_n)")
+                 "v(slo)", "v(slo_n)", "v(colo)", "v(colo_n)",
+                 "v(up)", "v(dn)", "v(vbn)", "v(vbp)", "v(vbpl)")
 ANALYSES      = (WAVE_FILE, SWEEP_FILE)
+BIAS_LINES    = ("vbn", "vbp", "vbpl")
 
-# The deck evaluates A, B, CI = 1 1 1 in one adder and 0 0 0 in the other,
-# then drives each to the opposite state once the clock has stopped.
+# Each adder is meant to evaluate its state in ADDERS and to hold it against
+# the opposite one. The nets at its pins are read from its instance line in
+# the run's deck, and the bits from the levels of those nets.
 ADDERS        = {"hi": (1, 1, 1), "lo": (0, 0, 0)}
+CELL          = "stscl_fa"
+PINS          = ("a", "a_n", "b", "b_n", "ci", "ci_n", "s", "s_n", "co", "co_n",
+                 "vbp", "vbpl", "vbn", "vbn0", "ck", "ckb", "vdd", "vss")
 
 HOLD_TIME     = 100e-6             # s
 TIME_SLACK    = 1e-6               # of the hold time
 CLOCK_HIGH    = 1e-3               # V, below vdd, while CK is still high
+
+# The inputs must read the opposite state from this share of the hold on,
+# so the held state meets the leakage of the flipped trees for most of it.
+FLIP_SHARE    = 0.1
+
+# The deck evaluates for EVALUATION and the bias window spans the edge by
+# WINDOW_BEFORE and WINDOW_AFTER, all at ISS = SCALE_CURRENT and scaled with
+# SCALE_CURRENT/ISS like the bias loops that settle the lines.
+SCALE_CURRENT = 10e-9              # A
+EVALUATION    = 1e-6               # s
+WINDOW_BEFORE = 1e-6               # s
+WINDOW_AFTER  = 10e-6              # s
+EDGE_SLACK    = 0.01               # of the evaluation time
 
 
 @dataclass
@@ -47,6 +67,18 @@ class Held:
     @property
     def name(self):
         return f"{self.output.upper()} of A B CI = {' '.join(map(str, self.bits))}"
+
+
+@dataclass
+class Step:
+    line:      str
+    before:    float               # V, at the last sample before the edge
+    deviation: float               # V, the largest from before, with its sign
+    time:      float               # s, where it lies
+
+    @property
+    def percent(self):
+        return 100 * abs(self.deviation) / self.before
 
 
 # ------------------------------------------------------------------ input ---
@@ -109,6 +141,118 @@ def least_held(found):
     return min(found, key=lambda one: one.held)
 
 
+# ----------------------------------------------------------------- inputs ---
+
+def deck_pins(path):
+    """{adder: {pin: net}} from the instance lines of the adders in the run's deck."""
+    lines = deck_lines(path)
+    found = {}
+    for adder in ADDERS:
+        placed = [words for words in lines if words[0].lower() == f"x{adder}"]
+        if len(placed) != 1:
+            raise MeasurementError(f"{path}: {len(placed)} instance lines of x{adder}, not one")
+        words = [word.lower() for word in placed[0]]
+        if words[-1] != CELL or len(words) != len(PINS) + 2:
+            raise MeasurementError(f"{path}: x{adder} is not an instance of {CELL} with {len(PINS)} pins")
+        found[adder] = dict(zip(PINS, words[1:-1]))
+    return found
+
+
+def check_pins(pins):
+    """The wave holds the nets at the adders' inputs, and its outputs and bias lines are those of the adders."""
+    for adder, nets in pins.items():
+        for name in INPUTS:
+            for pin in (name, name + "_n"):
+                if f"v({nets[pin]})" not in WAVE_NAMES:
+                    raise MeasurementError(f"{pin.upper()} of x{adder} is on {nets[pin]}, which the wave does not hold")
+        for output in OUTPUTS:
+            for pin, column in ((output, output + adder), (output + "_n", output + adder + "_n")):
+                if nets[pin] != column:
+                    raise MeasurementError(f"{pin.upper()} of x{adder} is on {nets[pin]}, not on {column}")
+        for line in BIAS_LINES:
+            if nets[line] != line:
+                raise MeasurementError(f"{line.upper()} of x{adder} is on {nets[line]}, not on the line {line}")
+
+
+def input_levels(table, nets):
+    """{pin: column} of the levels at the A, B, CI pins of one adder and at their complements."""
+    pins = [pin for name in INPUTS for pin in (name, name + "_n")]
+    return {pin: table[:, WAVE_NAMES.index(f"v({nets[pin]})")] for pin in pins}
+
+
+def state_name(bits):
+    return " ".join(str(bit) for bit in bits)
+
+
+def check_inputs(table, start, end, vdd, pins):
+    """Each adder evaluated its own state and held it against the opposite one.
+
+    Returns the time from which every input reads the opposite state to the end of the hold.
+    """
+    time = table[:, 0]
+    inside = (time > start) & (time <= end)
+    if not inside.any():
+        raise MeasurementError("no time point lies inside the hold")
+    opposite = np.ones(np.count_nonzero(inside), dtype=bool)
+    for adder, bits in ADDERS.items():
+        levels = input_levels(table, pins[adder])
+        at_start = {name: float(np.interp(start, time, column)) for name, column in levels.items()}
+        found = tuple(input_bit(at_start, name, vdd, f"adder {adder} as the hold starts") for name in INPUTS)
+        if found != bits:
+            raise MeasurementError(f"adder {adder} evaluated A B CI = {state_name(found)}, not {state_name(bits)}")
+
+        for name, bit in zip(INPUTS, bits):
+            true, complement = levels[name][inside], levels[name + "_n"][inside]
+            high, low = (complement, true) if bit else (true, complement)
+            opposite &= (np.abs(high - vdd) <= LEVEL_SLACK) & (np.abs(low - (vdd - INPUT_STEP)) <= LEVEL_SLACK)
+
+    if not opposite[-1]:
+        raise MeasurementError(f"the inputs do not read the opposite state at the end of the hold, "
+                               f"{time[inside][-1] * 1e6:.6g} us")
+    late = np.flatnonzero(~opposite)
+    flipped = float(time[inside][late[-1] + 1]) if len(late) else start
+    if flipped > start + FLIP_SHARE * HOLD_TIME:
+        raise MeasurementError(f"the inputs reach the opposite state at {flipped * 1e6:.6g} us, "
+                               f"{(flipped - start) * 1e6:.6g} us into the hold, later than "
+                               f"{FLIP_SHARE * HOLD_TIME * 1e6:g} us")
+    return flipped
+
+
+# ------------------------------------------------------------------- bias ---
+
+def evaluation_scale(start, iss):
+    """SCALE_CURRENT/ISS, once the edge lies where the deck puts it at this ISS."""
+    scale = SCALE_CURRENT / iss
+    if abs(start - EVALUATION * scale) > EDGE_SLACK * EVALUATION * scale:
+        raise MeasurementError(f"the hold starts at {start * 1e6:.6g} us, but the deck evaluates for "
+                               f"{EVALUATION * scale * 1e6:.6g} us at ISS = {iss:.6g} A")
+    return scale
+
+
+def bias_steps(table, start, end, scale):
+    """The largest deviation of each bias line, from its value before the edge, in the window across it."""
+    time = table[:, 0]
+    low, high = max(start - WINDOW_BEFORE * scale, 0.0), start + WINDOW_AFTER * scale
+    if high > end:
+        raise MeasurementError(f"the bias window ends at {high * 1e6:.6g} us, after the hold at {end * 1e6:.6g} us")
+    inside = (time >= low) & (time <= high)
+    steps = []
+    for line in BIAS_LINES:
+        values = table[:, WAVE_NAMES.index(f"v({line})")]
+        before = float(np.interp(start, time, values))
+        if not before > 0:
+            raise MeasurementError(f"{line.upper()} is {before:.6g} V before the edge, not a positive bias")
+        window = np.concatenate([[low], time[inside], [high]])
+        deviation = np.interp(window, time, values) - before
+        worst = int(np.argmax(np.abs(deviation)))
+        steps.append(Step(line, before, float(deviation[worst]), float(window[worst])))
+    return steps
+
+
+def worst_step(steps):
+    return max(steps, key=lambda step: step.percent)
+
+
 # ------------------------------------------------------------------- main ---
 
 def main():
@@ -119,21 +263,34 @@ def main():
         folder = Path(folder)
         temp  = corner_number("SIGNOFF_TEMP")
         vdd   = corner_number("SIGNOFF_VDD")
+        iss   = current_setting()
         rows  = analysis_rows(folder / LOG_FILE, ANALYSES)
-        start, end, found = held_outputs(read_wave(folder / WAVE_FILE, rows[WAVE_FILE]), vdd)
+        table = read_wave(folder / WAVE_FILE, rows[WAVE_FILE])
+        pins  = deck_pins(folder / DECK_FILE)
+        check_pins(pins)
+        start, end, found = held_outputs(table, vdd)
+        flipped = check_inputs(table, start, end, vdd, pins)
+        steps = bias_steps(table, start, end, evaluation_scale(start, iss))
         fit   = fit_slope(*read_counted_sweep(folder / SWEEP_FILE, vdd, rows[SWEEP_FILE]), temp)
     except MeasurementError as error:
         print(f"hold.py: {error}", file=sys.stderr)
         return 1
 
     print(f"hold from {start * 1e6:.4f} us to {end * 1e6:.4f} us")
+    print(f"inputs at the opposite state from {flipped * 1e6:.4f} us")
     for one in found:
         print(f"{one.name}: {one.evaluated * 1e3:.2f} mV as the hold starts, {one.held * 1e3:.2f} mV at its end")
+    for step in steps:
+        print(f"{step.line.upper()}: {step.before:.4f} V before the edge, largest deviation "
+              f"{step.deviation * 1e3:+.3f} mV ({step.percent:.4f}%) at {step.time * 1e6:.4f} us")
     least = least_held(found)
+    worst = worst_step(steps)
     print(f"least held swing: {least.name}")
+    print(f"largest bias step: {worst.line.upper()}")
     print(f"swing_ratio = {swing_ratio(least.held, fit.nn, temp):.4f}")
     print(f"swing_mV = {least.held * 1e3:.2f}")
     print(f"nn = {fit.nn:.4f}")
+    print(f"bias_step_pct = {worst.percent:.4f}")
     return 0
 
 

@@ -46,6 +46,14 @@ def run_folder(tmp_path):
     return unpack("datasheet_run.txt", tmp_path / "stscl")
 
 
+def cells_folder(tmp_path):
+    return unpack("datasheet_cells.txt", tmp_path / "stscl.sim.keep+fa+hold")
+
+
+def delay_folder(tmp_path):
+    return unpack("datasheet_delay.txt", tmp_path / "stscl.sim.delay")
+
+
 def generate(*argv):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, argv)], cwd=ROOT, capture_output=True, text=True)
 
@@ -108,6 +116,40 @@ def test_schematic_cell_named(tmp_path):
     assert "except stscl_bias, simulated from the schematic" in done.stdout
 
 
+def test_keeper_table(tmp_path):
+    done = generate("stscl_keep", cells_folder(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert table_rows(done.stdout) == [
+        ["tt", "10",  "300.5", "299.9", "2.062"],
+        ["tt", "100", "297.2", "297.6", "2.044"],
+        ["ss", "10",  "267.9", "267.4", "1.518"],
+        ["ss", "100", "303.7", "303.1", "1.721"],
+    ]
+    caption = next(line for line in done.stdout.splitlines() if line.startswith(".. table::"))
+    assert "signoff sim of configuration stscl, not a sign-off" in caption
+    assert "Bench keep gives held high, held low and hold ratio, on extracted netlists." in caption
+
+
+def test_adder_table(tmp_path):
+    output = tmp_path / "doc" / "stscl_fa_table.rst"
+    done = generate("stscl_fa", cells_folder(tmp_path), delay_folder(tmp_path), "-o", output)
+    assert done.returncode == 0, done.stderr
+    text = output.read_text()
+    assert table_rows(text) == [
+        ["tt", "10",  "297.2", "2.044", "2.057", "943.5", "10.123", "34.34", "1.331", "1.015"],
+        ["tt", "100", "300.2", "2.064", "2.042", "93.56", "--",     "34.34", "1.306", "1.022"],
+        ["ss", "10",  "275.5", "1.564", "1.466", "1028",  "10.045", "34.27", "1.555", "1.015"],
+        ["ss", "100", "278.4", "1.580", "1.711", "102.3", "--",     "34.27", "1.530", "1.023"],
+    ]
+    caption = next(line for line in text.splitlines() if line.startswith(".. table::"))
+    assert caption.count("signoff sim of configuration stscl, not a sign-off") == 2
+    assert "stscl.sim.keep+fa+hold on " in caption and "stscl.sim.delay on " in caption
+    assert ("Bench fa gives swing and swing ratio, bench hold gives held swing ratio, and bench delay "
+            "gives carry delay, decade ratio, CL, model ratio and supply ratio, on extracted netlists.") in caption
+    assert "The decade ratio is measured at 10 nA only." in text
+    assert "from the run at the bench's own ISS of 10 nA" in text
+
+
 # ---------------------------------------------------------------- failures ---
 
 def failure(*argv):
@@ -121,6 +163,18 @@ def test_missing_figure(tmp_path):
     folder = sim_folder(tmp_path)
     replace_in(folder / "spec/buf_timing/ss_iss_10n/run.log", "delay_ns = 60.4\n", "")
     assert "printed no delay_ns" in failure("stscl_buf", folder)
+
+
+def test_missing_keeper_figure(tmp_path):
+    folder = cells_folder(tmp_path)
+    replace_in(folder / "spec/keep/ss_iss_100n/post.log", "held_mV_q_low = 303.12\n", "")
+    assert "printed no held_mv_q_low" in failure("stscl_keep", folder)
+
+
+def test_missing_load(tmp_path):
+    delay = delay_folder(tmp_path)
+    replace_in(delay / "spec/delay/ss_iss_100n/post.log", "cl_fF = 34.2670\n", "")
+    assert "printed no cl_ff" in failure("stscl_fa", cells_folder(tmp_path), delay)
 
 
 def test_missing_point(tmp_path):
@@ -211,6 +265,17 @@ def test_two_runs_at_one_point(tmp_path):
     assert "takes one" in failure("stscl_buf", folder)
 
 
+def test_bench_in_two_folders(tmp_path):
+    again = unpack("datasheet_cells.txt", tmp_path / "again")
+    error = failure("stscl_fa", cells_folder(tmp_path), delay_folder(tmp_path), again)
+    assert "bench fa has runs in" in error and "takes each bench from one" in error
+
+
+def test_folder_that_gives_nothing(tmp_path):
+    error = failure("stscl_keep", cells_folder(tmp_path), delay_folder(tmp_path))
+    assert "stscl.sim.delay: the table takes no figure from this folder" in error
+
+
 def test_unknown_cell(tmp_path):
     assert "no table is defined for stscl_nokit" in failure("stscl_nokit", sim_folder(tmp_path))
 
@@ -219,3 +284,41 @@ def test_bias_start_up_only_at_10n():
     table = datasheet.TABLES["stscl_bias"]
     assert [column.only for column in table.columns] == [(), (), (), ("10n",)]
     assert {column.bench for column in table.columns} == {"bias"}
+
+
+# ------------------------------------------------------ kinds of delay run ---
+
+# The decade ratio comes from the run at the deck's own ISS, every other delay
+# figure from the run at the ISS that signoff sets. The case prints unlike
+# figures in the two, and each kind of run is taken away in turn.
+
+def test_decade_ratio_needs_the_run_at_the_deck_iss(tmp_path):
+    delay = delay_folder(tmp_path)
+    shutil.rmtree(delay / "spec/delay/ss")
+    error = failure("stscl_fa", cells_folder(tmp_path), delay)
+    assert "bench delay has no run at ss iss=1e-08 with the deck's own ISS" in error
+
+
+def test_carry_delay_needs_the_run_at_a_set_iss(tmp_path):
+    delay = delay_folder(tmp_path)
+    shutil.rmtree(delay / "spec/delay/tt_iss_10n")
+    error = failure("stscl_fa", cells_folder(tmp_path), delay)
+    assert error == "datasheet.py: bench delay has no run at tt iss=1e-08\n"
+
+
+def test_decade_ratio_at_another_deck_iss(tmp_path):
+    delay = delay_folder(tmp_path)
+    replace_in(delay / "spec/delay/tt/run.sp", ".param iss        = 10n", ".param iss        = 20n")
+    error = failure("stscl_fa", cells_folder(tmp_path), delay)
+    assert "bench delay has no run at tt iss=1e-08 with the deck's own ISS" in error
+
+
+def test_decade_ratio_not_printed(tmp_path):
+    delay = delay_folder(tmp_path)
+    replace_in(delay / "spec/delay/tt/post.log", "decade_ratio = 10.1234\n", "")
+    error = failure("stscl_fa", cells_folder(tmp_path), delay)
+    assert "printed no decade_ratio" in error
+
+
+def test_adder_bench_not_given(tmp_path):
+    assert "bench delay has no run here" in failure("stscl_fa", cells_folder(tmp_path))

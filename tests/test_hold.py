@@ -20,35 +20,60 @@ ROOT     = Path(__file__).resolve().parent.parent
 SCRIPT   = ROOT / "characterise" / "hold.py"
 CELLS    = [ROOT / "cells" / name / f"{name}.cdl" for name in ("stscl_bias", "stscl_keep", "stscl_fa")]
 TAIL     = ROOT / "tests" / "cases" / "hold_tail_only.sp"
+DECK     = ROOT / "benches" / "hold.sp"
+HIGH     = "xhi    up dn up dn up dn shi shi_n cohi cohi_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_fa"
+LOW      = "xlo    dn up dn up dn up slo slo_n colo colo_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_fa"
 VDD      = 1.2
 NN       = 1.4
 BOUND    = 4 * NN * nfit.thermal_voltage(25)
 EVAL     = 1e-6                    # s, CK starts to fall
 EDGE     = 1e-9                    # s
+FLIP     = 100e-9                  # s, from the edge to the input change
+SLOPE    = 10e-9                   # s
 STEP     = hold.HOLD_TIME / 4000
 COLUMNS  = {name[2:-1]: index for index, name in enumerate(hold.WAVE_NAMES)}
+LINES    = {"vbn": 0.35, "vbp": 0.93, "vbpl": 1.10}
 
 
 # ---------------------------------------------------------------- helpers ---
 
-def wave_table(held=None, evaluated=0.3, hold_time=hold.HOLD_TIME):
+def wave_table(held=None, evaluated=0.3, hold_time=hold.HOLD_TIME, evaluation=EVAL, flip=FLIP, steps=None):
     """The deck's transient: evaluation up to EVAL, then the clock stops and each output relaxes.
 
     held maps (adder, output) to the swing at the end of the hold, in the
     sense of the state that the adder evaluated; the rest hold 0.25 V. The adder
     hi evaluates A, B, CI = 1 1 1, so S and CO are high, and lo evaluates 0 0 0.
+    The inputs start to change flip after the edge, or never for None. steps
+    maps a bias line to (share of its level, time from the edge) of one
+    triangular deviation 2 ns wide.
     """
     held = held or {}
-    end = EVAL + hold_time
-    time = np.unique(np.round(np.append(np.arange(0, end + STEP / 2, STEP), EVAL + EDGE), 15))
-    clock = np.interp(time, [0, EVAL, EVAL + EDGE, end], [VDD, VDD, 0, 0])
+    steps = steps or {}
+    end = evaluation + hold_time
+    marks = [evaluation + EDGE] + [evaluation + at + side for _, at in steps.values() for side in (-EDGE, 0, EDGE)]
+    if flip is not None:
+        marks += [evaluation + flip, evaluation + flip + SLOPE]
+    time = np.unique(np.round(np.append(np.arange(0, end + STEP / 2, STEP), marks), 15))
+    clock = np.interp(time, [0, evaluation, evaluation + EDGE, end], [VDD, VDD, 0, 0])
     columns = [time, clock, VDD - clock]
-    fraction = np.clip((time - EVAL) / hold_time, 0, 1)
+
+    fraction = np.clip((time - evaluation) / hold_time, 0, 1)
     for adder in ("hi", "lo"):
         for output in ("s", "co"):
             swing = evaluated + (held.get((adder, output), 0.25) - evaluated) * fraction
             true, complement = (VDD, VDD - swing) if adder == "hi" else (VDD - swing, VDD)
             columns += [np.broadcast_to(true, time.shape), np.broadcast_to(complement, time.shape)]
+
+    up = np.full(time.shape, VDD)
+    if flip is not None:
+        up = np.interp(time, [evaluation + flip, evaluation + flip + SLOPE], [VDD, VDD - hold.INPUT_STEP])
+    columns += [up, 2 * VDD - hold.INPUT_STEP - up]
+
+    for line, level in LINES.items():
+        share, at = steps.get(line, (0.0, 0.0))
+        peak = evaluation + at
+        bump = np.interp(time, [peak - EDGE, peak, peak + EDGE], [0, share * level, 0], left=0, right=0)
+        columns.append(level + bump)
     return np.column_stack(columns)
 
 
@@ -59,15 +84,43 @@ def write_log(folder, *counts):
 def write_run(folder, table=None, **changes):
     table = wave_table(**changes) if table is None else table
     write_table(folder / hold.WAVE_FILE, hold.WAVE_NAMES, table)
+    (folder / hold.DECK_FILE).write_text(DECK.read_text())
     gate, current = exponential_sweep(NN, 25)
     write_sweep(folder / nfit.SWEEP_FILE, gate, current)
     write_log(folder, len(table), len(gate))
     return folder
 
 
-def read_run(folder):
+def read_wave(folder):
     rows = hold.analysis_rows(folder / hold.LOG_FILE, hold.ANALYSES)
-    return hold.held_outputs(hold.read_wave(folder / hold.WAVE_FILE, rows[hold.WAVE_FILE]), VDD)
+    return hold.read_wave(folder / hold.WAVE_FILE, rows[hold.WAVE_FILE])
+
+
+def read_run(folder):
+    return hold.held_outputs(read_wave(folder), VDD)
+
+
+def read_inputs(folder):
+    table = read_wave(folder)
+    pins = hold.deck_pins(folder / hold.DECK_FILE)
+    hold.check_pins(pins)
+    start, end = hold.hold_window(table, VDD)
+    return hold.check_inputs(table, start, end, VDD, pins)
+
+
+def rewire(folder, line, original=HIGH):
+    """The run's deck with one instance line of an adder replaced."""
+    path = folder / hold.DECK_FILE
+    text = path.read_text()
+    assert text.count(original + "\n") == 1
+    path.write_text(text.replace(original + "\n", line + "\n"))
+    return folder
+
+
+def read_steps(folder, iss=10e-9):
+    table = read_wave(folder)
+    start, end = hold.hold_window(table, VDD)
+    return hold.bias_steps(table, start, end, hold.evaluation_scale(start, iss))
 
 
 def run_post(folder, **changes):
@@ -224,13 +277,167 @@ def test_time_going_back(tmp_path):
         read_run(write_run(tmp_path, table))
 
 
+# ----------------------------------------------------------------- inputs ---
+
+def test_inputs_flipped(tmp_path):
+    flipped = read_inputs(write_run(tmp_path))
+    assert flipped == pytest.approx(EVAL + FLIP + SLOPE, abs=1e-15)
+
+
+@pytest.mark.parametrize("flip", [-200e-9, -(SLOPE + EDGE)])
+def test_inputs_flipped_before_the_hold(tmp_path, flip):
+    """Inputs that change before the clock has stopped give each adder the other state to evaluate."""
+    with pytest.raises(MeasurementError, match="adder hi evaluated A B CI = 0 0 0, not 1 1 1"):
+        read_inputs(write_run(tmp_path, flip=flip))
+
+
+def test_inputs_evaluated_swapped(tmp_path):
+    table = wave_table()
+    up, down = COLUMNS["up"], COLUMNS["dn"]
+    table[:, [up, down]] = table[:, [down, up]]
+    with pytest.raises(MeasurementError, match="adder hi evaluated A B CI = 0 0 0, not 1 1 1"):
+        read_inputs(write_run(tmp_path, table))
+
+
+def test_inputs_never_flip(tmp_path):
+    with pytest.raises(MeasurementError, match="do not read the opposite state at the end of the hold"):
+        read_inputs(write_run(tmp_path, flip=None))
+
+
+@pytest.mark.parametrize("share, meets", [(hold.FLIP_SHARE - 0.001, True), (hold.FLIP_SHARE + 0.001, False)])
+def test_inputs_flip_late(tmp_path, share, meets):
+    folder = write_run(tmp_path, flip=share * hold.HOLD_TIME - SLOPE)
+    if meets:
+        assert read_inputs(folder) == pytest.approx(EVAL + share * hold.HOLD_TIME, abs=1e-15)
+    else:
+        with pytest.raises(MeasurementError, match="later than 10 us"):
+            read_inputs(folder)
+
+
+def test_inputs_flip_back_for_a_while(tmp_path):
+    table = wave_table()
+    back = (table[:, 0] > 50e-6) & (table[:, 0] < 50e-6 + 3 * STEP)
+    table[back, COLUMNS["up"]], table[back, COLUMNS["dn"]] = VDD, VDD - hold.INPUT_STEP
+    with pytest.raises(MeasurementError, match=r"reach the opposite state at 50\.[0-9]+ us"):
+        read_inputs(write_run(tmp_path, table))
+
+
+@pytest.mark.parametrize("line, message", [
+    (HIGH.replace("up dn up", "dn up up", 1), "adder hi evaluated A B CI = 0 1 1, not 1 1 1"),
+    (HIGH.replace("up dn up dn up dn", "up dn up dn up up", 1), "adder hi as the hold starts: CI and CI_N"),
+    (HIGH.replace("up dn up", "up nb up", 1), "A_N of xhi is on nb, which the wave does not hold"),
+    (HIGH.replace("shi_n", "slo_n", 1), "S_N of xhi is on slo_n, not on shi_n"),
+    (HIGH.replace("vbpl vbn vbn0", "vbpl vbn0 vbn0", 1), "VBN of xhi is on vbn0, not on the line vbn"),
+    (HIGH.replace(" vss stscl_fa", " stscl_fa", 1), "xhi is not an instance of stscl_fa with 18 pins"),
+    ("* " + HIGH, "0 instance lines of xhi, not one")])
+def test_inputs_wired_otherwise(tmp_path, line, message):
+    with pytest.raises(MeasurementError, match=re.escape(message)):
+        read_inputs(rewire(write_run(tmp_path), line))
+
+
+@pytest.mark.parametrize("line, message", [
+    (LOW.replace("dn up dn up dn up", "dn up dn up up dn", 1), "adder lo evaluated A B CI = 0 0 1, not 0 0 0"),
+    (LOW.replace("colo colo_n", "cohi colo_n", 1), "CO of xlo is on cohi, not on colo")])
+def test_inputs_low_adder_wired_otherwise(tmp_path, line, message):
+    with pytest.raises(MeasurementError, match=re.escape(message)):
+        read_inputs(rewire(write_run(tmp_path), line, LOW))
+
+
+def test_inputs_off_level(tmp_path):
+    table = wave_table()
+    table[:, COLUMNS["dn"]] -= 0.05
+    with pytest.raises(MeasurementError, match="not the STSCL levels"):
+        read_inputs(write_run(tmp_path, table))
+
+
+# ------------------------------------------------------------------- bias ---
+
+def test_bias_steady(tmp_path):
+    steps = read_steps(write_run(tmp_path))
+    assert [step.line for step in steps] == list(hold.BIAS_LINES)
+    assert [step.before for step in steps] == pytest.approx(list(LINES.values()), abs=1e-9)
+    assert all(step.percent == 0 for step in steps)
+
+
+@pytest.mark.parametrize("shares", [(0.003, 0.005, 0.008), (0.003, 0.008, 0.005), (0.005, 0.003, 0.008),
+                                    (0.005, 0.008, 0.003), (0.008, 0.003, 0.005), (0.008, 0.005, 0.003)])
+def test_bias_worst_line(tmp_path, shares):
+    changes = {line: (share, 2e-6) for line, share in zip(LINES, shares)}
+    steps = read_steps(write_run(tmp_path, steps=changes))
+    worst = hold.worst_step(steps)
+    assert worst.line == list(LINES)[shares.index(0.008)]
+    assert worst.percent == pytest.approx(0.8, abs=1e-6)
+    assert worst.time == pytest.approx(EVAL + 2e-6, abs=1e-15)
+    assert [step.percent for step in steps] == pytest.approx([100 * share for share in shares], abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("line", ["vbn", "vbpl"])
+def test_bias_sign(tmp_path, sign, line):
+    steps = read_steps(write_run(tmp_path, steps={line: (sign * 0.02, 0.5e-6)}))
+    worst = hold.worst_step(steps)
+    assert worst.line == line
+    assert worst.deviation == pytest.approx(sign * 0.02 * LINES[line], abs=1e-9)
+    assert worst.percent == pytest.approx(2, abs=1e-6)
+
+
+@pytest.mark.parametrize("at, counted", [(-0.9e-6, True), (9.9e-6, True), (10.1e-6, False), (30e-6, False)])
+def test_bias_window_at_10n(tmp_path, at, counted):
+    steps = read_steps(write_run(tmp_path, steps={"vbp": (0.05, at)}))
+    assert hold.worst_step(steps).percent == pytest.approx(5 if counted else 0, abs=1e-6)
+
+
+@pytest.mark.parametrize("at, counted", [(-0.09e-6, True), (0.99e-6, True), (1.01e-6, False), (5e-6, False)])
+def test_bias_window_at_100n(tmp_path, at, counted):
+    """At ten times the current the deck evaluates for 100 ns and the window shrinks alike."""
+    folder = write_run(tmp_path, evaluation=EVAL / 10, flip=FLIP / 10, steps={"vbn": (-0.05, at)})
+    assert hold.worst_step(read_steps(folder, iss=100e-9)).percent == pytest.approx(5 if counted else 0, abs=1e-6)
+
+
+@pytest.mark.parametrize("at, percent", [(5e-6, 1.5), (50e-6, 0.0)])
+def test_bias_reference_before_the_edge(tmp_path, at, percent):
+    """A line that settles elsewhere is measured from its level before the edge, not from its final one."""
+    table = wave_table()
+    table[table[:, 0] >= EVAL + at, COLUMNS["vbp"]] *= 0.985
+    line = {step.line: step for step in read_steps(write_run(tmp_path, table))}["vbp"]
+    assert line.before == pytest.approx(LINES["vbp"], abs=1e-9)
+    assert line.percent == pytest.approx(percent, abs=1e-6)
+
+
+def test_bias_current_disagrees_with_the_deck(tmp_path):
+    with pytest.raises(MeasurementError, match="deck evaluates for 0.1 us"):
+        read_steps(write_run(tmp_path), iss=100e-9)
+
+
+def test_bias_line_at_zero(tmp_path):
+    table = wave_table()
+    table[:, COLUMNS["vbpl"]] = 0
+    with pytest.raises(MeasurementError, match="VBPL is 0 V before the edge"):
+        read_steps(write_run(tmp_path, table))
+
+
+@pytest.mark.parametrize("line", hold.BIAS_LINES)
+def test_bias_column_missing(tmp_path, line):
+    keep = [index for index, name in enumerate(hold.WAVE_NAMES) if name != f"v({line})"]
+    table = wave_table()[:, keep]
+    write_run(tmp_path, table)
+    write_table(tmp_path / hold.WAVE_FILE, [hold.WAVE_NAMES[index] for index in keep], table)
+    with pytest.raises(MeasurementError, match="names line"):
+        read_run(tmp_path)
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "names line" in done.stderr
+    assert not figures(done.stdout)
+
+
 # ------------------------------------------------------------ post script ---
 
 def test_post_figures(tmp_path):
     done = run_post(write_run(tmp_path, held={("hi", "co"): 0.19, ("lo", "s"): 0.2}))
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert set(found) == {"swing_ratio", "swing_mV", "nn"}
+    assert set(found) == {"swing_ratio", "swing_mV", "nn", "bias_step_pct"}
+    assert found["bias_step_pct"] == 0
     assert found["nn"] == pytest.approx(NN, abs=1e-4)
     assert found["swing_mV"] == pytest.approx(190, abs=0.01)
     assert found["swing_ratio"] == pytest.approx(0.19 / BOUND, abs=1e-4)
@@ -253,7 +460,7 @@ def test_post_flipped(tmp_path):
     assert figures(done.stdout)["swing_ratio"] == pytest.approx(-0.2 / BOUND, abs=1e-4)
 
 
-@pytest.mark.parametrize("absent", [hold.WAVE_FILE, nfit.SWEEP_FILE, hold.LOG_FILE])
+@pytest.mark.parametrize("absent", [hold.WAVE_FILE, nfit.SWEEP_FILE, hold.LOG_FILE, hold.DECK_FILE])
 def test_post_without_file(tmp_path, absent):
     (write_run(tmp_path) / absent).unlink()
     done = run_post(tmp_path)
@@ -271,11 +478,45 @@ def test_post_nan(tmp_path):
     assert not figures(done.stdout)
 
 
-@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"])
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_ISS"])
 def test_post_without_setting(tmp_path, name):
     done = run_post(write_run(tmp_path), **{name: None})
     assert done.returncode != 0
     assert name in done.stderr
+    assert not figures(done.stdout)
+
+
+@pytest.mark.parametrize("share, meets", [(0.0099, True), (0.0101, False)])
+@pytest.mark.parametrize("line, sign", [("vbn", -1), ("vbp", 1)])
+def test_post_bias_just_past_one_percent(tmp_path, share, meets, line, sign):
+    done = run_post(write_run(tmp_path, steps={line: (sign * share, 0.2e-6)}))
+    assert done.returncode == 0, done.stderr
+    printed = figures(done.stdout)["bias_step_pct"]
+    assert printed == pytest.approx(100 * share, abs=1e-4)
+    assert (printed <= 1.0) == meets
+    assert f"largest bias step: {line.upper()}" in done.stdout
+
+
+@pytest.mark.parametrize("changes, message", [({"flip": None}, "opposite state at the end"),
+                                              ({"flip": -200e-9}, "adder hi evaluated A B CI = 0 0 0")])
+def test_post_inputs(tmp_path, changes, message):
+    done = run_post(write_run(tmp_path, **changes))
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert not figures(done.stdout)
+
+
+def test_post_wired_otherwise(tmp_path):
+    done = run_post(rewire(write_run(tmp_path), HIGH.replace("up dn up dn up dn", "dn up dn up dn up", 1)))
+    assert done.returncode != 0
+    assert "adder hi evaluated A B CI = 0 0 0, not 1 1 1" in done.stderr
+    assert not figures(done.stdout)
+
+
+def test_post_current_disagrees_with_the_deck(tmp_path):
+    done = run_post(write_run(tmp_path), SIGNOFF_ISS="100n")
+    assert done.returncode != 0
+    assert "deck evaluates" in done.stderr
     assert not figures(done.stdout)
 
 
@@ -286,7 +527,9 @@ def test_deck_on_schematic(tmp_path):
     schematic_run(ROOT / "benches" / "hold.sp", tmp_path, "tt", 25, VDD, [("iss", "10n")], CELLS)
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["swing_ratio"] > 1
+    found = figures(done.stdout)
+    assert found["swing_ratio"] > 1
+    assert "bias_step_pct" in found
 
 
 def test_tail_only_hold_loses_the_state(tmp_path):

@@ -5,7 +5,8 @@ hold_tail_only: full adder hold with its main loads left joined to VDD
 
 * hold_wave.txt columns: time, ck, ckb, then s, s_n, co, co_n of xhi (held
 * high, inputs 111 then 000), then s, s_n, co, co_n of xlo (held low, inputs
-* 000 then 111)
+* 000 then 111), then the input levels up and dn, then the bias lines vbn,
+* vbp and vbpl
 * nfit_sweep.txt columns: gate voltage, drain current of the slope device
 
 * The adder evaluates until teval, when the clock stops in hold, and the
@@ -62,7 +63,7 @@ set wr_vecnames
 
 * evaluation and hold
 tran $&tmax $&tstop 0 $&tmax
-wrdata hold_wave.txt v(ck) v(ckb) v(shi) v(shi_n) v(cohi) v(cohi_n) v(slo) v(slo_n) v(colo) v(colo_n)
+wrdata hold_wave.txt v(ck) v(ckb) v(shi) v(shi_n) v(cohi) v(cohi_n) v(slo) v(slo_n) v(colo) v(colo_n) v(up) v(dn) v(vbn) v(vbp) v(vbpl)
 
 * slope sweep
 dc vng 0 $&sweep_end 5m
