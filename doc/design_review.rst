@@ -46,7 +46,23 @@ the test or run that covers each one.
      - high
      - Switching the tail gates draws charge from VBN.
      - No bias line is switched; clocked series switches.
-     - Not built yet: stscl_fa carries the first clocked tail.
+     - Open. No bias line is switched, but the lines do not stay within the
+       1% asked of them across a clock edge. The hold bench prints
+       bias_step_pct, the largest step of VBN, VBP or VBPL from 1 us before
+       to 10 us after the edge that starts the hold (times scaled by
+       10n/ISS), over the line's value before the edge. On the extracted
+       netlists (``signoff sim signoff/stscl.toml hold --at iss=10n,100n``)
+       it was 36% at tt and 10 nA, 20% at tt and 100 nA, 70% at ss and
+       10 nA and 22% at ss and 100 nA, each a sag of VBN by 36 to 45 mV;
+       VBP rose by 2.9% to 3.4% and VBPL by 1.1% to 1.5%. With the
+       extracted capacitors from CK and CKB to the bias lines removed, the
+       VBN step fell to 6.5 mV at tt and 10 nA, so layout coupling is the
+       main cause: CK runs next to VBN0 on the Metal2 tracks and VBN0 next to
+       VBN, and in stscl_fa the clocks share the channel with the bias
+       lines. The schematic alone still sagged VBN by 19% at tt and 10 nA
+       through the tail devices. Shielding or spacing of the clock tracks,
+       and capacitance on VBN and VBN0 in stscl_bias, are the remedies to be
+       drawn; no row of the specification gates this figure.
    * - R5
      - high
      - A keeper at ISS/100 against loads sized for ISS cannot hold the swing.
