@@ -2,7 +2,9 @@
 # kit.py                           SG13G2 layers and the SG13_dev library
 # ----------------------------------------------------------------------------
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -49,6 +51,16 @@ def load_kit():
     for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
         if path not in sys.path:
             sys.path.append(path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit writes its preprocessed modules to fixed names in the temporary
+    # folder and removes them, so builds running side by side race on them.
+    # Each build therefore imports it with a temporary folder of its own.
+    private = tempfile.mkdtemp(prefix="sg13_pycells_")
+    saved = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
     if db.Library.library_by_name(KIT_LIBRARY) is None:
         raise KitError(f"{KIT_LIBRARY} did not register")

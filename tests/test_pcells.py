@@ -128,3 +128,17 @@ def test_router_refuses_a_pin_off_the_track_grid():
     router.fix("a", 4.30)
     with pytest.raises(ValueError, match="off the track grid"):
         router.route()
+
+
+# ------------------------------------------------------- parallel builds ---
+
+def test_builds_side_by_side_do_not_race(tmp_path):
+    """The kit's PCell library writes fixed temporary names; four builds at once must all finish."""
+    import subprocess
+    runs = [subprocess.Popen([sys.executable, str(ROOT / "pcells" / "build.py"), "stscl_nfit",
+                              "-o", str(tmp_path / f"run{i}")],
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE) for i in range(4)]
+    for run in runs:
+        _, error = run.communicate(timeout=600)
+        assert run.returncode == 0, error.decode()
+    assert len(list(tmp_path.glob("run*/stscl_nfit.gds"))) == 4
