@@ -38,12 +38,12 @@ package was served by its registry, so nothing was replaced.
 
 | folder | contents |
 |---|---|
-| pcells/ | the PCell library, one module per cell, and the template table |
+| pcells/ | the PCell library, one module per cell, the template table, and the row builder that draws the analog cells |
 | cells/CELL/ | CELL.cdl, CELL.v and datasheet.rst |
 | lef/ | committed block LEF of every cell, written by flow/write_lef.py |
 | benches/ | ngspice decks of the specification's benches |
 | characterise/ | the nn fit, swing, bias and timing measurements and the datasheet table writer |
 | flow/ | the LEF writer |
 | signoff/ | stscl.toml, the locked stscl.limits.toml and the pending list |
-| tests/ | pytest; tests/cases/ holds own inputs |
+| tests/ | pytest; tests/cases/ holds own inputs, tests/faults/ the deliberate test bugs that `signoff run` plants in a copy |
 | doc/ | template.rst, design_review.rst, ci_budget.rst |
