@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
-CELLS   := stscl_nfit stscl_buf stscl_bias stscl_keep stscl_fa
+CELLS   := stscl_nfit stscl_buf stscl_bias stscl_keep stscl_fa stscl_s2c
 ARRAYS  := stscl_buf_stack2 stscl_buf_row2
 CONFIG  := signoff/stscl.toml
 

@@ -89,12 +89,20 @@ the test or run that covers each one.
      - An NMOS pair with a PMOS mirror load cannot pull the converter output
        low.
      - Symmetrical OTA first stage.
-     - Not built yet: stscl_s2c.
+     - stscl_s2c has a symmetrical OTA first stage. Its logic check in
+       ``signoff run`` drives A and A_N at the STSCL levels on the extracted
+       netlist at tt and ss and finds Z within 10% of each rail in every
+       step.
    * - R8
      - high
      - A plain inverter after a slow edge draws microamps of crowbar current.
      - Current-starved output stage; converter current reported apart.
-     - Not built yet: stscl_s2c.
+     - Open: stscl_s2c limits each edge of its output stage to about 2.2 to
+       2.6 times ISS and snaps through bypass devices once Z follows. A
+       schematic run at tt and 10 nA with one sg13g2_dfrbp_1 D pin on Z
+       averaged 33 nA in the converter over a 4 us toggle period, against
+       10 nA for one gate. The datasheet run on the extracted cell, which
+       the comparison needs, is not made yet.
    * - R9
      - medium
      - No static clock state holds every bit of stscl_add8 in evaluation.
@@ -190,8 +198,11 @@ the reason of the matching row of signoff/pending.
    * - 5
      - The starved output inverter of the converter moves the crowbar current
        into the register's D input.
-     - not built yet
-     - The converter must give Z an edge within the register's characterised
-       input transition, and its measurement must include Z's transition and
-       the converter and register supply current with the register attached.
-       The rule stands in the reason of library:cell:stscl_s2c.
+     - holds for the plan; drawn, not characterised
+     - stscl_s2c follows the starved stage with bypass devices on Z, so Y
+       snaps once Z starts to follow. A schematic run with a real
+       sg13g2_dfrbp_1 D pin on Z gave Z edges of 3.4 to 4.6 ns (10 to 90%)
+       at 10 nA and 0.7 to 1.0 ns at 100 nA, at tt and ss. Z's transition and
+       the combined converter and register current are still to be measured
+       on the extracted cell with the Liberty file; the rule stands in the
+       reason of library:view:s2c_liberty.

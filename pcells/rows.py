@@ -239,6 +239,7 @@ class Rows:
 
         lowest, highest = self.channel
         middle = (lowest + highest) / 2
+        self.check_channel()
         sides = {}
         for net, points in self.stubs.items():
             for c, y in points:
@@ -302,6 +303,16 @@ class Rows:
                 if b - a == 1:
                     canvas.rect("Metal1", a * template.GRID_X, y - half, b * template.GRID_X, y + half)
         return placed
+
+    def check_channel(self):
+        """Every terminal pad keeps M1.b from the channel's outer tracks."""
+        lowest, highest = self.channel
+        clear = VIA1_PAD + 0.18
+        for net, points in self.stubs.items():
+            for c, y in points:
+                if lowest - clear < y < highest + clear:
+                    raise ValueError(f"{net}: a terminal pad at {y:.3f} lies within {clear:.2f} um "
+                                     f"of the channel from {lowest} to {highest}")
 
     @staticmethod
     def beside_complement(net, t, index, spans, upper):

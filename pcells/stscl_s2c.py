@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# stscl_s2c.py                     SCL-to-CMOS converter PCell
+# ----------------------------------------------------------------------------
+import rowcell
+from rowcell import Geometry
+from rows import Device
+
+NAME = "stscl_s2c"
+
+# -------------------------------------------------------------- devices ---
+
+# MT and MLN are drawn in fingers of 0.5 um; LVS merges them.
+#          name   kind    d     g      s      b      w     l     ng
+NMOS = [
+    Device("MT",  "nmos", "CS", "VBN", "VSS", "VSS", 1.0,  2.0,  2),
+    Device("MA",  "nmos", "XA", "A",   "CS",  "VSS", 0.5,  0.13),
+    Device("MAN", "nmos", "XB", "A_N", "CS",  "VSS", 0.5,  0.13),
+    Device("MND", "nmos", "XN", "XN",  "VSS", "VSS", 0.5,  0.5),
+    Device("MNO", "nmos", "O",  "XN",  "VSS", "VSS", 0.5,  0.5),
+    Device("MEN", "nmos", "Y",  "O",   "SN",  "VSS", 0.15, 0.13),
+    Device("MFN", "nmos", "SN", "Z",   "VSS", "VSS", 0.15, 0.13),
+    Device("MLN", "nmos", "SN", "VBN", "VSS", "VSS", 3.0,  0.5,  6),
+    Device("MZN", "nmos", "Z",  "Y",   "VSS", "VSS", 0.15, 0.13),
+]
+PMOS = [
+    Device("MPA", "pmos", "XA", "XA",  "VDD", "VDD", 1.0,  0.5),
+    Device("MPB", "pmos", "XB", "XB",  "VDD", "VDD", 1.0,  0.5),
+    Device("MPO", "pmos", "O",  "XA",  "VDD", "VDD", 1.0,  0.5),
+    Device("MPM", "pmos", "XN", "XB",  "VDD", "VDD", 1.0,  0.5),
+    Device("MLP", "pmos", "SP", "VBP", "VDD", "VDD", 1.0,  0.13),
+    Device("MFP", "pmos", "SP", "Z",   "VDD", "VDD", 0.3,  0.13),
+    Device("MEP", "pmos", "Y",  "O",   "SP",  "VDD", 0.3,  0.13),
+    Device("MZP", "pmos", "Z",  "Y",   "VDD", "VDD", 0.3,  0.13),
+]
+
+# The biases and the output span the cell: they run on Metal3.
+UPPER = ("VBP", "VBN", "Z")
+
+# ------------------------------------------------------------- geometry ---
+
+GEOMETRY = Geometry(nmos_y=1.70, pmos_top=1.64, channel=(3.08, 6.44))
+
+
+def draw(layout, cell):
+    rowcell.draw(layout, cell, NAME, NMOS, [("VDD", PMOS)], GEOMETRY, upper=UPPER)
