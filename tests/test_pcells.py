@@ -142,3 +142,23 @@ def test_builds_side_by_side_do_not_race(tmp_path):
         _, error = run.communicate(timeout=600)
         assert run.returncode == 0, error.decode()
     assert len(list(tmp_path.glob("run*/stscl_nfit.gds"))) == 4
+
+
+def test_router_refuses_a_terminal_pad_in_the_channel():
+    router = bare_rows(channel=(4.20, 5.46))
+    router.stubs = {"a": [(10, 4.90)], "b": [(12, 3.0)]}
+    with pytest.raises(ValueError, match="within"):
+        router.route()
+
+
+def test_router_refuses_a_terminal_pad_just_under_the_channel():
+    router = bare_rows(channel=(4.20, 5.46))
+    router.stubs = {"a": [(10, 4.20 - 0.48)]}
+    with pytest.raises(ValueError, match="within"):
+        router.route()
+
+
+def test_router_takes_a_terminal_pad_clear_of_the_channel():
+    router = bare_rows(channel=(4.20, 5.46))
+    router.stubs = {"a": [(10, 4.20 - 0.50), (12, 3.0)]}
+    assert "a" in router.route()
