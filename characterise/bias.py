@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from characterise.nfit import MeasurementError, read_table          # noqa: E402
+from characterise.nfit import MeasurementError, check_time, read_table, run_folder  # noqa: E402
 from characterise.swing_load import spice_number                    # noqa: E402
 
 # -------------------------------------------------------------- constants ---
@@ -92,16 +92,7 @@ def read_wave(path, rows):
     table = read_table(path, WAVE_NAMES)
     if len(table) != rows:
         raise MeasurementError(f"{path}: {len(table)} time points, but the log reports {rows}")
-    if len(table) < 2:
-        raise MeasurementError(f"{path}: {len(table)} time points")
-
-    time = table[:, 0]
-    if time[0] != 0:
-        raise MeasurementError(f"{path}: the time column starts at {time[0]:.6g} s, not at 0")
-    if np.any(np.diff(time) <= 0):
-        where = int(np.argmax(np.diff(time) <= 0)) + 1
-        raise MeasurementError(f"{path}: the time column does not rise at row {where + 1} "
-                               f"({time[where - 1]:.8g} s to {time[where]:.8g} s)")
+    check_time(path, table, 2)
     return Wave(table)
 
 
@@ -154,9 +145,7 @@ def measure(wave, iss):
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
+        folder = run_folder()
         iss = current_setting()
         rows = logged_rows(Path(folder) / LOG_FILE)
         wave = read_wave(Path(folder) / WAVE_FILE, rows)

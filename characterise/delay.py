@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from characterise.bias import LOG_FILE                                              # noqa: E402
 from characterise.fa import analysis_rows, read_counted                            # noqa: E402
-from characterise.nfit import MeasurementError, corner_number                      # noqa: E402
+from characterise.nfit import check_time, MeasurementError, corner_number                      # noqa: E402
 from characterise.swing_load import spice_number                                   # noqa: E402
 from characterise.timing import edges, gate_area, oxide_capacitance, subcircuit, wiring  # noqa: E402
 
@@ -61,14 +61,7 @@ class Carry:
 
 def read_wave(path, rows):
     table = read_counted(path, WAVE_NAMES, rows)
-    if len(table) < 3:
-        raise MeasurementError(f"{path}: {len(table)} time points")
-    time = table[:, 0]
-    if time[0] != 0:
-        raise MeasurementError(f"{path}: the time column starts at {time[0]:.6g} s, not at 0")
-    if np.any(np.diff(time) <= 0):
-        where = int(np.argmax(np.diff(time) <= 0)) + 1
-        raise MeasurementError(f"{path}: the time column does not rise at row {where + 1}")
+    check_time(path, table, 3)
     return table
 
 

@@ -3,7 +3,6 @@
 # fa.py                            full adder swing over 4*nn*UT
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from characterise.bias import DATA_ROWS, LOG_FILE                                         # noqa: E402
-from characterise.nfit import (SWEEP_FILE, SWEEP_NAMES, MeasurementError, check_sweep,       # noqa: E402
+from characterise.nfit import (run_folder, SWEEP_FILE, SWEEP_NAMES, MeasurementError, check_sweep,       # noqa: E402
                                corner_number, fit_slope, read_table)
 from characterise.swing import INPUT_STEP, LEVEL_SLACK, swing_ratio                         # noqa: E402
 
@@ -137,10 +136,7 @@ def least_swing(states):
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        folder = Path(folder)
+        folder = run_folder()
         temp  = corner_number("SIGNOFF_TEMP")
         vdd   = corner_number("SIGNOFF_VDD")
         rows  = analysis_rows(folder / LOG_FILE, ANALYSES)

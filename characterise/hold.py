@@ -3,7 +3,6 @@
 # hold.py                          full adder held swing over 4*nn*UT
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,7 +15,7 @@ from characterise.bias import LOG_FILE, current_setting                         
 from characterise.delay import DECK_FILE, deck_lines                               # noqa: E402
 from characterise.fa import (INPUTS, OUTPUTS, analysis_rows, input_bit, logic,     # noqa: E402
                              read_counted, read_counted_sweep, sensed)
-from characterise.nfit import SWEEP_FILE, MeasurementError, corner_number, fit_slope  # noqa: E402
+from characterise.nfit import check_time, run_folder, SWEEP_FILE, MeasurementError, corner_number, fit_slope  # noqa: E402
 from characterise.swing import INPUT_STEP, LEVEL_SLACK, swing_ratio                # noqa: E402
 from characterise.timing import crossings                                          # noqa: E402
 
@@ -85,14 +84,7 @@ class Step:
 
 def read_wave(path, rows):
     table = read_counted(path, WAVE_NAMES, rows)
-    if len(table) < 3:
-        raise MeasurementError(f"{path}: {len(table)} time points")
-    time = table[:, 0]
-    if time[0] != 0:
-        raise MeasurementError(f"{path}: the time column starts at {time[0]:.6g} s, not at 0")
-    if np.any(np.diff(time) <= 0):
-        where = int(np.argmax(np.diff(time) <= 0)) + 1
-        raise MeasurementError(f"{path}: the time column does not rise at row {where + 1}")
+    check_time(path, table, 3)
     return table
 
 
@@ -257,10 +249,7 @@ def worst_step(steps):
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        folder = Path(folder)
+        folder = run_folder()
         temp  = corner_number("SIGNOFF_TEMP")
         vdd   = corner_number("SIGNOFF_VDD")
         iss   = current_setting()

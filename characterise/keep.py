@@ -3,7 +3,6 @@
 # keep.py                          keeper held swing over 4*nn*UT
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from characterise.bias import LOG_FILE                                              # noqa: E402
 from characterise.fa import analysis_rows, read_counted, read_counted_sweep        # noqa: E402
-from characterise.nfit import SWEEP_FILE, MeasurementError, corner_number, fit_slope  # noqa: E402
+from characterise.nfit import check_time, run_folder, SWEEP_FILE, MeasurementError, corner_number, fit_slope  # noqa: E402
 from characterise.swing import swing_ratio                                         # noqa: E402
 
 # -------------------------------------------------------------- constants ---
@@ -39,14 +38,8 @@ class Keeper:
 
 def read_wave(path, rows):
     table = read_counted(path, WAVE_NAMES, rows)
-    if len(table) < 2:
-        raise MeasurementError(f"{path}: {len(table)} time points")
+    check_time(path, table, 2)
     time = table[:, 0]
-    if time[0] != 0:
-        raise MeasurementError(f"{path}: the time column starts at {time[0]:.6g} s, not at 0")
-    if np.any(np.diff(time) <= 0):
-        where = int(np.argmax(np.diff(time) <= 0)) + 1
-        raise MeasurementError(f"{path}: the time column does not rise at row {where + 1}")
     if time[-1] < HOLD_TIME * (1 - TIME_SLACK):
         raise MeasurementError(f"{path}: the run ends at {time[-1] * 1e6:.6g} us, "
                                f"before the hold time of {HOLD_TIME * 1e6:g} us")
@@ -81,10 +74,7 @@ def least_held(found):
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        folder = Path(folder)
+        folder = run_folder()
         temp  = corner_number("SIGNOFF_TEMP")
         vdd   = corner_number("SIGNOFF_VDD")
         rows  = analysis_rows(folder / LOG_FILE, ANALYSES)

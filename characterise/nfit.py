@@ -70,6 +70,28 @@ def corner_number(name):
     return value
 
 
+def run_folder():
+    """The run folder that signoff names in SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def check_time(path, table, least):
+    """A transient of at least `least` points whose time rises from 0."""
+    if len(table) < least:
+        raise MeasurementError(f"{path}: {len(table)} time points")
+    time = table[:, 0]
+    if time[0] != 0:
+        raise MeasurementError(f"{path}: the time column starts at {time[0]:.6g} s, not at 0")
+    if np.any(np.diff(time) <= 0):
+        where = int(np.argmax(np.diff(time) <= 0)) + 1
+        raise MeasurementError(f"{path}: the time column does not rise at row {where + 1} "
+                               f"({time[where - 1]:.8g} s to {time[where]:.8g} s)")
+    return table
+
+
 def read_table(path, names):
     """The rows of a wrdata file written with wr_vecnames and wr_singlescale."""
     path = Path(path)
@@ -167,9 +189,7 @@ def fit_slope(gate, current, temp):
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
+        folder = run_folder()
         temp = corner_number("SIGNOFF_TEMP")
         vdd  = corner_number("SIGNOFF_VDD")
         gate, current = read_sweep(Path(folder) / SWEEP_FILE, vdd)

@@ -3,14 +3,13 @@
 # swing.py                         buffer output swing over 4*nn*UT
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from characterise.nfit import (SWEEP_FILE, MeasurementError, corner_number, fit_slope,  # noqa: E402
+from characterise.nfit import (run_folder, SWEEP_FILE, MeasurementError, corner_number, fit_slope,  # noqa: E402
                                read_sweep, read_table, thermal_voltage)
 
 # -------------------------------------------------------------- constants ---
@@ -81,9 +80,7 @@ def swing_ratio(swing, nn, temp):
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
+        folder = run_folder()
         temp = corner_number("SIGNOFF_TEMP")
         vdd  = corner_number("SIGNOFF_VDD")
         states = read_states(Path(folder) / STATES_FILE, vdd)
