@@ -89,7 +89,7 @@ CELLS = {
                  "S": (62, 5.18), "S_N": (63, 5.60)},
     },
     "stscl_s2c": {
-        "columns": 62,
+        "columns": 68,
         "rows": 1,
         "tracks": True,
         "pins": {"A": (7, 3.92), "A_N": (8, 4.76), "Z": (9, 5.60)},
