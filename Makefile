@@ -13,7 +13,7 @@ SOURCES := $(wildcard pcells/*.py)
 
 export OMP_NUM_THREADS = 1
 
-TABLED  := stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa
+TABLED  := stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa stscl_s2c
 
 .PHONY: all views datasheets test pytest signoff extract clean
 
@@ -45,12 +45,14 @@ datasheets: all
 	signoff sim $(CONFIG) bias buf buf_timing --at iss=10n,100n --out build/datasheet/iss
 	signoff sim $(CONFIG) keep fa hold --at iss=10n,100n --samples 0 --out build/datasheet/cells
 	signoff sim $(CONFIG) delay --out build/datasheet/delay
+	signoff sim $(CONFIG) s2c --at iss=10n,100n --out build/datasheet/s2c
 	@mkdir -p build/doc
 	$(PYTHON) characterise/datasheet.py stscl_nfit build/datasheet/nfit -o build/doc/stscl_nfit_table.rst
 	$(PYTHON) characterise/datasheet.py stscl_bias build/datasheet/iss -o build/doc/stscl_bias_table.rst
 	$(PYTHON) characterise/datasheet.py stscl_buf build/datasheet/iss -o build/doc/stscl_buf_table.rst
 	$(PYTHON) characterise/datasheet.py stscl_keep build/datasheet/cells -o build/doc/stscl_keep_table.rst
 	$(PYTHON) characterise/datasheet.py stscl_fa build/datasheet/cells build/datasheet/delay -o build/doc/stscl_fa_table.rst
+	$(PYTHON) characterise/datasheet.py stscl_s2c build/datasheet/s2c -o build/doc/stscl_s2c_table.rst
 
 # ---------------------------------------------------------------- views ---
 

@@ -53,6 +53,7 @@ class Table:
     per_iss:  bool
     text:     list = field(default_factory=list)
     notes:    list = field(default_factory=list)
+    subject:  str  = "figures"     # what the table gives, after "the measured"
 
 
 RATE_TEXT = [
@@ -136,6 +137,51 @@ TABLES = {
               "of the second adder on CI, with a capacitor to the complement net counted twice, and the",
               "gate area of the second adder on CI times Cox from the corner's model file."],
         notes=["The decade ratio is measured at 10 nA only."]),
+    "stscl_s2c": (
+        Table(
+            [Column("Low (%)",          "s2c", "z_low_pct",        "{:z.2f}"),
+             Column("High (%)",         "s2c", "z_high_pct",       "{:z.2f}"),
+             Column("Rise delay (ns)",  "s2c", "delay_rise_ns",    "{:.1f}"),
+             Column("Fall delay (ns)",  "s2c", "delay_fall_ns",    "{:.1f}"),
+             Column("Z rise (ns)",      "s2c", "trans_rise_ns",    "{:.3f}"),
+             Column("Z fall (ns)",      "s2c", "trans_fall_ns",    "{:.3f}"),
+             Column("Transition ratio", "s2c", "transition_ratio", "{:.3f}")],
+            per_iss=True,
+            subject="levels, delays and Z transitions",
+            text=["The converter is driven by a stscl_buf from the same stscl_bias at ISS, and Z drives the D",
+                  "pin of one sg13g2_dfrbp_1 with its clock held low and its reset off. The converter, the",
+                  "register and a plain inverter each have their own supply. A toggles every 4 us·(10 nA/ISS),",
+                  "and the second edge of each sense is measured, because the first starts from the operating",
+                  "point.",
+                  "",
+                  "Low and high give how far Z settles from VSS and from VDD as a share of VDD, read at 90% of",
+                  "each half-period, the worst of each. A negative value lies beyond the rail. Delay runs from",
+                  "the differential zero crossing of A and A_N to Z at VDD/2, and Z rise and Z fall are the 20",
+                  "to 80% transitions of Z at the D pin. Transition ratio is the larger of the two over the D",
+                  "pin's max_transition in the kit's Liberty file of the corner."]),
+        Table(
+            [Column("Supply (nA)",         "s2c", "supply_na",       "{:.1f}"),
+             Column("Static low (nA)",     "s2c", "static_low_na",   "{:.1f}"),
+             Column("Static high (nA)",    "s2c", "static_high_na",  "{:.1f}"),
+             Column("Register (nA)",       "s2c", "reg_supply_na",   "{:.2f}"),
+             Column("Energy (fJ)",         "s2c", "energy_fj",       "{:.1f}"),
+             Column("Plain inverter (fJ)", "s2c", "plain_energy_fj", "{:.1f}"),
+             Column("Energy ratio",        "s2c", "energy_ratio",    "{:.3f}"),
+             Column("MLP ratio",           "s2c", "limit_p_ratio",   "{:.3f}"),
+             Column("MLN ratio",           "s2c", "limit_n_ratio",   "{:.3f}")],
+            per_iss=True,
+            subject="supply currents, edge energies and limit ratios",
+            text=["Supply is the converter's own supply current averaged over one toggle period, from one",
+                  "falling edge of A to the next. Static low and static high are the same current at 90% of",
+                  "the half-period after Z has settled low and high. Register is the register's own supply",
+                  "current over the same period. Energy is the mean over both edges of VDD times the charge",
+                  "drawn by the converter from the input crossing to 90% of the half-period, less the static",
+                  "current over that time. Plain inverter is the same for a minimum inverter (sg13_lv_pmos and",
+                  "sg13_lv_nmos, each w=0.15u l=0.13u) on its own supply, whose input is a behavioural copy of",
+                  "the converter's O and whose output is unloaded. Energy ratio is the plain inverter's energy",
+                  "over the converter's. MLP ratio and MLN ratio are the currents of lone copies of the output",
+                  "stage's limits over ISS, with their gates on a second stscl_bias at ISS and their drains at",
+                  "VDD/2, from the operating point before the transient."])),
 }
 
 
@@ -330,13 +376,8 @@ def rst_table(header, rows):
     return [rule, line(header), rule, *map(line, rows), rule]
 
 
-def write(cell, reports, corners):
-    if cell not in TABLES:
-        raise DatasheetError(f"no table is defined for {cell}; there are {', '.join(TABLES)}")
-    table = TABLES[cell]
-    sources = [read_report(report) for report in reports]
-    runs = read_runs([folder for folder, _, _ in sources], {column.bench for column in table.columns})
-
+def table_rows(table, runs, corners):
+    """(rows, runs used) of one table."""
     rows, used = [], []
     for corner in corners:
         for point in ISS_POINTS if table.per_iss else (None,):
@@ -350,34 +391,51 @@ def write(cell, reports, corners):
                 used += chosen
                 cells.append(column.form.format(figure(chosen, column)))
             rows.append(cells)
+    return rows, used
 
-    header = ["Corner"] + (["ISS (nA)"] if table.per_iss else []) + [column.heading for column in table.columns]
-    schematic = netlists(used)
+
+def caption(cell, table, sources, used):
+    """The caption naming the runs and benches that one table takes its figures from."""
     named = []
     for folder, words, date in sources:
         taken = [run for run in used if run.folder.is_relative_to(folder)]
-        if not taken:
-            raise DatasheetError(f"{folder}: the table takes no figure from this folder")
-        date = date or max(file_date(run.folder / "run.log") for run in taken)
-        named.append(f"{words}, in {shown(folder)} on {date}")
-    place = listed(shown(folder) for folder, _, _ in sources)
+        if taken:
+            date = date or max(file_date(run.folder / "run.log") for run in taken)
+            named.append(f"{words}, in {shown(folder)} on {date}")
     benches = {}
     for column in table.columns:
         benches.setdefault(column.bench, []).append(caption_words(column.heading))
     made = [f"bench {bench} gives {listed(names)}" for bench, names in benches.items()]
     made = ", ".join(made[:-1]) + ", and " + made[-1] if len(made) > 1 else made[0]
+    schematic = netlists(used)
     netlist = "on extracted netlists" + (f" except {listed(schematic)}, simulated from the schematic"
                                          if schematic else "")
-    caption = (f"{cell} measured by {', and by '.join(named)}. "
-               f"B{made[1:]}, {netlist}.")
+    return f"{cell} measured by {', and by '.join(named)}. B{made[1:]}, {netlist}."
 
+
+def write(cell, reports, corners):
+    if cell not in TABLES:
+        raise DatasheetError(f"no table is defined for {cell}; there are {', '.join(TABLES)}")
+    tables = TABLES[cell] if isinstance(TABLES[cell], tuple) else (TABLES[cell],)
+    sources = [read_report(report) for report in reports]
+    runs = read_runs([folder for folder, _, _ in sources],
+                     {column.bench for table in tables for column in table.columns})
+
+    made = [(table, *table_rows(table, runs, corners)) for table in tables]
+    for folder, _, _ in sources:
+        if not any(run.folder.is_relative_to(folder) for _, _, used in made for run in used):
+            raise DatasheetError(f"{folder}: the table takes no figure from this folder")
+
+    place = listed(shown(folder) for folder, _, _ in sources)
     lines = [f".. Generated by characterise/datasheet.py from {place}; do not edit.", ""]
-    lines += table.text + [""]
-    lines += [f"The following table gives the measured figures of {cell} at each corner"
-              + (" and tail current." if table.per_iss else "."), ""]
-    lines += [f".. table:: {caption}", ""]
-    lines += ["   " + line for line in rst_table(header, rows)]
-    lines += [""] + [note for note in table.notes] + ([""] if table.notes else [])
+    for table, rows, used in made:
+        header = ["Corner"] + (["ISS (nA)"] if table.per_iss else []) + [column.heading for column in table.columns]
+        lines += table.text + [""]
+        lines += [f"The following table gives the measured {table.subject} of {cell} at each corner"
+                  + (" and tail current." if table.per_iss else "."), ""]
+        lines += [f".. table:: {caption(cell, table, sources, used)}", ""]
+        lines += ["   " + line for line in rst_table(header, rows)]
+        lines += [""] + [note for note in table.notes] + ([""] if table.notes else [])
     return "\n".join(lines).rstrip("\n") + "\n"
 
 

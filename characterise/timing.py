@@ -75,7 +75,7 @@ def read_wave(path):
     return table
 
 
-def deck_figures(path):
+def deck_figures(path, names=DECK_FIGURES):
     """The figures that the deck printed into its log, each exactly once."""
     path = Path(path)
     if not path.is_file():
@@ -83,10 +83,10 @@ def deck_figures(path):
     found = {}
     for line in path.read_text(errors="replace").splitlines():
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match and match[1].lower() in DECK_FIGURES:
+        if match and match[1].lower() in names:
             found.setdefault(match[1].lower(), []).append(match[2])
     figures = {}
-    for name in DECK_FIGURES:
+    for name in names:
         words = found.get(name, [])
         if len(words) != 1:
             raise MeasurementError(f"{path}: '{name} = number' appears {len(words)} times, not once")
