@@ -15,11 +15,16 @@ export OMP_NUM_THREADS = 1
 
 TABLED  := stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa
 
+# ngspice runs at a time in each Liberty corner
+LIBJOBS ?= 2
+LIBS    := build/lib/stscl_s2c_tt.lib build/lib/stscl_s2c_ss.lib
+S2C_NET := build/extracted/stscl_s2c.spice build/extracted/stscl_bias.spice build/extracted/stscl_buf.spice
+
 .PHONY: all views datasheets test pytest signoff extract clean
 
 # ---------------------------------------------------------------- build ---
 
-all: $(GDS) $(LEF) build/doc/template.rst
+all: $(GDS) $(LEF) build/doc/template.rst $(LIBS) build/verilog/stscl_s2c.v
 
 build/gds/%.gds: $(SOURCES)
 	$(PYTHON) pcells/build.py $* -o build/gds
@@ -32,6 +37,19 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v flow/write_lef.py pcells/templa
 build/doc/template.rst: pcells/template.py doc/write_template.py
 	@mkdir -p build/doc
 	$(PYTHON) doc/write_template.py -o $@
+
+# -------------------------------------------------------------- liberty ---
+
+$(S2C_NET) &: build/gds/stscl_s2c.gds build/gds/stscl_bias.gds build/gds/stscl_buf.gds
+	signoff extract $(CONFIG) stscl_s2c stscl_bias stscl_buf
+
+# The LEF gives only the area and follows the GDS, so it is order-only, and
+# a Verilog model copied by make views does not start a new characterisation.
+build/lib/stscl_s2c_%.lib: $(S2C_NET) characterise/liberty.py $(CONFIG) signoff/stscl.limits.toml | build/lef/stscl_s2c.lef
+	$(PYTHON) characterise/liberty.py liberty $* -o $@ --work build/liberty/$* -j $(LIBJOBS)
+
+build/verilog/stscl_s2c.v: build/lib/stscl_s2c_tt.lib characterise/liberty.py
+	$(PYTHON) characterise/liberty.py verilog $< -o $@
 
 # ----------------------------------------------------------- datasheets ---
 
@@ -59,6 +77,8 @@ views: all datasheets
 	cp $(LEF) lef/
 	cp build/doc/template.rst doc/template.rst
 	for cell in $(TABLED); do cp build/doc/$${cell}_table.rst cells/$$cell/measured.rst; done
+	cp $(LIBS) lib/
+	cp build/verilog/stscl_s2c.v cells/stscl_s2c/stscl_s2c.v
 
 # ----------------------------------------------------------------- test ---
 

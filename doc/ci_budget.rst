@@ -70,3 +70,25 @@ The delay bench is the largest, because each run simulates three copies of
 the extracted adder with its bias cell over three half-periods of 15 us at
 10 nA. It runs in parallel with the others on two cores, and the whole
 specification check took 401 s there.
+
+4. Liberty of stscl_s2c
+-----------------------
+
+``make all`` characterises stscl_s2c at tt and ss and writes its Verilog
+timing. Each corner runs 23 ngspice decks of one thread each, for 20 grid
+points, two driving edges and one operating point, with ``LIBJOBS`` decks at a
+time. The following table gives the times of ``taskset -c 0,1 make`` with the
+default ``LIBJOBS=2``, after ``rm -rf build/lib build/verilog build/liberty``,
+on the shared 8-core machine, and the sign-off checks that judge the result
+in ``signoff run signoff/stscl.toml --only liberty,arcs,rebuilt -v``, which
+was not pinned.
+
+=========================================  =======
+step                                       seconds
+=========================================  =======
+make, Liberty at tt                        98
+make, Liberty at ss                        98
+make, whole run                            198
+signoff: liberty                           1
+signoff: arcs                              22
+=========================================  =======

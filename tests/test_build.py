@@ -33,7 +33,8 @@ def copy(tmp_path_factory):
 
 
 def committed_views(root):
-    return sorted(list((root / "lef").glob("*.lef")) + [root / "doc" / "template.rst"])
+    return sorted(list((root / "lef").glob("*.lef")) + list((root / "lib").glob("*.lib"))
+                  + [root / "doc" / "template.rst", root / "cells" / "stscl_s2c" / "stscl_s2c.v"])
 
 
 def test_make_leaves_committed_views_untouched(copy):

@@ -12,9 +12,9 @@ block LEF written from its layout and a datasheet.
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell's GDS, LEF and the template document under build/ |
+| `make` | builds every cell's GDS, LEF and the template document under build/, and characterises the Liberty files and the Verilog timing of stscl_s2c on its extracted netlist (`LIBJOBS=N` sets the ngspice runs at a time, default 2) |
 | `make datasheets` | runs every bench with `signoff sim` on the extracted netlists and writes each cell's measured table under build/doc/ |
-| `make views` | copies the built LEF files, the template document and the measured tables into lef/, doc/ and cells/CELL/measured.rst (the only target that writes them) |
+| `make views` | copies the built LEF files, the template document, the measured tables, the Liberty files and the Verilog model of stscl_s2c into lef/, doc/, cells/CELL/measured.rst, lib/ and cells/stscl_s2c/stscl_s2c.v (the only target that writes them) |
 | `make test` | runs pytest and then `signoff run signoff/stscl.toml` |
 | `make extract` | writes the extracted netlists with `signoff extract` |
 
@@ -41,9 +41,10 @@ package was served by its registry, so nothing was replaced.
 | pcells/ | the PCell library, one module per cell, the template table, and the row builder that draws the analog cells |
 | cells/CELL/ | CELL.cdl, CELL.v and datasheet.rst |
 | lef/ | committed block LEF of every cell, written by flow/write_lef.py |
+| lib/ | committed Liberty files of stscl_s2c at tt and ss, written by characterise/liberty.py |
 | benches/ | ngspice decks of the specification's benches |
-| characterise/ | the nn fit, swing, bias and timing measurements and the datasheet table writer |
+| characterise/ | the nn fit, swing, bias and timing measurements, the datasheet table writer and the Liberty characteriser of stscl_s2c |
 | flow/ | the LEF writer |
 | signoff/ | stscl.toml, the locked stscl.limits.toml and the pending list |
-| tests/ | pytest; tests/cases/ holds own inputs, tests/faults/ the deliberate test bugs that `signoff run` plants in a copy |
+| tests/ | pytest; tests/cases/ holds own inputs, tests/fixtures/ files taken from signoff's decks, tests/faults/ the deliberate test bugs that `signoff run` plants in a copy |
 | doc/ | template.rst, design_review.rst, ci_budget.rst |
