@@ -92,3 +92,8 @@ make, whole run                            198
 signoff: liberty                           1
 signoff: arcs                              22
 =========================================  =======
+
+The build test (tests/test_build.py) runs ``make all`` in a copy of the
+project, so pytest characterises both corners once more. Its two tests took
+239 s in ``python3 -m pytest -q tests/test_build.py``, not pinned, and the
+tests of the characteriser (tests/test_liberty.py) took 11 to 16 s.
