@@ -88,7 +88,7 @@ step                                       seconds
 =========================================  =======
 make, Liberty at tt                        98
 make, Liberty at ss                        98
-make, whole run                            198
+make, both corners and the Verilog         198
 signoff: liberty                           1
 signoff: arcs                              22
 =========================================  =======

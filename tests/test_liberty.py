@@ -4,7 +4,6 @@
 
 import math
 import os
-import re
 from pathlib import Path
 
 import numpy as np
