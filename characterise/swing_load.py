@@ -70,8 +70,10 @@ def run_ngspice(text, folder, name):
     if not shutil.which("ngspice"):
         raise MeasurementError("ngspice is not on PATH")
 
+    # ngspice starts threads of its own whatever OMP_NUM_THREADS says, so the
+    # start-up file limits it to one.
     folder = Path(folder)
-    shutil.copy(kit, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
     (folder / name).write_text(text)
     environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True)

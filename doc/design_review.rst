@@ -89,20 +89,31 @@ the test or run that covers each one.
      - An NMOS pair with a PMOS mirror load cannot pull the converter output
        low.
      - Symmetrical OTA first stage.
-     - stscl_s2c has a symmetrical OTA first stage. Its logic check in
-       ``signoff run`` drives A and A_N at the STSCL levels on the extracted
-       netlist at tt and ss and finds Z within 10% of each rail in every
-       step.
+     - stscl_s2c has a symmetrical OTA first stage whose output O swings
+       rail to rail. Its logic check in ``signoff run`` drives A and A_N at
+       the STSCL levels on the extracted netlist at tt and ss and finds Z
+       within 10% of each rail in every step. The converter bench
+       (``signoff sim signoff/stscl.toml s2c --at iss=10n,100n``, the
+       measured table of the stscl_s2c datasheet) found Z settled within
+       0.01% of VDD of each rail at both corners and both currents.
    * - R8
      - high
      - A plain inverter after a slow edge draws microamps of crowbar current.
      - Current-starved output stage; converter current reported apart.
-     - Open: stscl_s2c limits each edge of its output stage to about 2.2 to
-       2.6 times ISS and snaps through bypass devices once Z follows. A
-       schematic run at tt and 10 nA with one sg13g2_dfrbp_1 D pin on Z
-       averaged 33 nA in the converter over a 4 us toggle period, against
-       10 nA for one gate. The datasheet run on the extracted cell, which
-       the comparison needs, is not made yet.
+     - Partly met. The output stage limits each edge to 2.6 and 3.1 times
+       ISS (MLP and MLN at tt and 10 nA) and snaps through bypass devices
+       gated by a feedback inverter. The converter bench, with each cell on
+       its own supply, measured the converter's own current at 61.9 nA
+       averaged over a toggle period of 8 us at tt and 10 nA (10.8 nA static
+       with Z low, 20.4 nA with Z high), against 3.1 nA for the register.
+       Its energy per output edge is 223 fJ at tt and 10 nA, 1.46 times less
+       than a minimum inverter driven by a copy of the same slow edge on O,
+       and at 100 nA the plain inverter draws less (ratio 0.60). Most of the
+       edge charge flows in the feedback inverter while Y crosses its
+       threshold at the limited current, so the converter still draws a few
+       times the current of one adder bit when its output toggles every
+       data period. The comparison bench against the kit's cells is not
+       built yet.
    * - R9
      - medium
      - No static clock state holds every bit of stscl_add8 in evaluation.
@@ -198,11 +209,13 @@ the reason of the matching row of signoff/pending.
    * - 5
      - The starved output inverter of the converter moves the crowbar current
        into the register's D input.
-     - holds for the plan; drawn, not characterised
-     - stscl_s2c follows the starved stage with bypass devices on Z, so Y
-       snaps once Z starts to follow. A schematic run with a real
-       sg13g2_dfrbp_1 D pin on Z gave Z edges of 3.4 to 4.6 ns (10 to 90%)
-       at 10 nA and 0.7 to 1.0 ns at 100 nA, at tt and ss. Z's transition and
-       the combined converter and register current are still to be measured
-       on the extracted cell with the Liberty file; the rule stands in the
-       reason of library:view:s2c_liberty.
+     - fixed
+     - stscl_s2c now regenerates on an internal node W, the output of a
+       small feedback inverter, and drives Z from W through a separate
+       output inverter, so the register's D pin sees a snapped edge. On the
+       extracted cell with one sg13g2_dfrbp_1 D pin on Z, the converter
+       bench measured Z transitions (20 to 80%) of 0.19 to 0.30 ns at tt and
+       0.36 to 0.62 ns at ss, at most 0.25 of the D pin's max_transition of
+       2.51 ns, and the register's own current apart from the converter's
+       (3.1 nA at tt and 10 nA). The Liberty files lib/stscl_s2c_tt.lib and
+       lib/stscl_s2c_ss.lib carry the converter's arcs into four D pins.
