@@ -206,3 +206,74 @@ the reason of the matching row of signoff/pending.
        the combined converter and register current are still to be measured
        on the extracted cell with the Liberty file; the rule stands in the
        reason of library:view:s2c_liberty.
+
+3. Third review
+---------------
+
+The third version of the plan added an equalised start of every evaluation,
+loads sized for mismatch, shielded clock tracks, compact trees and the chain's
+td and error rules, after a review whose findings R15 to R19 and a finding
+from the first extracted cells, R20, are listed below with their status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R15
+     - high
+     - An equaliser on CKH and a delayed CKH moves its gates in hold and
+       costs held swing.
+     - One pulse net EQN from CKE, on one PMOS for each output pair.
+     - Studied, not built. The chain study (bench chain4, section 6 of the
+       stscl_fa datasheet) runs a schematic chain of four adders with such
+       an equaliser at 3·td. Its post script fails when an equaliser pulse
+       falls outside its stage's evaluation (tests/test_chain4.py). The
+       equalised chain stays under the bound at ss (0.873 at the end of
+       evaluation and 0.835 in hold at 10 nA with a gate set point of
+       0.36 V), so the equaliser is not added to stscl_fa and the fault that
+       drives it in hold is not planted.
+   * - R16
+     - high
+     - Decoupling on VBN cannot make a step settle within td/10.
+     - No decoupling; shielded clock tracks; steps reported by the chain
+       bench.
+     - Open. No decoupling is drawn. The shield and the chain bench are not
+       built yet; bias_step_pct of the hold bench is given under R4.
+   * - R17
+     - high
+     - Loads sized to the worst of 30 mismatch samples leave no yield
+       margin in a macro.
+     - Loads sized so that the mean less 3.5 standard deviations of the
+       swing ratio stays above 1, from 300 samples.
+     - Open: mc_fa_swing stays in signoff/pending with its measured miss.
+   * - R18
+     - medium
+     - A keeper cannot follow a gate set point of 0.40 V at ss and 10 nA.
+     - Gate set point at most 0.36 V; keeper replica at most 0.30 V.
+     - Studied, not built. The chain study takes its gate set point from
+       one bias cell and the keepers' 0.30 V from a second; at 0.36 V the
+       equalised chain at ss and 10 nA rose from 0.799 to 0.873 at the end
+       of evaluation, still under the bound. stscl_bias keeps one set point.
+   * - R19
+     - medium
+     - A chain period derived from a td measured in the same transient, or
+       at another corner, does not give 3·td.
+     - td from a held slice in a first transient at each corner; the period
+       set to 3·td; the run fails outside 3·td ± 5%.
+     - The chain study measures td in its own first transient at each
+       corner and sets the period from it; its post script fails when the
+       clock period lies outside 3·td ± 5% (tests/test_chain4.py, 6% off
+       fails and 4% off passes). The chain bench of stscl_add8 is not built
+       yet.
+   * - R20
+     - high
+     - The extracted chain of four stuck at CO low: CI and CI_N run beside
+       CKB in the channel.
+     - No clock beside a data or carry net; shields; row fa_coupling.
+     - Open: fa_coupling stays in signoff/pending; the wiring is not redrawn
+       yet.
