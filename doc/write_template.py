@@ -29,6 +29,7 @@ def text():
         ("well keep-out", f"{t.WELL_EDGE_KEEPOUT:.2f} um inside the left and right edges"),
     ]
     tracks = [(name, column, f"{t.column_x(column):.2f}") for name, column in t.TRACKS]
+    rails = [(name, f"{y:.2f}") for name, y in t.RAILS]
     pins = []
     for cell, entry in t.CELLS.items():
         for pin, (column, y) in entry["pins"].items():
@@ -57,13 +58,24 @@ def text():
         "------------------------",
         "",
         "Each track runs the full cell height at its column, counted from the left edge.",
+        f"The {t.SHIELD_TRACK} track lies between the bias tracks and the clock tracks and is",
+        f"joined to the {t.SHIELD_TRACK} strap in every cell, and column {dict(t.TRACKS)['CKB'] + 1} is left free, so that no clock",
+        "track runs beside a bias track or a data pin.",
         "",
         table(("track", "column", "x"), tracks),
+        "",
+        "Inside the clocked cells the clock and bias nets run on Metal3 rails near the",
+        f"straps, {t.RAIL_WIDTH:.2f} um wide, at the centres given below, never through the wiring",
+        "channel of the data nets. CK and CKB lie over the straps, and a rail of the",
+        "strap's own net lies between each clock rail and the bias rails. Data stubs",
+        "cross the rails at right angles only.",
+        "",
+        table(("rail", "y"), rails),
         "",
         "3. Cells and data pins",
         "----------------------",
         "",
-        "The size of each cell and whether the six tracks run through it are listed below.",
+        f"The size of each cell and whether the {len(t.TRACKS)} tracks run through it are listed below.",
         "",
         table(("cell", "columns", "width", "height", "tracks"), cells),
         "",

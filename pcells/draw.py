@@ -148,6 +148,7 @@ class Canvas:
         if tracks:
             for track, _ in template.TRACKS:
                 self.label("Metal2", track, *template.track_box(track, height))
+            self.via1(template.track_x(template.SHIELD_TRACK), template.STRAP_INSET + template.STRAP_WIDTH / 2)
         return width
 
     def data_pin(self, cell, pin):

@@ -27,7 +27,7 @@ class Geometry:
     gap:      float = 0.60
 
 
-def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upper=()):
+def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upper=(), rails=()):
     """Draw a cell of one NMOS row and one PMOS row of wells, and route it.
 
     wells lists (net, devices) or (net, devices, x) from left to right, x
@@ -36,6 +36,8 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upp
     bus.
     With vdd_tie, a channel stub reaches the VDD strap at the end of the
     first VDD well, for gates tied to VDD. Nets in upper run on Metal3.
+    Nets in rails run on the template's Metal3 rails instead of the channel,
+    with the supply rails of the template drawn as shields beside them.
     Returns the Rows object, for the caller's checks.
     """
     canvas = Canvas(layout, cell)
@@ -44,7 +46,8 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upp
     reserved = {c for _, c in template.TRACKS}
     reserved |= {c for c, _ in template.CELLS[name]["pins"].values()}
     pmos_y = height - geometry.pmos_top
-    rows = Rows(canvas, width, height, geometry.nmos_y, pmos_y, geometry.channel, reserved=reserved)
+    rows = Rows(canvas, width, height, geometry.nmos_y, pmos_y, geometry.channel, reserved=reserved,
+                rails={net: template.rail_y(net) for net in rails})
 
     # NMOS row
     x = geometry.first_x
@@ -108,6 +111,8 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upp
             canvas.label("Metal2", pin, *template.pin_box(name, pin))
             rows.stubs.setdefault(pin, []).append((c, y))
     rows.route(extra, upper)
+    if rails:
+        shields(rows, rails)
 
     drawn = max(drawn, rows.width_used())
     if drawn > width - template.WELL_EDGE_KEEPOUT:
@@ -120,3 +125,21 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upp
         canvas.ptap(tap, strap_y)
         tap += TAP_STEP
     return rows
+
+
+def shields(rows, rails):
+    """The supply rail of the template on each side where a clock rail is in use."""
+    spans = {net: [c for c, _ in rows.stubs[net]] for net in rails if net in rows.stubs}
+    middle = template.CELL_HEIGHT / 2
+    for net, y in template.RAILS:
+        if net not in (rows.vdd, rows.vss):
+            continue
+        side = 1 if y < middle else -1
+        on_side = [rail for rail in spans if (template.rail_y(rail) < middle) == (side == 1)]
+        if not any(rail in template.CLOCK_TRACKS for rail in on_side):
+            continue
+        same_side = [c for rail in on_side for c in spans[rail]]
+        track = dict(template.TRACKS).get(net)
+        left_x = (track * template.GRID_X if track is not None
+                  else min(template.track_x(clock) for clock in template.CLOCK_TRACKS) - template.GRID_X / 2)
+        rows.shield(net, y, left_x, max(same_side), side, track)

@@ -26,6 +26,7 @@ DEVICE_GAP    = 0.60          # between neighbouring devices
 BUS_REACH     = 0.30          # how far a bus may run past its outer strips
 TRACK_PITCH   = 0.42
 STUB_END      = 0.15          # Metal2 past a Via1 centre, for the M2.c1 endcap
+STUB_MIN      = 0.72          # Metal2 stub length for M2.d (0.144 um2 at 0.2 um)
 WELL_SPACE    = 1.80          # NW.b1
 WELL_MARGIN   = 0.31          # NWell beyond a PMOS Activ, as the PCell draws it
 
@@ -52,7 +53,7 @@ class Rows:
     """Places devices left to right in two rows and routes the channel."""
 
     def __init__(self, canvas: Canvas, width, height, nmos_y, pmos_y,
-                 channel, supplies=("VDD", "VSS"), reserved=()):
+                 channel, supplies=("VDD", "VSS"), reserved=(), rails=None):
         self.canvas = canvas
         self.width = width
         self.height = height
@@ -61,7 +62,10 @@ class Rows:
         self.channel = channel      # (lowest, highest) track y
         self.vdd, self.vss = supplies
         self.reserved = set(reserved)
+        self.rails = dict(rails or {})      # net -> rail y, for nets kept out of the channel
         self.used = {1: set(), -1: set()}   # stub columns from below and from above
+        self.owner = {}             # (column, side) -> net of the stub there
+        self.under = set()          # (a, b): net a must run under net b in the channel
         self.stubs = {}             # net -> list of (column, y)
         self.fixed = {}             # net -> track y
 
@@ -72,7 +76,7 @@ class Rows:
         c = column(x)
         while c in self.used[side] or c in self.used[-side] or c in self.reserved:
             c += 1
-        self.used[side].add(c)
+        self.claim(c, side, None)
         return c
 
     # ----------------------------------------------------------- devices ---
@@ -147,26 +151,56 @@ class Rows:
         A column may carry one stub from below and one from above; columns
         that the other side has not taken are preferred.
         """
-        free = lambda c: c not in self.used[side] and c not in self.reserved
+        pending = set()
+        free = lambda c, net: (c not in self.used[side] and c not in self.reserved
+                               and self.shareable(c, side, net, pending))
         chosen = {}
         last = strips[-1][1]
         gate = math.ceil((last + CONTACT_GAP) / template.GRID_X - 1e-6)
-        if not free(gate):
+        if not free(gate, device.g):
             return None
         chosen["g"] = gate
+        nets = {"g": device.g}
+        pending |= self.relation(gate, side, device.g)
         for terminal, net, group in (("s", device.s, strips[0::2]), ("d", device.d, strips[1::2])):
             if net == supply:
                 continue
             low = min(a for a, _ in group) - BUS_REACH
             high = max(b for _, b in group) + BUS_REACH
             options = [c for c in range(column(low), column(high) + 1)
-                       if low <= c * template.GRID_X <= high and free(c) and c not in chosen.values()]
+                       if low <= c * template.GRID_X <= high and free(c, net) and c not in chosen.values()]
             if not options:
                 return None
             options.sort(key=lambda c: (c in self.used[-side], c))
             chosen[terminal] = options[0]
-        self.used[side].update(chosen.values())
+            nets[terminal] = net
+            pending |= self.relation(options[0], side, net)
+        for terminal, c in chosen.items():
+            self.claim(c, side, nets[terminal])
         return chosen
+
+    def relation(self, c, side, net):
+        """{(lower, upper)} that a stub of net on this side in column c asks of the channel."""
+        other = self.owner.get((c, -side))
+        if other is None or other == net or net in self.rails or other in self.rails:
+            return set()
+        return {(net, other) if side == 1 else (other, net)}
+
+    def shareable(self, c, side, net, pending=()):
+        """Whether a stub of net on this side may share column c with the other side's.
+
+        Two stubs in one column put the lower net's track under the upper
+        net's; a column that asks the reverse of an order already asked would
+        leave no order of tracks, so it is refused. A stub to a rail never
+        enters the channel and asks nothing.
+        """
+        asked = self.under | set(pending)
+        return all((upper, lower) not in asked for lower, upper in self.relation(c, side, net))
+
+    def claim(self, c, side, net):
+        self.under |= self.relation(c, side, net)
+        self.used[side].add(c)
+        self.owner[(c, side)] = net
 
     def strap(self, strips, up):
         """Join strips straight to the row's supply strap."""
@@ -236,12 +270,16 @@ class Rows:
         for net in extra:
             if net not in spans:
                 raise ValueError(f"net {net} has no device terminal")
+        for net in self.rails:
+            if net in spans:
+                self.draw_rail(net, self.rails[net], spans[net], extra.get(net, ()))
+        channel_nets = {net: points for net, points in self.stubs.items() if net not in self.rails}
 
         lowest, highest = self.channel
         middle = (lowest + highest) / 2
         self.check_channel()
         sides = {}
-        for net, points in self.stubs.items():
+        for net, points in channel_nets.items():
             for c, y in points:
                 sides.setdefault(c, {}).setdefault(1 if y < middle else -1, set()).add(net)
         for c, by_side in sides.items():
@@ -259,7 +297,7 @@ class Rows:
                 raise ValueError(f"{net} is fixed off the track grid at {y}")
             index[net] = t
             ends[net in upper][t].append(spans[net])
-        order = sorted((n for n in spans if n not in index), key=lambda n: (spans[n][0], n))
+        order = sorted((n for n in spans if n not in index and n not in self.rails), key=lambda n: (spans[n][0], n))
         for t in range(count):
             for net in order:
                 if net in index:
@@ -272,7 +310,7 @@ class Rows:
                 if all(right < a - 1 or left > b + 1 for a, b in ends[net in upper][t]):
                     index[net] = t
                     ends[net in upper][t].append((left, right))
-        missing = [n for n in spans if n not in index]
+        missing = [n for n in spans if n not in index and n not in self.rails]
         if missing:
             raise ValueError(f"the channel has no track for {', '.join(sorted(missing))}")
         for b, nets in below.items():
@@ -303,6 +341,64 @@ class Rows:
                 if b - a == 1:
                     canvas.rect("Metal1", a * template.GRID_X, y - half, b * template.GRID_X, y + half)
         return placed
+
+    # ------------------------------------------------------------ rails ---
+
+    def draw_rail(self, net, y, span, extra):
+        """A Metal3 rail at y with a Metal2 stub from each terminal and Via2 at each stub and extra column."""
+        canvas = self.canvas
+        left, right = span
+        canvas.rect("Metal3", left * template.GRID_X - STUB_END, y - template.RAIL_WIDTH / 2,
+                    right * template.GRID_X + STUB_END, y + template.RAIL_WIDTH / 2)
+        for c, terminal_y in self.stubs[net]:
+            x = c * template.GRID_X
+            low, high = sorted((terminal_y, y))
+            low, high = low - STUB_END, high + STUB_END
+            # A short stub grows past the rail, where its column is its own, to M2.d.
+            short = STUB_MIN - (high - low)
+            if short > 0:
+                low, high = (low - short, high) if y < terminal_y else (low, high + short)
+            canvas.rect("Metal2", x - M2_WIDTH / 2, low, x + M2_WIDTH / 2, high)
+            canvas.via2(x, y)
+        for c in extra:
+            canvas.via2(c * template.GRID_X, y)
+
+    def shield(self, net, y, left_x, right_column, side, track=None):
+        """A Metal3 rail of a supply net from left_x to right_column, tied to its strap.
+
+        It is tied by Via2 to the supply's Metal2 track where one is given,
+        and at its right end, and at its left end where there is no track,
+        by a Metal2 stub and Via1 to the strap in a column that no stub of
+        the strap's row takes.
+        """
+        canvas = self.canvas
+        strap_y = template.STRAP_INSET + template.STRAP_WIDTH / 2
+        if side == -1:
+            strap_y = self.height - strap_y
+        ties = []
+        start = column(left_x) + 1
+        if track is None:
+            ties.append(self.free_column(start, side, 1))
+        ties.append(self.free_column(right_column + 1, side, 1))
+        right_x = max(c for c in ties) * template.GRID_X
+        canvas.rect("Metal3", left_x - STUB_END, y - template.RAIL_WIDTH / 2, right_x + STUB_END, y + template.RAIL_WIDTH / 2)
+        if track is not None:
+            canvas.via2(track * template.GRID_X, y)
+        for c in ties:
+            x = c * template.GRID_X
+            low, high = sorted((strap_y, y))
+            canvas.rect("Metal2", x - M2_WIDTH / 2, low - STUB_END, x + M2_WIDTH / 2, high + STUB_END)
+            canvas.via2(x, y)
+            canvas.via1(x, strap_y, m2=False)
+        return ties
+
+    def free_column(self, start, side, step):
+        """The first column from start, in the given direction, that no stub of this side takes."""
+        c = start
+        while c in self.used[side] or c in self.reserved:
+            c += step
+        self.used[side].add(c)
+        return c
 
     def check_channel(self):
         """Every terminal pad keeps M1.b from the channel's outer tracks."""

@@ -11,14 +11,17 @@ LOAD = {"w": "0.15u", "l": "0.13u", "ng": "1"}
 
 # ------------------------------------------------------------- placement ---
 
+# The tail stays under the tracks, its gate on the VBN track. The pair and
+# the loads sit right of the clock tracks and the column kept free after
+# them, so that no clock track runs over a data wire of the pair.
 TAIL_ORIGIN  = (0.80, 1.40)
 PAIR_Y       = 3.00
-PAIR_A_X     = 3.72           # mirrored, gate contact on its left
-PAIR_AN_X    = 5.40           # turned, gate contact on its right
+PAIR_A_X     = 4.68           # mirrored, gate contact on its left
+PAIR_AN_X    = 6.36           # turned, gate contact on its right
 GATE_REACH   = 0.36           # Activ edge to pair gate contact centre
 LOAD_Y       = 9.10           # load origin, source at the top
-LOAD_N_X     = 1.25           # Y_N well
-LOAD_P_X     = 4.00           # Y well
+LOAD_N_X     = 2.21           # Y_N well
+LOAD_P_X     = 4.96           # Y well
 TAP_Y        = 7.57
 WELL_BOTTOM  = 7.15
 Y_N_RUN      = 4.20
@@ -100,6 +103,6 @@ def draw(layout, cell):
                            (drain_x, center(an_drain)[1])])
 
     # substrate tap
-    canvas.device("ptap1", 4.5, 0.12, w="0.78u", l="0.78u")
+    canvas.device("ptap1", 5.46, 0.12, w="0.78u", l="0.78u")
     return width
 

@@ -70,12 +70,14 @@ CARRY_WELLS = [
 SUM_X   = 24.0                # left edge of the sum tree's wells
 CARRY_X = 44.0                # left edge of the carry tree's wells
 
-# Inputs, clocks and the load biases span the cell: they run on Metal3.
-UPPER = ("A", "A_N", "B", "B_N", "CI", "CI_N", "CK", "CKB", "VBP", "VBPL")
+# The inputs span the cell on Metal3 tracks of the channel. The clocks and
+# the biases run on the template's rails, away from every data net.
+UPPER = ("A", "A_N", "B", "B_N", "CI", "CI_N")
+RAILS = ("CK", "CKB", "VBN", "VBN0", "VBP", "VBPL")
 
 # ------------------------------------------------------------- geometry ---
 
-GEOMETRY = Geometry(nmos_y=1.70, pmos_top=1.64, channel=(3.08, 7.28))
+GEOMETRY = Geometry(nmos_y=2.12, pmos_top=1.64, channel=(3.50, 7.28))
 
 
 def draw(layout, cell):
@@ -83,4 +85,4 @@ def draw(layout, cell):
              + [(*CARRY_WELLS[0], CARRY_X)] + CARRY_WELLS[1:])
     # The carry tree is drawn mirrored, so that both trees' outputs, keepers
     # and wells meet in the middle of the cell.
-    rowcell.draw(layout, cell, NAME, SUM + CARRY[::-1], wells, GEOMETRY, upper=UPPER)
+    rowcell.draw(layout, cell, NAME, SUM + CARRY[::-1], wells, GEOMETRY, upper=UPPER, rails=RAILS)

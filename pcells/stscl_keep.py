@@ -25,6 +25,10 @@ LOADS = [
 GEOMETRY = Geometry(nmos_y=1.70, pmos_top=1.68, channel=(3.36, 6.72))
 
 
+# The biases run on the template's rails, away from Q and Q_N.
+RAILS = ("VBN0", "VBPL")
+
+
 def draw(layout, cell):
     wells = [(device.d, [device]) for device in LOADS]
-    rowcell.draw(layout, cell, NAME, NMOS, wells, GEOMETRY)
+    rowcell.draw(layout, cell, NAME, NMOS, wells, GEOMETRY, rails=RAILS)

@@ -23,22 +23,46 @@ STRAP_INSET  = 0.11           # from the top and bottom edges
 # -------------------------------------------------------- Metal2 tracks ---
 
 # Bias and clock tracks run the full height at these columns of GRID_X,
-# counted from the cell's left edge.
+# counted from the cell's left edge. A VSS track shields the clock tracks
+# from the bias tracks, and the column after CKB stays empty, so that no
+# clock track runs beside a bias track or a data pin.
 TRACK_WIDTH  = 0.20
 TRACKS = (
     ("VBP",  1),
     ("VBPL", 2),
     ("VBN",  3),
     ("VBN0", 4),
-    ("CK",   5),
-    ("CKB",  6),
+    ("VSS",  5),
+    ("CK",   6),
+    ("CKB",  7),
 )
+CLOCK_TRACKS = ("CK", "CKB")
+SHIELD_TRACK = "VSS"
 
 # -------------------------------------------------------------- data pins ---
 
 PIN_WIDTH    = 0.20           # Metal2
 PIN_LENGTH   = 0.84           # two Metal1 rows
-FIRST_DATA_COLUMN = 7
+FIRST_DATA_COLUMN = 9
+
+# ------------------------------------------------------------------ rails ---
+
+# The clocked cells carry their clock and bias nets along Metal3 rails near
+# the straps instead of through the wiring channel, each at this centre y.
+# CK and CKB lie over the straps, and a rail of the strap's own net lies
+# between each clock and the bias rails, so a clock rail has no other
+# neighbour. Stubs cross the rails at right angles only.
+RAIL_WIDTH   = 0.20
+RAILS = (
+    ("CK",   0.33),
+    ("VSS",  0.75),
+    ("VBN",  1.17),
+    ("VBN0", 1.59),
+    ("VBPL", 8.49),
+    ("VBP",  8.91),
+    ("VDD",  9.33),
+    ("CKB",  9.75),
+)
 
 # ----------------------------------------------------------------- wells ---
 
@@ -67,38 +91,38 @@ CELLS = {
         "pins": {"D": (7, 5.04), "G": (9, 5.04), "S": (11, 5.04)},
     },
     "stscl_buf": {
-        "columns": 14,
+        "columns": 16,
         "rows": 1,
         "tracks": True,
-        "pins": {"A": (7, 3.405), "A_N": (12, 3.405),
-                 "Y": (9, 4.65), "Y_N": (8, 4.20)},
+        "pins": {"A": (9, 3.405), "A_N": (14, 3.405),
+                 "Y": (11, 4.65), "Y_N": (10, 4.20)},
     },
     "stscl_keep": {
-        "columns": 29,
+        "columns": 31,
         "rows": 1,
         "tracks": True,
-        "pins": {"Q": (7, 5.04), "Q_N": (8, 5.46)},
+        "pins": {"Q": (9, 5.04), "Q_N": (10, 5.46)},
     },
     "stscl_fa": {
-        "columns": 154,
+        "columns": 155,
         "rows": 1,
         "tracks": True,
-        "pins": {"A": (7, 3.50), "A_N": (8, 4.34), "B": (9, 3.92), "B_N": (10, 4.76),
+        "pins": {"A": (9, 3.50), "A_N": (10, 4.34), "B": (11, 3.92), "B_N": (12, 4.76),
                  "CI": (95, 0.42), "CI_N": (96, 0.42),
                  "CO": (95, 9.66), "CO_N": (96, 9.66),
                  "S": (62, 5.18), "S_N": (63, 5.60)},
     },
     "stscl_s2c": {
-        "columns": 68,
+        "columns": 70,
         "rows": 1,
         "tracks": True,
-        "pins": {"A": (7, 3.92), "A_N": (8, 4.76), "Z": (9, 5.60)},
+        "pins": {"A": (9, 3.92), "A_N": (10, 4.76), "Z": (11, 5.60)},
     },
     "stscl_bias": {
-        "columns": 145,
+        "columns": 147,
         "rows": 2,
         "tracks": True,
-        "pins": {"IREF": (7, 8.40), "VSWREF": (8, 8.82)},
+        "pins": {"IREF": (9, 8.40), "VSWREF": (10, 8.82)},
     },
 }
 
@@ -146,6 +170,10 @@ def pin_box(cell, pin):
     x = column_x(column)
     return (round(x - PIN_WIDTH / 2, 3), round(y - PIN_LENGTH / 2, 3),
             round(x + PIN_WIDTH / 2, 3), round(y + PIN_LENGTH / 2, 3))
+
+
+def rail_y(name):
+    return dict(RAILS)[name]
 
 
 def track_box(name, height=CELL_HEIGHT):
