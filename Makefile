@@ -19,12 +19,13 @@ TABLED  := stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa stscl_s2c
 LIBJOBS ?= 2
 LIBS    := build/lib/stscl_s2c_tt.lib build/lib/stscl_s2c_ss.lib
 S2C_NET := build/extracted/stscl_s2c.spice build/extracted/stscl_bias.spice build/extracted/stscl_buf.spice
+CLOCKED := build/extracted/stscl_fa.spice build/extracted/stscl_keep.spice
 
 .PHONY: all views datasheets test pytest signoff extract clean
 
 # ---------------------------------------------------------------- build ---
 
-all: $(GDS) $(LEF) build/doc/template.rst $(LIBS) build/verilog/stscl_s2c.v
+all: $(GDS) $(LEF) build/doc/template.rst $(LIBS) build/verilog/stscl_s2c.v $(CLOCKED)
 
 build/gds/%.gds: $(SOURCES)
 	$(PYTHON) pcells/build.py $* -o build/gds
@@ -42,6 +43,12 @@ build/doc/template.rst: pcells/template.py doc/write_template.py
 
 $(S2C_NET) &: build/gds/stscl_s2c.gds build/gds/stscl_bias.gds build/gds/stscl_buf.gds
 	signoff extract $(CONFIG) stscl_s2c stscl_bias stscl_buf
+
+# The adder and the keeper are extracted apart, so a new adder layout does
+# not start a new Liberty characterisation. Every extraction works in one
+# folder under build/signoff, so this one waits for the other.
+$(CLOCKED) &: build/gds/stscl_fa.gds build/gds/stscl_keep.gds | $(S2C_NET)
+	signoff extract $(CONFIG) stscl_fa stscl_keep
 
 # The LEF gives only the area and follows the GDS, so it is order-only, and
 # a Verilog model copied by make views does not start a new characterisation.
@@ -64,12 +71,13 @@ datasheets: all
 	signoff sim $(CONFIG) keep fa hold --at iss=10n,100n --samples 0 --out build/datasheet/cells
 	signoff sim $(CONFIG) delay --out build/datasheet/delay
 	signoff sim $(CONFIG) s2c --at iss=10n,100n --out build/datasheet/s2c
+	signoff sim $(CONFIG) coupling coupling_buf coupling_keep --out build/datasheet/coupling
 	@mkdir -p build/doc
 	$(PYTHON) characterise/datasheet.py stscl_nfit build/datasheet/nfit -o build/doc/stscl_nfit_table.rst
 	$(PYTHON) characterise/datasheet.py stscl_bias build/datasheet/iss -o build/doc/stscl_bias_table.rst
-	$(PYTHON) characterise/datasheet.py stscl_buf build/datasheet/iss -o build/doc/stscl_buf_table.rst
-	$(PYTHON) characterise/datasheet.py stscl_keep build/datasheet/cells -o build/doc/stscl_keep_table.rst
-	$(PYTHON) characterise/datasheet.py stscl_fa build/datasheet/cells build/datasheet/delay -o build/doc/stscl_fa_table.rst
+	$(PYTHON) characterise/datasheet.py stscl_buf build/datasheet/iss build/datasheet/coupling -o build/doc/stscl_buf_table.rst
+	$(PYTHON) characterise/datasheet.py stscl_keep build/datasheet/cells build/datasheet/coupling -o build/doc/stscl_keep_table.rst
+	$(PYTHON) characterise/datasheet.py stscl_fa build/datasheet/cells build/datasheet/delay build/datasheet/coupling -o build/doc/stscl_fa_table.rst
 	$(PYTHON) characterise/datasheet.py stscl_s2c build/datasheet/s2c -o build/doc/stscl_s2c_table.rst
 
 # ---------------------------------------------------------------- views ---

@@ -31,6 +31,9 @@ RUN_ERROR   = re.compile(r"(?im)^\s*(?:error|fatal)\b(?!\s*=)|aborted|timestep t
 POST_ERROR  = re.compile(r"(?m)^(?:\w+\.py: .*|Traceback .*)$")
 EXTRACTED   = re.compile(r"(?im)^\*\s*(\S+), extracted by\b")
 SUBCIRCUIT  = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
+HEADER      = re.compile(r"\*\s*(\S+)\s*$")
+HEADER_TEMP = re.compile(r"(?im)^\.temp\s+(\S+)\s*$")
+HEADER_VDD  = re.compile(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$")
 
 
 class DatasheetError(Exception):
@@ -66,8 +69,37 @@ RATE_TEXT = [
     "D(t_min) = 4·nn·UT, with nn fitted in the same run.",
 ]
 
+COUPLING_TEXT = [
+    "For each pair of a clock net (CK, CKB or a pulse net made from them) and a data or carry net",
+    "of the cell, the extracted capacitance between the two is divided by the data or carry net's",
+    "own capacitance, which is the sum of every extracted capacitor on that net. Clock ratio is the",
+    "largest of these quotients, and clock and net give the two capacitances of that pair. For each",
+    "bias line, the table gives the largest capacitance between a data or carry net and the line,",
+    "and that capacitance over the line's own. The figures are read from the extracted netlist,",
+    "which is the same at every corner.",
+]
+
+
+def coupling_table(bench):
+    return Table(
+        [Column("Clock ratio", bench, "clock_ratio",     "{:.4f}"),
+         Column("Clock (fF)",  bench, "clock_ff",        "{:.3f}"),
+         Column("Net (fF)",    bench, "clock_net_ff",    "{:.3f}"),
+         Column("VBP (fF)",    bench, "vbp_data_ff",     "{:.3f}"),
+         Column("VBP ratio",   bench, "vbp_data_ratio",  "{:.4f}"),
+         Column("VBPL (fF)",   bench, "vbpl_data_ff",    "{:.3f}"),
+         Column("VBPL ratio",  bench, "vbpl_data_ratio", "{:.4f}"),
+         Column("VBN (fF)",    bench, "vbn_data_ff",     "{:.3f}"),
+         Column("VBN ratio",   bench, "vbn_data_ratio",  "{:.4f}"),
+         Column("VBN0 (fF)",   bench, "vbn0_data_ff",    "{:.3f}"),
+         Column("VBN0 ratio",  bench, "vbn0_data_ratio", "{:.4f}")],
+        per_iss=False,
+        subject="clock and bias coupling",
+        text=COUPLING_TEXT)
+
+
 TABLES = {
-    "stscl_buf": Table(
+    "stscl_buf": (Table(
         [Column("Swing (mV)",          "buf",        "swing_mv",    "{:.1f}"),
          Column("Supply current (nA)", "buf_timing", "supply_na",   "{:.2f}"),
          Column("Delay (ns)",          "buf_timing", "delay_ns",    "{:.4g}"),
@@ -76,6 +108,7 @@ TABLES = {
         per_iss=True,
         text=RATE_TEXT + ["", "Swing is the least static output swing over both input states, and swing ratio",
                           "is that swing over 4·nn·UT."]),
+        coupling_table("coupling_buf")),
     "stscl_nfit": Table(
         [Column("nn", "nfit", "nn", "{:.4f}")],
         per_iss=False,
@@ -90,7 +123,7 @@ TABLES = {
               "current, swing error is the replica swing against its set point, and settling is the",
               "time for all four bias voltages to come within 2% of their final values after VDD ramps."],
         notes=["Start-up is measured at 10 nA only."]),
-    "stscl_keep": Table(
+    "stscl_keep": (Table(
         [Column("Held high (mV)", "keep", "held_mv_q_high", "{:.1f}"),
          Column("Held low (mV)",  "keep", "held_mv_q_low",  "{:.1f}"),
          Column("Hold ratio",     "keep", "hold_ratio",     "{:.3f}")],
@@ -102,7 +135,8 @@ TABLES = {
               "100 us after the release. Hold ratio is the lesser of the two over 4·nn·UT, with nn fitted",
               "to the gate sweep of the slope device in the same run and UT the thermal voltage at the",
               "corner temperature."]),
-    "stscl_fa": Table(
+        coupling_table("coupling_keep")),
+    "stscl_fa": (Table(
         [Column("Swing (mV)",       "fa",    "swing_mv",       "{:.1f}"),
          Column("Swing ratio",      "fa",    "swing_ratio",    "{:.3f}"),
          Column("Held swing ratio", "hold",  "swing_ratio",    "{:.3f}"),
@@ -137,6 +171,7 @@ TABLES = {
               "of the second adder on CI, with a capacitor to the complement net counted twice, and the",
               "gate area of the second adder on CI times Cox from the corner's model file."],
         notes=["The decade ratio is measured at 10 nA only."]),
+        coupling_table("coupling")),
     "stscl_s2c": (
         Table(
             [Column("Low (%)",          "s2c", "z_low_pct",        "{:z.2f}"),
@@ -194,6 +229,7 @@ class Run:
     temp:    float
     iss:     float
     figures: dict
+    log:     Path
 
     @property
     def plain(self):
@@ -248,6 +284,8 @@ def printed_figures(text, source):
 
 
 def read_run(folder):
+    if (folder / "command.log.cmd").is_file():
+        return read_command_run(folder)
     deck = folder / "run.sp"
     log = folder / "run.log"
     for path in (deck, log):
@@ -275,7 +313,44 @@ def read_run(folder):
             if name in figures and figures[name] != value:
                 raise DatasheetError(f"{folder}: {name} is {figures[name]:g} in run.log and {value:g} in post.log")
             figures[name] = value
-    return Run(folder.parent.name, folder, title[1], float(title[2]), float(title[3]), iss, figures)
+    return Run(folder.parent.name, folder, title[1], float(title[2]), float(title[3]), iss, figures, log)
+
+
+def header_number(pattern, text, header):
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise DatasheetError(f"{header}: {len(found)} lines of the form {pattern.pattern}, not one")
+    try:
+        return spice_number(found[0])
+    except MeasurementError:
+        raise DatasheetError(f"{header}: '{found[0]}' is not a number") from None
+
+
+def read_command_run(folder):
+    """A run of a command bench, whose corner is in the header that signoff wrote for it."""
+    header = folder / "header.spice"
+    log = folder / "command.log"
+    for path in (header, log):
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no such file")
+    header_text = header.read_text(errors="replace")
+    corner = HEADER.fullmatch(header_text.split("\n", 1)[0])
+    if not corner:
+        raise DatasheetError(f"{header}: the first line does not name the corner")
+    temp = header_number(HEADER_TEMP, header_text, header)
+    vdd = header_number(HEADER_VDD, header_text, header)
+    currents = re.findall(r"(?im)^\.param\s+iss\s*=\s*(\S+)\s*$", header_text)
+    iss = spice_number(currents[-1]) if currents else None
+
+    text = log.read_text(errors="replace")
+    if error := POST_ERROR.search(text) or RUN_ERROR.search(text):
+        raise DatasheetError(f"{log}: the command failed ({error[0].strip()})")
+    return Run(folder.parent.name, folder, corner[1], vdd, temp, iss, printed_figures(text, log), log)
+
+
+def run_folders(bench):
+    """The run folders of a bench, each holding a deck or the command line of a command bench."""
+    return sorted({path.parent for name in ("run.sp", "command.log.cmd") for path in bench.glob(f"*/{name}")})
 
 
 def read_runs(folders, benches):
@@ -286,16 +361,16 @@ def read_runs(folders, benches):
             raise DatasheetError(f"{spec}: no such folder")
     runs = []
     for bench in sorted(benches):
-        holding = [sorted((spec / bench).glob("*/run.sp")) for spec in specs]
+        holding = [run_folders(spec / bench) for spec in specs]
         holding = [found for found in holding if found]
         if not holding:
             raise DatasheetError(f"{listed(map(str, specs))}: bench {bench} has no run here. signoff run simulates "
                                  f"only the benches that a specification row uses, and signoff sim only those "
                                  f"that it is given")
         if len(holding) > 1:
-            places = listed(str(found[0].parents[2]) for found in holding)
+            places = listed(str(found[0].parents[1]) for found in holding)
             raise DatasheetError(f"bench {bench} has runs in {places}, and the table takes each bench from one")
-        runs += [read_run(path.parent) for path in holding[0]]
+        runs += [read_run(folder) for folder in holding[0]]
     return runs
 
 
@@ -400,7 +475,7 @@ def caption(cell, table, sources, used):
     for folder, words, date in sources:
         taken = [run for run in used if run.folder.is_relative_to(folder)]
         if taken:
-            date = date or max(file_date(run.folder / "run.log") for run in taken)
+            date = date or max(file_date(run.log) for run in taken)
             named.append(f"{words}, in {shown(folder)} on {date}")
     benches = {}
     for column in table.columns:

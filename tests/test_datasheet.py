@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 from characterise import datasheet
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -54,6 +56,10 @@ def delay_folder(tmp_path):
     return unpack("datasheet_delay.txt", tmp_path / "stscl.sim.delay")
 
 
+def coupling_folder(tmp_path):
+    return unpack("datasheet_coupling.txt", tmp_path / "stscl.sim.coupling+coupling_buf+coupling_keep")
+
+
 # Figures of one converter run as its deck and its post script print them,
 # for tt at 10 nA; the other points scale them as S2C_POINTS gives.
 S2C_DECK = {"limit_p_ratio": 2.557, "limit_n_ratio": 3.099, "delay_rise_ns": 615.65, "delay_fall_ns": 846.41,
@@ -86,12 +92,12 @@ def generate(*argv):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, argv)], cwd=ROOT, capture_output=True, text=True)
 
 
-def table_rows(text):
-    """The body rows of the one simple table, as lists of cells."""
+def table_rows(text, index=0, count=1):
+    """The body rows of one of the count simple tables, as lists of cells."""
     lines = [line.strip() for line in text.splitlines() if line.startswith("   ")]
     rules = [number for number, line in enumerate(lines) if set(line) <= {"=", " "}]
-    assert len(rules) == 3, text
-    return [line.split() for line in lines[rules[1] + 1:rules[2]]]
+    assert len(rules) == 3 * count, text
+    return [line.split() for line in lines[rules[3 * index + 1] + 1:rules[3 * index + 2]]]
 
 
 def replace_in(path, old, new):
@@ -104,10 +110,10 @@ def replace_in(path, old, new):
 
 def test_buffer_table(tmp_path):
     output = tmp_path / "doc" / "stscl_buf_table.rst"
-    done = generate("stscl_buf", sim_folder(tmp_path), "-o", output)
+    done = generate("stscl_buf", sim_folder(tmp_path), coupling_folder(tmp_path), "-o", output)
     assert done.returncode == 0, done.stderr
     text = output.read_text()
-    assert table_rows(text) == [
+    assert table_rows(text, 0, 2) == [
         ["tt", "10",  "299.8", "10.00", "58.05", "4.315", "2.062"],
         ["tt", "100", "299.9", "99.96", "5.733", "43.85", "2.062"],
         ["ss", "10",  "299.3", "10.00", "60.4",  "3.57",  "1.699"],
@@ -139,15 +145,15 @@ def test_corners_asked_for(tmp_path):
 def test_schematic_cell_named(tmp_path):
     folder = sim_folder(tmp_path)
     replace_in(folder / "spec/buf/ss_iss_100n/cells.spice", "* stscl_bias, extracted by Magic\n", "")
-    done = generate("stscl_buf", folder)
+    done = generate("stscl_buf", folder, coupling_folder(tmp_path))
     assert done.returncode == 0, done.stderr
     assert "except stscl_bias, simulated from the schematic" in done.stdout
 
 
 def test_keeper_table(tmp_path):
-    done = generate("stscl_keep", cells_folder(tmp_path))
+    done = generate("stscl_keep", cells_folder(tmp_path), coupling_folder(tmp_path))
     assert done.returncode == 0, done.stderr
-    assert table_rows(done.stdout) == [
+    assert table_rows(done.stdout, 0, 2) == [
         ["tt", "10",  "300.5", "299.9", "2.062"],
         ["tt", "100", "297.2", "297.6", "2.044"],
         ["ss", "10",  "267.9", "267.4", "1.518"],
@@ -160,10 +166,10 @@ def test_keeper_table(tmp_path):
 
 def test_adder_table(tmp_path):
     output = tmp_path / "doc" / "stscl_fa_table.rst"
-    done = generate("stscl_fa", cells_folder(tmp_path), delay_folder(tmp_path), "-o", output)
+    done = generate("stscl_fa", cells_folder(tmp_path), delay_folder(tmp_path), coupling_folder(tmp_path), "-o", output)
     assert done.returncode == 0, done.stderr
     text = output.read_text()
-    assert table_rows(text) == [
+    assert table_rows(text, 0, 2) == [
         ["tt", "10",  "297.2", "2.044", "2.057", "943.5", "10.123", "34.34", "1.331", "1.015"],
         ["tt", "100", "300.2", "2.064", "2.042", "93.56", "--",     "34.34", "1.306", "1.022"],
         ["ss", "10",  "275.5", "1.564", "1.466", "1028",  "10.045", "34.27", "1.555", "1.015"],
@@ -206,6 +212,72 @@ def test_converter_figure_missing(tmp_path):
     assert "printed no limit_n_ratio" in failure("stscl_s2c", folder)
 
 
+# The second table of each clocked cell, from its command bench.
+COUPLING_ROWS = {
+    "stscl_fa": ("coupling", [
+        ["tt", "0.5144", "8.035", "15.620", "2.374", "0.2237", "11.439", "0.3636", "0.115", "0.0054", "0.408", "0.0231"],
+        ["ss", "0.0200", "0.201", "10.050", "0.052", "0.0049", "0.073", "0.0023", "0.011", "0.0005", "0.010", "0.0006"]]),
+    "stscl_buf": ("coupling_buf", [
+        ["tt", "0.3549", "0.140", "0.394", "0.074", "0.0280", "0.032", "0.0091", "0.094", "0.0220", "0.040", "0.0115"],
+        ["ss", "0.0604", "0.070", "1.160", "0.064", "0.0243", "0.029", "0.0083", "0.082", "0.0191", "0.038", "0.0108"]]),
+    "stscl_keep": ("coupling_keep", [
+        ["tt", "0.0472", "0.231", "4.895", "0.000", "0.0000", "1.221", "0.1587", "0.014", "0.0041", "0.015", "0.0032"],
+        ["ss", "0.0064", "0.029", "4.474", "0.003", "0.0015", "0.823", "0.1070", "0.013", "0.0038", "0.018", "0.0038"]]),
+}
+
+
+def clocked_cell_folders(cell, tmp_path):
+    if cell == "stscl_buf":
+        return [sim_folder(tmp_path), coupling_folder(tmp_path)]
+    if cell == "stscl_keep":
+        return [cells_folder(tmp_path), coupling_folder(tmp_path)]
+    return [cells_folder(tmp_path), delay_folder(tmp_path), coupling_folder(tmp_path)]
+
+
+@pytest.mark.parametrize("cell", sorted(COUPLING_ROWS))
+def test_coupling_table(tmp_path, cell):
+    bench, rows = COUPLING_ROWS[cell]
+    done = generate(cell, *clocked_cell_folders(cell, tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert table_rows(done.stdout, 1, 2) == rows
+    caption = [line for line in done.stdout.splitlines() if line.startswith(".. table::")][1]
+    assert "stscl.sim.coupling+coupling_buf+coupling_keep on " in caption
+    assert f"Bench {bench} gives clock ratio, clock, net, VBP, VBP ratio, VBPL" in caption
+    assert f"measured clock and bias coupling of {cell} at each corner." in done.stdout
+    assert "largest of these quotients" in done.stdout
+
+
+def test_failed_command(tmp_path):
+    folder = coupling_folder(tmp_path)
+    (folder / "spec/coupling_buf/ss/command.log").write_text("coupling.py: cells.spice: Y_N of stscl_buf has "
+                                                               "no extracted capacitance\n")
+    assert "the command failed" in failure("stscl_buf", sim_folder(tmp_path), folder)
+
+
+def test_command_log_missing(tmp_path):
+    folder = coupling_folder(tmp_path)
+    (folder / "spec/coupling_keep/tt/command.log").unlink()
+    assert "command.log: no such file" in failure("stscl_keep", cells_folder(tmp_path), folder)
+
+
+def test_command_figure_missing(tmp_path):
+    folder = coupling_folder(tmp_path)
+    replace_in(folder / "spec/coupling/ss/command.log", "vbn0_data_ratio = 0.00056\n", "")
+    error = failure("stscl_fa", cells_folder(tmp_path), delay_folder(tmp_path), folder)
+    assert "printed no vbn0_data_ratio" in error
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("* ss\n",          "",                "does not name the corner"),
+    (".temp 125\n",     "",                "0 lines of the form"),
+    (".param vdd=1.08", ".param vdd=1.o8", "'1.o8' is not a number"),
+])
+def test_command_header_garbled(tmp_path, old, new, message):
+    folder = coupling_folder(tmp_path)
+    replace_in(folder / "spec/coupling_buf/ss/header.spice", old, new)
+    assert message in failure("stscl_buf", sim_folder(tmp_path), folder)
+
+
 # ---------------------------------------------------------------- failures ---
 
 def failure(*argv):
@@ -218,25 +290,25 @@ def failure(*argv):
 def test_missing_figure(tmp_path):
     folder = sim_folder(tmp_path)
     replace_in(folder / "spec/buf_timing/ss_iss_10n/run.log", "delay_ns = 60.4\n", "")
-    assert "printed no delay_ns" in failure("stscl_buf", folder)
+    assert "printed no delay_ns" in failure("stscl_buf", folder, coupling_folder(tmp_path))
 
 
 def test_missing_keeper_figure(tmp_path):
     folder = cells_folder(tmp_path)
     replace_in(folder / "spec/keep/ss_iss_100n/post.log", "held_mV_q_low = 303.12\n", "")
-    assert "printed no held_mv_q_low" in failure("stscl_keep", folder)
+    assert "printed no held_mv_q_low" in failure("stscl_keep", folder, coupling_folder(tmp_path))
 
 
 def test_missing_load(tmp_path):
     delay = delay_folder(tmp_path)
     replace_in(delay / "spec/delay/ss_iss_100n/post.log", "cl_fF = 34.2670\n", "")
-    assert "printed no cl_ff" in failure("stscl_fa", cells_folder(tmp_path), delay)
+    assert "printed no cl_ff" in failure("stscl_fa", cells_folder(tmp_path), delay, coupling_folder(tmp_path))
 
 
 def test_missing_point(tmp_path):
     folder = sim_folder(tmp_path)
     shutil.rmtree(folder / "spec/buf_timing/ss_iss_100n")
-    assert "no run at ss iss=1e-07" in failure("stscl_buf", folder)
+    assert "no run at ss iss=1e-07" in failure("stscl_buf", folder, coupling_folder(tmp_path))
 
 
 def test_missing_corner(tmp_path):
@@ -268,67 +340,67 @@ def test_bench_not_run(tmp_path):
 def test_folder_not_from_signoff(tmp_path):
     folder = sim_folder(tmp_path)
     (folder / ".signoff").unlink()
-    assert "not a folder that signoff wrote" in failure("stscl_buf", folder)
+    assert "not a folder that signoff wrote" in failure("stscl_buf", folder, coupling_folder(tmp_path))
 
 
 def test_nan_figure(tmp_path):
     folder = sim_folder(tmp_path)
     replace_in(folder / "spec/buf_timing/tt_iss_100n/post.log", "rate_MHz = 43.851", "rate_MHz = nan")
-    assert "rate_mhz is not a finite number" in failure("stscl_buf", folder)
+    assert "rate_mhz is not a finite number" in failure("stscl_buf", folder, coupling_folder(tmp_path))
 
 
 def test_garbled_figure(tmp_path):
     folder = sim_folder(tmp_path)
     replace_in(folder / "spec/buf/tt_iss_10n/post.log", "swing_mV = 299.82", "swing_mV = 299.8.2")
-    assert "swing_mv is not a finite number" in failure("stscl_buf", folder)
+    assert "swing_mv is not a finite number" in failure("stscl_buf", folder, coupling_folder(tmp_path))
 
 
 def test_figure_printed_twice(tmp_path):
     folder = sim_folder(tmp_path)
     replace_in(folder / "spec/buf/tt_iss_10n/post.log", "nn = 1.4152", "nn = 1.4152\nswing_mV = 280.1")
-    assert "printed as both" in failure("stscl_buf", folder)
+    assert "printed as both" in failure("stscl_buf", folder, coupling_folder(tmp_path))
 
 
 def test_failed_post(tmp_path):
     folder = sim_folder(tmp_path)
     (folder / "spec/buf_timing/tt_iss_10n/post.log").write_text("timing.py: no output edge follows the rising input edge\n")
-    assert "the post script failed" in failure("stscl_buf", folder)
+    assert "the post script failed" in failure("stscl_buf", folder, coupling_folder(tmp_path))
 
 
 def test_post_log_missing(tmp_path):
     folder = sim_folder(tmp_path)
     (folder / "spec/buf/ss_iss_10n/post.log").unlink()
-    assert "though the run has a post script" in failure("stscl_buf", folder)
+    assert "though the run has a post script" in failure("stscl_buf", folder, coupling_folder(tmp_path))
 
 
 def test_failed_simulation(tmp_path):
     folder = sim_folder(tmp_path)
     replace_in(folder / "spec/buf_timing/tt_iss_10n/run.log", "Circuit: * run",
                "Circuit: * run\ndoAnalyses: TRAN:  Timestep too small; time = 6.1e-08")
-    assert "the simulation failed" in failure("stscl_buf", folder)
+    assert "the simulation failed" in failure("stscl_buf", folder, coupling_folder(tmp_path))
 
 
 def test_title_without_corner(tmp_path):
     folder = sim_folder(tmp_path)
     replace_in(folder / "spec/buf/tt_iss_10n/run.sp", "* run at tt, 1.2 V, 25 C", "* run")
-    assert "does not name the corner" in failure("stscl_buf", folder)
+    assert "does not name the corner" in failure("stscl_buf", folder, coupling_folder(tmp_path))
 
 
 def test_two_runs_at_one_point(tmp_path):
     folder = sim_folder(tmp_path)
     shutil.copytree(folder / "spec/buf/tt_iss_10n", folder / "spec/buf/tt_iss_10n_vdd_0.8")
     replace_in(folder / "spec/buf/tt_iss_10n_vdd_0.8/run.sp", "1.2 V", "0.8 V")
-    assert "takes one" in failure("stscl_buf", folder)
+    assert "takes one" in failure("stscl_buf", folder, coupling_folder(tmp_path))
 
 
 def test_bench_in_two_folders(tmp_path):
     again = unpack("datasheet_cells.txt", tmp_path / "again")
-    error = failure("stscl_fa", cells_folder(tmp_path), delay_folder(tmp_path), again)
+    error = failure("stscl_fa", cells_folder(tmp_path), delay_folder(tmp_path), again, coupling_folder(tmp_path))
     assert "bench fa has runs in" in error and "takes each bench from one" in error
 
 
 def test_folder_that_gives_nothing(tmp_path):
-    error = failure("stscl_keep", cells_folder(tmp_path), delay_folder(tmp_path))
+    error = failure("stscl_keep", cells_folder(tmp_path), delay_folder(tmp_path), coupling_folder(tmp_path))
     assert "stscl.sim.delay: the table takes no figure from this folder" in error
 
 
@@ -351,30 +423,30 @@ def test_bias_start_up_only_at_10n():
 def test_decade_ratio_needs_the_run_at_the_deck_iss(tmp_path):
     delay = delay_folder(tmp_path)
     shutil.rmtree(delay / "spec/delay/ss")
-    error = failure("stscl_fa", cells_folder(tmp_path), delay)
+    error = failure("stscl_fa", cells_folder(tmp_path), delay, coupling_folder(tmp_path))
     assert "bench delay has no run at ss iss=1e-08 with the deck's own ISS" in error
 
 
 def test_carry_delay_needs_the_run_at_a_set_iss(tmp_path):
     delay = delay_folder(tmp_path)
     shutil.rmtree(delay / "spec/delay/tt_iss_10n")
-    error = failure("stscl_fa", cells_folder(tmp_path), delay)
+    error = failure("stscl_fa", cells_folder(tmp_path), delay, coupling_folder(tmp_path))
     assert error == "datasheet.py: bench delay has no run at tt iss=1e-08\n"
 
 
 def test_decade_ratio_at_another_deck_iss(tmp_path):
     delay = delay_folder(tmp_path)
     replace_in(delay / "spec/delay/tt/run.sp", ".param iss        = 10n", ".param iss        = 20n")
-    error = failure("stscl_fa", cells_folder(tmp_path), delay)
+    error = failure("stscl_fa", cells_folder(tmp_path), delay, coupling_folder(tmp_path))
     assert "bench delay has no run at tt iss=1e-08 with the deck's own ISS" in error
 
 
 def test_decade_ratio_not_printed(tmp_path):
     delay = delay_folder(tmp_path)
     replace_in(delay / "spec/delay/tt/post.log", "decade_ratio = 10.1234\n", "")
-    error = failure("stscl_fa", cells_folder(tmp_path), delay)
+    error = failure("stscl_fa", cells_folder(tmp_path), delay, coupling_folder(tmp_path))
     assert "printed no decade_ratio" in error
 
 
 def test_adder_bench_not_given(tmp_path):
-    assert "bench delay has no run here" in failure("stscl_fa", cells_folder(tmp_path))
+    assert "bench delay has no run here" in failure("stscl_fa", cells_folder(tmp_path), coupling_folder(tmp_path))

@@ -12,7 +12,7 @@ block LEF written from its layout and a datasheet.
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell's GDS, LEF and the template document under build/, and characterises the Liberty files and the Verilog timing of stscl_s2c on its extracted netlist (`LIBJOBS=N` sets the ngspice runs at a time, default 2) |
+| `make` | builds every cell's GDS, LEF and the template document under build/, extracts stscl_s2c, stscl_bias, stscl_buf, stscl_fa and stscl_keep, and characterises the Liberty files and the Verilog timing of stscl_s2c on its extracted netlist (`LIBJOBS=N` sets the ngspice runs at a time, default 2) |
 | `make datasheets` | runs every bench with `signoff sim` on the extracted netlists and writes each cell's measured table under build/doc/ |
 | `make views` | copies the built LEF files, the template document, the measured tables, the Liberty files and the Verilog model of stscl_s2c into lef/, doc/, cells/CELL/measured.rst, lib/ and cells/stscl_s2c/stscl_s2c.v (the only target that writes them) |
 | `make test` | runs pytest and then `signoff run signoff/stscl.toml` |
