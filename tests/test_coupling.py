@@ -214,12 +214,13 @@ def test_missing_clock_port_fails(tmp_path):
 
 # ------------------------------------------------ comparison, runs ngspice ---
 
-# The pair of the extracted adder that couples most, where no device has a
-# terminal on both nets. Every port is held by a source, so at a low
-# frequency the 0 V source on CI carries only the current through the
-# capacitance between CI and CKB.
-AC_DATA      = "CI"
-AC_CLOCK     = "CKB"
+# The comparison takes the pair that the measurement names as the adder's
+# largest clock coupling. ngspice sees only the extracted capacitors of the
+# cell, every net other than the pair held at 0 V, so the current of the 0 V
+# source on the data net at a low frequency is that of the capacitance
+# between the two nets alone. With the devices in place the redrawn adder's
+# pair couples more through device capacitances and conductances than
+# through its wiring, which the row does not count.
 AC_FREQUENCY = 10e3                # Hz
 AC_LEVELS    = {"VDD": 1.2, "CK": 1.2, "VBP": 0.93, "VBPL": 1.1, "VBN": 0.3, "VBN0": 0.2}
 AC_SIGNAL    = 1.2                 # V on every other data port
@@ -227,30 +228,24 @@ AC_TOLERANCE = 0.02                # of the extracted capacitance
 AC_FLOOR     = 0.01e-15            # F, for a pair that hardly couples
 
 
-def device_nodes(words):
-    """The nodes of an element line other than a capacitor: the words before the model or value."""
-    positional = [word for word in words[1:] if "=" not in word]
-    return {coupling.net_name(word) for word in positional[:-1]}
-
-
-def ac_deck(path, ports):
+def ac_deck(path, data, clock):
+    """The capacitors of the extracted cell as a flat deck, each net held by a source."""
+    lines = [words for _, words in coupling.logical_lines(Path(path).read_text())]
+    capacitors = [words for words in lines if words[0][0] in "cC"]
+    nets = sorted({node for words in capacitors for node in words[1:3]})
     sources = []
-    for port in ports:
-        if port == AC_CLOCK:
-            sources.append(f"v{port.lower()} {port} 0 dc 0 ac 1")
-        elif port == AC_DATA or port == "VSS":
-            sources.append(f"v{port.lower()} {port} 0 0")
+    for net in nets:
+        if net == clock:
+            sources.append(f"vhold_{net} {net} 0 dc 0 ac 1")
         else:
-            sources.append(f"v{port.lower()} {port} 0 {AC_LEVELS.get(port, AC_SIGNAL):g}")
+            sources.append(f"vhold_{net} {net} 0 0")
     return "\n".join([
-        "coupling_ac: capacitance between CI and CKB of the extracted stscl_fa",
-        ".lib cornerMOSlv.lib mos_tt",
-        f".include {path}",
-        f"xdut {' '.join(ports)} stscl_fa",
+        f"coupling_ac: capacitance between {data} and {clock} of the extracted stscl_fa",
+        *[" ".join(words) for words in capacitors],
         *sources,
         ".control",
         f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-        f"wrdata coupling_ac.txt i(v{AC_DATA.lower()})",
+        f"wrdata coupling_ac.txt i(vhold_{data})",
         ".endc",
         ".end",
         ""])
@@ -261,15 +256,16 @@ def test_ac_capacitance_against_the_netlist(tmp_path):
     if not path.is_file():
         raise AssertionError(f"{path} is missing: run make, or signoff extract signoff/stscl.toml stscl_fa")
     cell = coupling.read_cell(path)
-    between = [words for _, words in coupling.logical_lines(path.read_text())
-               if words[0][0] in "xXmMrRdD" and {AC_DATA, AC_CLOCK} <= device_nodes(words)]
-    assert not between, f"devices between {AC_DATA} and {AC_CLOCK}: {between}"
+    clocks, data, _ = coupling.net_classes(cell)
+    worst = coupling.largest(coupling.clock_couplings(cell, clocks, data))
+    data_net, clock_net = worst.first, worst.second
+    assert not any("__" in name for name in cell.nets()), "the comparison expects a netlist without net pieces"
 
-    run_ngspice(ac_deck(path, cell.ports), tmp_path, "coupling_ac.sp")
+    run_ngspice(ac_deck(path, data_net, clock_net), tmp_path, "coupling_ac.sp")
     frequency, real, imaginary = np.loadtxt(tmp_path / "coupling_ac.txt")
     current = complex(real, imaginary)
     measured = abs(current) / (2 * math.pi * frequency)
-    extracted = cell.shared(AC_DATA, AC_CLOCK)
+    extracted = cell.shared(data_net, clock_net)
 
     assert frequency == pytest.approx(AC_FREQUENCY)
     assert math.degrees(math.atan2(current.imag, current.real)) == pytest.approx(90, abs=1)

@@ -20,6 +20,6 @@ module stscl_s2c (
     assign Z = A;
 
     specify
-        (A => Z) = (680.0300, 896.5500);
+        (A => Z) = (652.7400, 911.1900);
     endspecify
 endmodule
