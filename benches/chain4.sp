@@ -14,13 +14,15 @@ chain4: carry chain of four clocked full adders at a data period of 3*td
 * The bench runs in two steps, because ngspice fixes a source's period when
 * it reads the deck. The first transient measures td on an adder held in
 * evaluation and loaded by a second one; the clock and carry sources of the
-* chains are then set to a data period of 3*td and the chains run.
+* chains are then set to a data period of 3*td and the chains run. The
+* half-period of the first step is about eight carry delays of the extracted
+* adder, so each edge starts from a settled swing.
 .param iss     = 10n
 .param vsw     = 0.30
 .param vswkeep = 0.30
 .param weq     = 0.6u
 .param leq     = 2u
-.param tdhalf  = {1.5u*10n/iss}
+.param tdhalf  = {6u*10n/iss}
 .param tdmax   = {tdhalf/2000}
 .param tdstop  = {3*tdhalf}
 .param tdedge  = {tdhalf/1000}
