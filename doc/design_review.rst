@@ -50,19 +50,16 @@ the test or run that covers each one.
        1% asked of them across a clock edge. The hold bench prints
        bias_step_pct, the largest step of VBN, VBP or VBPL from 1 us before
        to 10 us after the edge that starts the hold (times scaled by
-       10n/ISS), over the line's value before the edge. On the extracted
-       netlists (``signoff sim signoff/stscl.toml hold --at iss=10n,100n``)
-       it was 36% at tt and 10 nA, 20% at tt and 100 nA, 70% at ss and
-       10 nA and 22% at ss and 100 nA, each a sag of VBN by 36 to 45 mV;
-       VBP rose by 2.9% to 3.4% and VBPL by 1.1% to 1.5%. With the
-       extracted capacitors from CK and CKB to the bias lines removed, the
-       VBN step fell to 6.5 mV at tt and 10 nA, so layout coupling is the
-       main cause: CK runs next to VBN0 on the Metal2 tracks and VBN0 next to
-       VBN, and in stscl_fa the clocks share the channel with the bias
-       lines. The schematic alone still sagged VBN by 19% at tt and 10 nA
-       through the tail devices. Shielding or spacing of the clock tracks,
-       and capacitance on VBN and VBN0 in stscl_bias, are the remedies to be
-       drawn; no row of the specification gates this figure.
+       10n/ISS), over the line's value before the edge. With the clocks and
+       biases of stscl_fa in the shared channel
+       (``signoff sim signoff/stscl.toml hold --at iss=10n,100n``) it was 36%
+       at tt and 10 nA, 20% at tt and 100 nA, 70% at ss and 10 nA and 22% at
+       ss and 100 nA, each a sag of VBN by 36 to 45 mV. With the clock and
+       bias nets on shielded Metal3 rails along the straps and a VSS track
+       between the bias and clock tracks, the same command gave 8.5%, 5.3%,
+       17.0% and 6.1%, each a sag of VBN by 9.7 to 10.7 mV, with VBP within
+       0.8% and VBPL within 0.3%. No row of the specification gates this
+       figure, and no decoupling is drawn (R16).
    * - R5
      - high
      - A keeper at ISS/100 against loads sized for ISS cannot hold the swing.
@@ -265,8 +262,12 @@ from the first extracted cells, R20, are listed below with their status.
      - Decoupling on VBN cannot make a step settle within td/10.
      - No decoupling; shielded clock tracks; steps reported by the chain
        bench.
-     - Open. No decoupling is drawn. The shield and the chain bench are not
-       built yet; bias_step_pct of the hold bench is given under R4.
+     - Partly built. No decoupling is drawn. The clock tracks are shielded
+       by a VSS track and, inside stscl_fa and stscl_keep, the clocks and
+       biases run on separate Metal3 rails with supply rails between them,
+       which cut the VBN step of the hold bench from 36 to 45 mV to about
+       10 mV (R4). The chain bench, which is to report each line's step and
+       the tail charge error per edge, is not built yet.
    * - R17
      - high
      - Loads sized to the worst of 30 mismatch samples leave no yield
@@ -298,6 +299,11 @@ from the first extracted cells, R20, are listed below with their status.
      - The extracted chain of four stuck at CO low: CI and CI_N run beside
        CKB in the channel.
      - No clock beside a data or carry net; shields; row fa_coupling.
-     - Open: fa_coupling stays in signoff/pending; the wiring is not redrawn
-       yet.
->>>>>>> chain-study
+     - Met for the coupling. stscl_fa carries its clocks and biases on
+       shielded Metal3 rails outside the channel, and fa_coupling is 0.0066
+       in ``signoff run`` (CI_N to CK, 0.054 of 8.23 fF), against 0.514
+       (CI_N to CKB, 8.04 of 15.62 fF) with the clocks in the channel. The
+       coupling of that pair from the bench was compared with an
+       AC run of ngspice on the extracted capacitors (tests/test_coupling.py).
+       The extracted chain of four is given in section 6 of the stscl_fa
+       datasheet.
