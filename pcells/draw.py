@@ -138,9 +138,9 @@ class Canvas:
 
     # ---------------------------------------------------------- template ---
 
-    def frame(self, name, tracks=True):
-        """Boundary, straps and the bias and clock tracks of a cell."""
-        width = template.cell_width(name)
+    def frame(self, name, tracks=True, width=None):
+        """Boundary, straps and the bias and clock tracks of a cell, as wide as the template or width."""
+        width = width or template.cell_width(name)
         height = template.cell_height(name)
         self.rect("prBoundary", 0, 0, width, height)
         for strap in ("VDD", "VSS"):

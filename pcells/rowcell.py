@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # rowcell.py                       a whole cell from device rows and wells
 # ----------------------------------------------------------------------------
+import math
 from dataclasses import dataclass
 
 import template
@@ -18,6 +19,14 @@ TAP_DROP      = 0.2           # n-tap centre below the PMOS Activ top
 DOGBONE       = 0.30          # Activ height of a PMOS narrower than its contacts
 
 
+class WidthError(ValueError):
+    """A cell that needs more width than it was given, in um."""
+
+    def __init__(self, name, needed, width):
+        super().__init__(f"{name} needs {needed:.2f} um of its {width:.2f} um width")
+        self.needed = needed
+
+
 @dataclass
 class Geometry:
     nmos_y:   float           # NMOS Activ bottom
@@ -27,7 +36,7 @@ class Geometry:
     gap:      float = 0.60
 
 
-def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upper=(), rails=()):
+def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upper=(), rails=(), width=None):
     """Draw a cell of one NMOS row and one PMOS row of wells, and route it.
 
     wells lists (net, devices) or (net, devices, x) from left to right, x
@@ -38,16 +47,21 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upp
     first VDD well, for gates tied to VDD. Nets in upper run on Metal3.
     Nets in rails run on the template's Metal3 rails instead of the channel,
     with the supply rails of the template drawn as shields beside them.
-    Returns the Rows object, for the caller's checks.
+    width overrides the template's width, for a cell drawn with other
+    device sizes. Returns the Rows object, for the caller's checks.
     """
     canvas = Canvas(layout, cell)
-    width = canvas.frame(name)
+    width = canvas.frame(name, width=width)
     height = template.cell_height(name)
     reserved = {c for _, c in template.TRACKS}
     reserved |= {c for c, _ in template.CELLS[name]["pins"].values()}
     pmos_y = height - geometry.pmos_top
     rows = Rows(canvas, width, height, geometry.nmos_y, pmos_y, geometry.channel, reserved=reserved,
                 rails={net: template.rail_y(net) for net in rails})
+    low, high = geometry.channel
+    for pin, (c, y) in template.CELLS[name]["pins"].items():
+        if low <= y <= high:
+            rows.fix(pin, y)
 
     # NMOS row
     x = geometry.first_x
@@ -105,7 +119,6 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upp
                 canvas.label("Metal2", pin, *template.pin_box(name, pin))
             else:
                 canvas.data_pin(name, pin)
-            rows.fix(pin, y)
             extra[pin] = [c]
         else:
             canvas.label("Metal2", pin, *template.pin_box(name, pin))
@@ -116,7 +129,7 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upp
 
     drawn = max(drawn, rows.width_used())
     if drawn > width - template.WELL_EDGE_KEEPOUT:
-        raise ValueError(f"{name} needs {drawn:.2f} um of its {width:.2f} um width")
+        raise WidthError(name, drawn, width)
 
     # Substrate taps sit on the VSS strap itself, clear of the source buses.
     strap_y = template.STRAP_INSET + template.STRAP_WIDTH / 2
@@ -143,3 +156,21 @@ def shields(rows, rails):
         left_x = (track * template.GRID_X if track is not None
                   else min(template.track_x(clock) for clock in template.CLOCK_TRACKS) - template.GRID_X / 2)
         rows.shield(net, y, left_x, max(same_side), side, track)
+
+
+def draw_sized(layout, cell, name, defaults, values, drawer):
+    """Draw a cell at the template width, or, for non-default values, as wide as it needs.
+
+    The library cell must fit its template width. A cell with other device
+    sizes may not, and is then drawn again at the least width on the grid
+    that holds it.
+    """
+    try:
+        return drawer(None)
+    except WidthError as error:
+        if values == defaults:
+            raise
+        width = (math.ceil((error.needed + template.WELL_EDGE_KEEPOUT) / template.GRID_X - 1e-9)
+                 * template.GRID_X)
+        cell.clear()
+        return drawer(round(width, 3))

@@ -195,7 +195,33 @@ class Rows:
         enters the channel and asks nothing.
         """
         asked = self.under | set(pending)
-        return all((upper, lower) not in asked for lower, upper in self.relation(c, side, net))
+        for lower, upper in self.relation(c, side, net):
+            if (upper, lower) in asked:
+                return False
+        return self.feasible(asked | self.relation(c, side, net))
+
+    def feasible(self, relations):
+        """Whether the relations leave each net a track, given the nets fixed by pins.
+
+        A net under a fixed one must lie two tracks lower, and one over a
+        fixed net two tracks higher; a net squeezed out of the channel by two
+        such relations cannot be routed.
+        """
+        lowest, highest = self.channel
+        count = int(round((highest - lowest) / TRACK_PITCH)) + 1
+        track = {net: int(round((y - lowest) / TRACK_PITCH)) for net, y in self.fixed.items()}
+        bounds = {}
+        for lower, upper in relations:
+            if lower in track and upper in track:
+                if track[lower] > track[upper] - 2:
+                    return False
+            elif upper in track:
+                low, high = bounds.get(lower, (0, count - 1))
+                bounds[lower] = (low, min(high, track[upper] - 2))
+            elif lower in track:
+                low, high = bounds.get(upper, (0, count - 1))
+                bounds[upper] = (max(low, track[lower] + 2), high)
+        return all(low <= high for low, high in bounds.values())
 
     def claim(self, c, side, net):
         self.under |= self.relation(c, side, net)
@@ -311,12 +337,19 @@ class Rows:
                     index[net] = t
                     ends[net in upper][t].append((left, right))
         missing = [n for n in spans if n not in index and n not in self.rails]
-        if missing:
-            raise ValueError(f"the channel has no track for {', '.join(sorted(missing))}")
-        for b, nets in below.items():
-            for a in nets:
-                if index[a] > index[b] - 2:
-                    raise ValueError(f"{a} must run two tracks under {b}")
+        broken = [(a, b) for b, nets in below.items() for a in nets
+                  if a in index and b in index and index[a] > index[b] - 2]
+        if missing or broken:
+            # The left-edge pass can paint itself into a corner; a search
+            # over every order then finds tracks where any exist.
+            fixed = {net: index[net] for net in self.fixed}
+            nets = [n for n in spans if n not in fixed and n not in self.rails]
+            index = self.search(nets, fixed, spans, below, upper, count)
+            if index is None:
+                if missing:
+                    raise ValueError(f"the channel has no track for {', '.join(sorted(missing))}")
+                a, b = broken[0]
+                raise ValueError(f"{a} must run two tracks under {b}")
         placed = {net: lowest + t * TRACK_PITCH for net, t in index.items()}
 
         half = VIA1_PAD / 2
@@ -399,6 +432,54 @@ class Rows:
             c += step
         self.used[side].add(c)
         return c
+
+    def search(self, nets, fixed, spans, below, upper, count, limit=200000):
+        """Tracks for every net by depth-first search, or None.
+
+        The most constrained nets go first. The search gives up after limit
+        tries, so that a channel with no solution fails in bounded time.
+        """
+        above = {}
+        for b, lows in below.items():
+            for a in lows:
+                above.setdefault(a, set()).add(b)
+        weight = lambda n: -(len(below.get(n, ())) + len(above.get(n, ())))
+        order = sorted(nets, key=lambda n: (weight(n), spans[n][0], n))
+        index = dict(fixed)
+        tries = [0]
+
+        def fits(net, t):
+            left, right = spans[net]
+            for other, u in index.items():
+                if u == t and (other in upper) == (net in upper):
+                    a, b = spans[other]
+                    if not (right < a - 1 or left > b + 1):
+                        return False
+            if any(a in index and index[a] > t - 2 for a in below.get(net, ())):
+                return False
+            if any(b in index and t > index[b] - 2 for b in above.get(net, ())):
+                return False
+            return not self.beside_complement(net, t, index, spans, upper)
+
+        def place(position):
+            if position == len(order):
+                return True
+            net = order[position]
+            for t in range(count):
+                tries[0] += 1
+                if tries[0] > limit:
+                    return False
+                if fits(net, t):
+                    index[net] = t
+                    if place(position + 1):
+                        return True
+                    del index[net]
+            return False
+
+        for net, t in fixed.items():
+            if any(a in fixed and fixed[a] > t - 2 for a in below.get(net, ())):
+                return None
+        return index if place(0) else None
 
     def check_channel(self):
         """Every terminal pad keeps M1.b from the channel's outer tracks."""

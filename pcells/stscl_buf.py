@@ -3,11 +3,27 @@
 # ----------------------------------------------------------------------------
 import template
 from draw import Canvas
+from params import Parameter
 
 NAME = "stscl_buf"
-TAIL = {"w": "1u",    "l": "2u",    "ng": "1"}
-PAIR = {"w": "0.5u",  "l": "0.13u", "ng": "1"}
-LOAD = {"w": "0.15u", "l": "0.13u", "ng": "1"}
+
+# ------------------------------------------------------------ parameters ---
+
+# The defaults are the library cell of the CDL; other values draw a variant
+# for study, with no CDL of its own. The devices are placed by hand, so the
+# ranges are those whose ends pass the kit's DRC: other pair widths do not.
+PARAMETERS = (
+    Parameter("tail_l", 2.0,  1.5,  2.0, "um", "length of the tail"),
+    Parameter("load_l", 0.13, 0.13, 0.3, "um", "length of the loads"),
+)
+DEFAULTS = {parameter.name: parameter.default for parameter in PARAMETERS}
+
+
+def sizes(values):
+    """(tail, pair, load) device parameters of the kit's PCells."""
+    return ({"w": "1u", "l": f"{values['tail_l']:.3f}u", "ng": "1"},
+            {"w": "0.5u", "l": "0.13u", "ng": "1"},
+            {"w": "0.15u", "l": f"{values['load_l']:.3f}u", "ng": "1"})
 
 # ------------------------------------------------------------- placement ---
 
@@ -32,9 +48,9 @@ def center(b):
     return ((b[0] + b[2]) / 2, (b[1] + b[3]) / 2)
 
 
-def draw_load(canvas, x):
-    """A minimum load turned so that its source faces VDD, in its own well."""
-    load = canvas.device("pmos", x, LOAD_Y, rotation=270, **LOAD)
+def draw_load(canvas, x, load_size):
+    """A load turned so that its source faces VDD, in its own well."""
+    load = canvas.device("pmos", x, LOAD_Y, rotation=270, **load_size)
     pads = sorted(load.pads(), key=lambda b: b[1])
     drain, source = pads[0], pads[-1]
     tap_x = center(drain)[0]
@@ -47,14 +63,15 @@ def draw_load(canvas, x):
     return load, tap_x
 
 
-def draw(layout, cell):
+def draw(layout, cell, **given):
+    tail_size, pair_size, load_size = sizes({**DEFAULTS, **given})
     canvas = Canvas(layout, cell)
     width = canvas.frame(NAME)
     vbn_x = template.track_x("VBN")
     vbp_x = template.track_x("VBP")
 
     # tail with its gate on the VBN track
-    tail = canvas.device("nmos", *TAIL_ORIGIN, **TAIL)
+    tail = canvas.device("nmos", *TAIL_ORIGIN, **tail_size)
     t_source, t_drain = tail.pads()[0], tail.pads()[-1]
     t_gate = tail.gates()[0]
     contact_y = TAIL_ORIGIN[1] - 0.22
@@ -65,8 +82,8 @@ def draw(layout, cell):
                            (center(t_source)[0], template.STRAP_INSET + 0.2)])
 
     # differential pair
-    pair_a = canvas.device("nmos", PAIR_A_X, PAIR_Y, rotation=90, mirror=True, **PAIR)
-    pair_an = canvas.device("nmos", PAIR_AN_X, PAIR_Y, rotation=90, **PAIR)
+    pair_a = canvas.device("nmos", PAIR_A_X, PAIR_Y, rotation=90, mirror=True, **pair_size)
+    pair_an = canvas.device("nmos", PAIR_AN_X, PAIR_Y, rotation=90, **pair_size)
     a_x, a_y = canvas.data_pin(NAME, "A")
     an_x, an_y = canvas.data_pin(NAME, "A_N")
     for pair, x in ((pair_a, a_x), (pair_an, an_x)):
@@ -85,8 +102,8 @@ def draw(layout, cell):
                            (join_x, 2.75), (join_x, join_y)])
 
     # loads with their gates on one GatPoly line to the VBP track
-    load_n, yn_x = draw_load(canvas, LOAD_N_X)
-    load_p, y_x = draw_load(canvas, LOAD_P_X)
+    load_n, yn_x = draw_load(canvas, LOAD_N_X, load_size)
+    load_p, y_x = draw_load(canvas, LOAD_P_X, load_size)
     gate_n, gate_p = load_n.gates()[0], load_p.gates()[0]
     canvas.rect("GatPoly", vbp_x, gate_n[1], gate_p[2], gate_n[3])
     gate_y = (gate_n[1] + gate_n[3]) / 2

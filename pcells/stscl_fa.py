@@ -1,8 +1,11 @@
 # ----------------------------------------------------------------------------
 # stscl_fa.py                      clocked STSCL full adder PCell
 # ----------------------------------------------------------------------------
+import dataclasses
+
 import rowcell
 import template
+from params import Parameter
 from rowcell import Geometry
 from rows import Device
 
@@ -79,10 +82,41 @@ RAILS = ("CK", "CKB", "VBN", "VBN0", "VBP", "VBPL")
 
 GEOMETRY = Geometry(nmos_y=2.12, pmos_top=1.64, channel=(3.50, 7.28))
 
+# ------------------------------------------------------------ parameters ---
 
-def draw(layout, cell):
-    wells = ([(*SUM_WELLS[0], SUM_X)] + SUM_WELLS[1:]
-             + [(*CARRY_WELLS[0], CARRY_X)] + CARRY_WELLS[1:])
+# The defaults are the library cell of the CDL; other values draw a variant
+# for study, as wide as it needs, with no CDL of its own. The ranges are
+# those that the row builder draws: wider trees bring their pads into the
+# channel, and other sizes of the loads in the PMOS row leave the outputs
+# no order of tracks beside the sum pins.
+PARAMETERS = (
+    Parameter("tree_w",   0.5,  0.3,  0.5,  "um", "width of every tree device"),
+    Parameter("tail_l",   2.0,  1.0,  2.0,  "um", "length of both tails"),
+)
+DEFAULTS = {parameter.name: parameter.default for parameter in PARAMETERS}
+
+TREE         = {"MSC1", "MSC0", "MSB11", "MSB10", "MSB01", "MSB00", "MSAE1", "MSAE0", "MSAO1", "MSAO0",
+                "MCA1", "MCA0", "MCB11", "MCB10", "MCB01", "MCB00", "MCC1", "MCC0"}
+TAILS        = {"MST", "MCT"}
+
+
+def sized(device, values):
+    """A fresh copy of a device with the sizes that the values give its role."""
+    w, l = device.w, device.l
+    if device.name in TREE:
+        w = values["tree_w"]
+    elif device.name in TAILS:
+        l = values["tail_l"]
+    return dataclasses.replace(device, w=w, l=l, ports={})
+
+
+def draw(layout, cell, **given):
+    values = {**DEFAULTS, **given}
+    size = lambda devices: [sized(device, values) for device in devices]
+    wells = ([("VDD", size(SUM_WELLS[0][1]), SUM_X)] + [(net, size(devices)) for net, devices in SUM_WELLS[1:]]
+             + [("VDD", size(CARRY_WELLS[0][1]), CARRY_X)] + [(net, size(devices)) for net, devices in CARRY_WELLS[1:]])
     # The carry tree is drawn mirrored, so that both trees' outputs, keepers
     # and wells meet in the middle of the cell.
-    rowcell.draw(layout, cell, NAME, SUM + CARRY[::-1], wells, GEOMETRY, upper=UPPER, rails=RAILS)
+    nmos = size(SUM + CARRY[::-1])
+    return rowcell.draw_sized(layout, cell, NAME, DEFAULTS, values, lambda width: rowcell.draw(
+        layout, cell, NAME, nmos, wells, GEOMETRY, upper=UPPER, rails=RAILS, width=width))
