@@ -253,8 +253,8 @@ from the first extracted cells, R20, are listed below with their status.
        stscl_fa datasheet) runs a schematic chain of four adders with such
        an equaliser at 3·td. Its post script fails when an equaliser pulse
        falls outside its stage's evaluation (tests/test_chain4.py). The
-       equalised chain stays under the bound at ss (0.873 at the end of
-       evaluation and 0.835 in hold at 10 nA with a gate set point of
+       equalised chain stays under the bound at ss (0.889 at the end of
+       evaluation and 0.851 in hold at 10 nA with a gate set point of
        0.36 V), so the equaliser is not added to stscl_fa and the fault that
        drives it in hold is not planted.
    * - R16
@@ -281,7 +281,7 @@ from the first extracted cells, R20, are listed below with their status.
      - Gate set point at most 0.36 V; keeper replica at most 0.30 V.
      - Studied, not built. The chain study takes its gate set point from
        one bias cell and the keepers' 0.30 V from a second; at 0.36 V the
-       equalised chain at ss and 10 nA rose from 0.799 to 0.873 at the end
+       equalised chain at ss and 10 nA rose from 0.801 to 0.889 at the end
        of evaluation, still under the bound. stscl_bias keeps one set point.
    * - R19
      - medium
