@@ -6,6 +6,7 @@ PYTHON  ?= python3
 CELLS   := stscl_nfit stscl_buf stscl_bias stscl_keep stscl_fa stscl_s2c
 ARRAYS  := stscl_buf_stack2 stscl_buf_row2
 CONFIG  := signoff/stscl.toml
+STAMP   := build/requirements.stamp
 
 GDS     := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
@@ -14,6 +15,8 @@ SOURCES := $(wildcard pcells/*.py)
 export OMP_NUM_THREADS = 1
 
 TABLED  := stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa stscl_s2c
+LAYOUTS := $(TABLED:%=build/doc/%_layout.png)
+HOLDS   := stscl_fa stscl_keep
 
 # ngspice runs at a time in each Liberty corner
 LIBJOBS ?= 2
@@ -26,17 +29,26 @@ S2C_NET := build/extracted/stscl_s2c.spice build/extracted/stscl_bias.spice buil
 
 all: $(GDS) $(LEF) build/doc/template.rst $(LIBS) build/verilog/stscl_s2c.v
 
-build/gds/%.gds: $(SOURCES)
+build/gds/%.gds: $(SOURCES) | $(STAMP)
 	$(PYTHON) pcells/build.py $* -o build/gds
 
 .SECONDEXPANSION:
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v flow/write_lef.py pcells/template.py
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v flow/write_lef.py pcells/template.py | $(STAMP)
 	@mkdir -p build/lef
 	$(PYTHON) flow/write_lef.py $* $< cells/$*/$*.v -o $@
 
-build/doc/template.rst: pcells/template.py doc/write_template.py
+build/doc/template.rst: pcells/template.py doc/write_template.py | $(STAMP)
 	@mkdir -p build/doc
 	$(PYTHON) doc/write_template.py -o $@
+
+# --------------------------------------------------------------- python ---
+
+# The stamp is order-only wherever Python runs, so a new install follows a
+# change of requirements.txt without rebuilding every view after it.
+$(STAMP): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # -------------------------------------------------------------- liberty ---
 
@@ -45,10 +57,10 @@ $(S2C_NET) &: build/gds/stscl_s2c.gds build/gds/stscl_bias.gds build/gds/stscl_b
 
 # The LEF gives only the area and follows the GDS, so it is order-only, and
 # a Verilog model copied by make views does not start a new characterisation.
-build/lib/stscl_s2c_%.lib: $(S2C_NET) characterise/liberty.py $(CONFIG) signoff/stscl.limits.toml | build/lef/stscl_s2c.lef
+build/lib/stscl_s2c_%.lib: $(S2C_NET) characterise/liberty.py $(CONFIG) signoff/stscl.limits.toml | build/lef/stscl_s2c.lef $(STAMP)
 	$(PYTHON) characterise/liberty.py liberty $* -o $@ --work build/liberty/$* -j $(LIBJOBS)
 
-build/verilog/stscl_s2c.v: build/lib/stscl_s2c_tt.lib characterise/liberty.py
+build/verilog/stscl_s2c.v: build/lib/stscl_s2c_tt.lib characterise/liberty.py | $(STAMP)
 	$(PYTHON) characterise/liberty.py verilog $< -o $@
 
 # ----------------------------------------------------------- datasheets ---
@@ -57,7 +69,7 @@ build/verilog/stscl_s2c.v: build/lib/stscl_s2c_tt.lib characterise/liberty.py
 # the measured table of each datasheet is written from this run. Bench delay
 # runs at the points of its specification rows, so the run at the deck's own
 # ISS, which alone gives the decade ratio, comes with those at both currents.
-datasheets: all
+datasheets: all $(LAYOUTS) | $(STAMP)
 	rm -rf build/datasheet
 	signoff sim $(CONFIG) nfit --out build/datasheet/nfit
 	signoff sim $(CONFIG) bias buf buf_timing --at iss=10n,100n --out build/datasheet/iss
@@ -71,6 +83,11 @@ datasheets: all
 	$(PYTHON) characterise/datasheet.py stscl_keep build/datasheet/cells -o build/doc/stscl_keep_table.rst
 	$(PYTHON) characterise/datasheet.py stscl_fa build/datasheet/cells build/datasheet/delay -o build/doc/stscl_fa_table.rst
 	$(PYTHON) characterise/datasheet.py stscl_s2c build/datasheet/s2c -o build/doc/stscl_s2c_table.rst
+	$(PYTHON) doc/render_hold.py stscl_fa build/datasheet/cells/spec/hold/tt_iss_10n -o build/doc/stscl_fa_hold.png
+	$(PYTHON) doc/render_hold.py stscl_keep build/datasheet/cells/spec/keep/tt_iss_10n -o build/doc/stscl_keep_hold.png
+
+build/doc/%_layout.png: build/gds/%.gds doc/render_layout.py | $(STAMP)
+	$(PYTHON) doc/render_layout.py $< -o $@
 
 # ---------------------------------------------------------------- views ---
 
@@ -79,6 +96,8 @@ views: all datasheets
 	cp $(LEF) lef/
 	cp build/doc/template.rst doc/template.rst
 	for cell in $(TABLED); do cp build/doc/$${cell}_table.rst cells/$$cell/measured.rst; done
+	for cell in $(TABLED); do cp build/doc/$${cell}_layout.png cells/$$cell/ || exit 1; done
+	for cell in $(HOLDS); do cp build/doc/$${cell}_hold.png cells/$$cell/ || exit 1; done
 	cp $(LIBS) lib/
 	cp build/verilog/stscl_s2c.v cells/stscl_s2c/stscl_s2c.v
 
@@ -86,7 +105,7 @@ views: all datasheets
 
 test: pytest signoff
 
-pytest: all
+pytest: all | $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

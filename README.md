@@ -8,17 +8,54 @@ bit slices. The cells are generated as KLayout PCells from the kit's own
 devices, and each cell carries a hand-written CDL netlist, a Verilog model, a
 block LEF written from its layout and a datasheet.
 
+## State of the library
+
+Six cells are drawn and characterised, each with its datasheet in
+cells/CELL/: stscl_bias, stscl_nfit, stscl_buf, stscl_keep, stscl_fa and
+stscl_s2c. The adder macro is not assembled yet, so neither the bit slice
+fa_slice nor the 8-bit stscl_add8 exists. The later gates (stscl_and2,
+stscl_xor2, stscl_aoxor and the non-pipelined reference chain) are not drawn.
+signoff/pending names every open item with its reason.
+
+Two arrays are built beside the cells. They are test structures that prove
+abutment and have no datasheet. stscl_buf_stack2 holds two stscl_buf stacked
+without flipping, and stscl_buf_row2 holds two stscl_buf side by side.
+
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run
+that ends in `SIGNOFF OPEN` has failed items, and every one of them is on the
+pending list with its reason. While that list holds rows, the library is not
+signed off.
+
 ## Commands
+
+A fresh clone needs two commands, `make` and then `make test`. The first
+`make` installs the pinned packages of requirements.txt into the Python that
+`PYTHON` names (`python3` by default), and it installs them again only when
+requirements.txt changes. A failed install stops make.
 
 | command | what it does |
 |---|---|
 | `make` | builds every cell's GDS, LEF and the template document under build/, and characterises the Liberty files and the Verilog timing of stscl_s2c on its extracted netlist (`LIBJOBS=N` sets the ngspice runs at a time, default 2) |
-| `make datasheets` | runs every bench with `signoff sim` on the extracted netlists and writes each cell's measured table under build/doc/ |
-| `make views` | copies the built LEF files, the template document, the measured tables, the Liberty files and the Verilog model of stscl_s2c into lef/, doc/, cells/CELL/measured.rst, lib/ and cells/stscl_s2c/stscl_s2c.v (the only target that writes them) |
+| `make datasheets` | runs every bench with `signoff sim` on the extracted netlists and writes each cell's measured table and pictures under build/doc/ |
+| `make views` | runs `make datasheets` first, so it re-runs every bench, and then copies the built LEF files, the template document, the measured tables and pictures, the Liberty files and the Verilog model of stscl_s2c into lef/, doc/, cells/CELL/, lib/ and cells/stscl_s2c/stscl_s2c.v (the only target that writes them) |
 | `make test` | runs pytest and then `signoff run signoff/stscl.toml` |
 | `make extract` | writes the extracted netlists with `signoff extract` |
 
-`.ci/run` installs what the build needs and calls `make test`.
+`.ci/run` checks that the tools are on the machine and calls `make` and
+`make test`.
+
+The time of `make test` is recorded in the CI budget. Its section 1 gives 578 s
+for the whole CI run on 2 cores, measured before the Liberty of stscl_s2c was
+added. Its section 4 adds 198 s for the Liberty characterisation in `make` on
+2 cores and 239 s for the build test, which repeats it, not pinned to any
+cores. The CI budget gives no time on 8 cores yet.
+
+Each datasheet shows a picture of its cell's layout, drawn with the kit's
+layer properties, and the datasheets of stscl_fa and stscl_keep show the held
+swings of their hold bench at tt and 10 nA. `make datasheets` draws them and
+`make views` copies them beside the datasheets. The pictures are committed,
+because a reader of the datasheet needs them, and each is at most 960 by 480
+pixels and a few tens of kB. Waveform data is never committed.
 
 ## Tools the project needs
 
@@ -26,20 +63,19 @@ The project's sign-off is the `signoff` command that the machine provides. It
 runs the kit's DRC, LVS with Magic and netgen, extraction, the LEF, originality,
 logic, rebuilt-view and specification checks on the configuration in
 signoff/stscl.toml. The project does not write, wrap or test those checks.
-Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that every failing item is listed with its reason in signoff/pending.
 
 The build also needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic,
 netgen and KLayout (all on the machine image), and Python 3.11 with the pip
-packages klayout, numpy and pytest, which `.ci/run` installs. Every named
-package was served by its registry, so nothing was replaced.
+packages of requirements.txt (klayout, numpy and pytest), which `make`
+installs. Every named package was served by its registry, so nothing was
+replaced.
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | pcells/ | the PCell library, one module per cell, the template table, and the row builder that draws the analog cells |
-| cells/CELL/ | CELL.cdl, CELL.v and datasheet.rst |
+| cells/CELL/ | CELL.cdl, CELL.v, datasheet.rst, its measured table and its pictures (CELL_layout.png, and CELL_hold.png for stscl_fa and stscl_keep) |
 | lef/ | committed block LEF of every cell, written by flow/write_lef.py |
 | lib/ | committed Liberty files of stscl_s2c at tt and ss, written by characterise/liberty.py |
 | benches/ | ngspice decks of the specification's benches |
@@ -47,4 +83,4 @@ package was served by its registry, so nothing was replaced.
 | flow/ | the LEF writer |
 | signoff/ | stscl.toml, the locked stscl.limits.toml and the pending list |
 | tests/ | pytest; tests/cases/ holds own inputs, tests/fixtures/ files taken from signoff's decks, tests/faults/ the deliberate test bugs that `signoff run` plants in a copy |
-| doc/ | template.rst, design_review.rst, ci_budget.rst |
+| doc/ | template.rst, design_review.rst, ci_budget.rst, and the picture scripts render_layout.py and render_hold.py |
