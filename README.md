@@ -30,8 +30,9 @@ signed off.
 
 A fresh clone needs two commands, `make` and then `make test`. The first
 `make` installs the pinned packages of requirements.txt into the Python that
-`PYTHON` names (`python3` by default), and it installs them again only when
-requirements.txt changes. A failed install stops make.
+`PYTHON` names (`python3` by default). It installs them again only when
+requirements.txt is newer than the stamp build/requirements.stamp or the stamp
+is missing, as after `make clean`. A failed install stops make.
 
 | command | what it does |
 |---|---|
