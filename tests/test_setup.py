@@ -169,9 +169,56 @@ def test_pins_are_those_of_the_build():
     assert requirements() == {"klayout": "0.30.12", "numpy": "2.4.6", "pytest": "9.2.0"}
 
 
-def test_ci_runs_the_readme_commands_and_installs_nothing():
-    script = (ROOT / ".ci" / "run").read_text()
-    assert not re.search(r"\bpip\b", script)
-    assert re.search(r"(?m)^\{ make && make test; \} 2>&1 \| tee build\.ci\.log", script)
-    readme = (ROOT / "README.md").read_text()
-    assert "`make` and then `make test`" in readme
+# --------------------------------------------------------------------- ci ---
+
+def test_ci_installs_nothing_itself():
+    assert not re.search(r"\bpip\b", (ROOT / ".ci" / "run").read_text())
+    assert "`make` and then `make test`" in (ROOT / "README.md").read_text()
+
+
+def ci_copy(tmp_path, verdict, status, build_status=0):
+    """.ci/run in a copy with stand-ins for its tools, whose make logs each call and prints the verdict."""
+    project = tmp_path / "project"
+    (project / ".ci").mkdir(parents=True)
+    (project / "signoff").mkdir()
+    shutil.copy2(ROOT / ".ci" / "run", project / ".ci" / "run")
+    (project / "signoff" / "pending").write_text("nokit:spec  a pending row\n")
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    for tool in ("signoff", "ngspice", "magic", "netgen", "klayout"):
+        (tools / tool).write_text("#!/bin/sh\nexit 0\n")
+    (tools / "make").write_text("#!/bin/sh\n"
+                                f'echo "make $* HOME=$HOME" >> "{tmp_path}/make.calls"\n'
+                                f'[ "$1" = "test" ] || exit {build_status}\n'
+                                f'echo "{verdict}"\n'
+                                f"exit {status}\n")
+    for tool in tools.iterdir():
+        tool.chmod(0o755)
+    environment = {**os.environ, "PATH": f"{tools}:{os.environ['PATH']}", "HOME": ""}
+    result = subprocess.run(["bash", str(project / ".ci" / "run")], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return result, (tmp_path / "make.calls").read_text().splitlines()
+
+
+@pytest.mark.parametrize("verdict, status, passes", [
+    ("SIGNOFF OPEN stscl (not signed off)", 0, True),
+    ("SIGNOFF PASS stscl", 0, True),
+    ("SIGNOFF FAIL stscl", 1, False),
+    ("SIGNOFF FAIL stscl", 0, False),
+    ("SIGNOFF ERROR stscl", 2, False),
+    ("SIGNOFF ERROR stscl", 0, False),
+    ("no verdict", 0, False),
+])
+def test_ci_verdicts(tmp_path, verdict, status, passes):
+    result, calls = ci_copy(tmp_path, verdict, status)
+    assert (result.returncode == 0) == passes, result.stdout + result.stderr
+    assert [call.split(" HOME=")[0] for call in calls] == ["make ", "make test"]
+    assert all(not call.endswith("HOME=") for call in calls), "make ran with an empty HOME"
+    assert result.stdout.rstrip().endswith("---- signoff/pending ----\nnokit:spec  a pending row")
+
+
+def test_ci_stops_when_make_fails(tmp_path):
+    result, calls = ci_copy(tmp_path, "SIGNOFF PASS stscl", 0, build_status=2)
+    assert result.returncode != 0
+    assert [call.split(" HOME=")[0] for call in calls] == ["make "]
+    assert "---- signoff/pending ----" in result.stdout
