@@ -58,6 +58,21 @@ swings of their hold bench at tt and 10 nA. `make datasheets` draws them and
 because a reader of the datasheet needs them, and each is at most 960 by 480
 pixels and a few tens of kB. Waveform data is never committed.
 
+## The PCells in KLayout
+
+The library's PCells open in the KLayout application with the kit's
+technology by
+
+    klayout -e -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt -rm pcells/open_library.py
+
+run from the project's root, after which the library cedar_slice holds every
+cell. stscl_fa, stscl_buf and stscl_keep take the device sizes of their
+datasheets' parameter tables; a value outside its range draws nothing and
+KLayout shows the error. `pcells/build.py CELL --param NAME=VALUE -o FOLDER`
+writes such a variant as GDS and refuses an unknown name or a value out of
+range. pytest runs the same macro in batch mode (`klayout -b -rd check=1 -r
+pcells/open_library.py`), which places every cell once.
+
 ## Tools the project needs
 
 The project's sign-off is the `signoff` command that the machine provides. It
