@@ -5,13 +5,16 @@ stscl_bias bench
 
 * ---------------------------------------------------------------- supplies ---
 
+* The bias cell has a supply of its own that ramps with VDD, so that its
+* current is read apart from IREF and from the cells that it feeds.
 VDD    vdd     0       pwl(0 0 1u {vdd})
+VCELL  vddcell 0       pwl(0 0 1u {vdd})
 VSW    vdd     vswref  0.3
 IREF   vdd     iref    {iss}
 
 * ------------------------------------------------------------- bias cell ---
 
-xbias  iref vswref vbp vbpl vbn vbn0 0 0 vdd 0 stscl_bias
+xbias  iref vswref vbp vbpl vbn vbn0 0 0 vddcell 0 stscl_bias
 
 * ------------------------------------------------------------ tail check ---
 
@@ -53,7 +56,8 @@ set wr_vecnames
 run
 
 * waveforms for the bias measurement
-wrdata bias_wave.txt v(vdd) v(vbn) v(vbn0) v(vbp) v(vbpl) v(xbias.repg) v(xbias.repk) i(vbuf) i(vkeep)
+let icell = -i(vcell)
+wrdata bias_wave.txt v(vdd) v(vbn) v(vbn0) v(vbp) v(vbpl) v(xbias.repg) v(xbias.repk) i(vbuf) i(vkeep) icell
 .endc
 
 .end

@@ -1,11 +1,13 @@
-delay: carry delay of the clocked STSCL full adder held in evaluation
+delay: carry and sum delay and supply current of the clocked STSCL full adder held in evaluation
 * ----------------------------------------------------------------------------
-* delay.sp                         carry delay at ISS, 10*ISS and VDD2
+* delay.sp                         carry and sum delay at ISS, 10*ISS and VDD2
 * ----------------------------------------------------------------------------
 
 * delay_wave.txt columns: time, then ci, ci_n, co, co_n of the adder under
 * test in each of three setups, in this order: m (vdd, iss), l (vdd2, iss)
-* and d (vdd, iss_decade)
+* and d (vdd, iss_decade), then s, s_n and the supply current ifa of the
+* adder under test of the m setup
+* nfit_sweep.txt columns: gate voltage, drain current of the slope device
 
 * A run that sets no tail current takes the deck's own iss of 10 nA, so the
 * d setup runs at 100 nA there. A run that sets iss overrides it, and the d
@@ -15,11 +17,11 @@ delay: carry delay of the clocked STSCL full adder held in evaluation
 .param vdd2       = 0.8
 
 * In each setup CI rises at start, falls one half-period later and rises
-* again after another, with A high and B low, so CO follows CI. The
-* half-period is about 30 carry delays of the extracted adder at iss, so each output settles
-* fully, and the d setup runs ten times faster. Every time scales with
-* 10n/iss, and the step limit is about a sixteenth of the carry delay of
-* the d setup.
+* again after another, with A high and B low, so CO follows CI and S
+* follows CI inverted. The half-period is about 30 carry delays of the
+* extracted adder at iss, so each output settles fully, and the d setup
+* runs ten times faster. Every time scales with 10n/iss, and the step
+* limit is about a sixteenth of the carry delay of the d setup.
 .param half   = {15u*10n/iss}
 .param halfd  = {half/10}
 .param start  = {half/4}
@@ -33,6 +35,7 @@ delay: carry delay of the clocked STSCL full adder held in evaluation
 * ----------------------------------------------------------- m: vdd, iss ---
 
 vvddm   vddm   0      {vdd}
+vvddfa  vddfa  0      {vdd}
 vckm    ckm    0      {vdd}
 irefm   vddm   irefm  {iss}
 vswm    vswm   0      {vdd-0.3}
@@ -43,10 +46,12 @@ vpnm    pnm    0      pwl(0 {vdd} {start} {vdd} {start+edge} {vdd-0.3} {start+ha
 vhm     hm     0      {vdd}
 vlm     lm     0      {vdd-0.3}
 
-* driver, adder under test, next bit as load
+* driver, adder under test on its own supply, next bit as load, and the
+* sum buffer of the bit slice on S
 xdrvm   pm pnm cim cinm vbpm vbplm vbnm vbn0m ckm 0 vddm 0 stscl_buf
-xdutm   hm lm lm hm cim cinm sm snm com conm vbpm vbplm vbnm vbn0m ckm 0 vddm 0 stscl_fa
+xdutm   hm lm lm hm cim cinm sm snm com conm vbpm vbplm vbnm vbn0m ckm 0 vddfa 0 stscl_fa
 xloadm  hm lm lm hm com conm zsm zsnm zcm zcnm vbpm vbplm vbnm vbn0m ckm 0 vddm 0 stscl_fa
+xsumm   sm snm ysm ysnm vbpm vbplm vbnm vbn0m ckm 0 vddm 0 stscl_buf
 
 * ---------------------------------------------------------- l: vdd2, iss ---
 
@@ -82,10 +87,29 @@ xdrvd   pd pnd cid cind vbpd vbpld vbnd vbn0d ckd 0 vddd 0 stscl_buf
 xdutd   hd ld ld hd cid cind sd snd cod cond vbpd vbpld vbnd vbn0d ckd 0 vddd 0 stscl_fa
 xloadd  hd ld ld hd cod cond zsd zsnd zcd zcnd vbpd vbpld vbnd vbn0d ckd 0 vddd 0 stscl_fa
 
+* ---------------------------------------------------------- slope device ---
+
+xn      nd ng ns vddm 0 stscl_nfit
+vnd     nd     0      {vdd/2}
+vng     ng     0      0
+vns     ns     0      0
+.csparam sweep_end = {vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
+
+* transient
 tran $&tmax $&tstop 0 $&tmax
-wrdata delay_wave.txt v(cim) v(cinm) v(com) v(conm) v(cil) v(cinl) v(col) v(conl) v(cid) v(cind) v(cod) v(cond)
+let ifa = -i(vvddfa)
+wrdata delay_wave.txt v(cim) v(cinm) v(com) v(conm) v(cil) v(cinl) v(col) v(conl) v(cid) v(cind) v(cod) v(cond) v(sm) v(snm) ifa
+
+* slope sweep
+* The nfit sweep reaches below 1 pA, so abstol is set far below it, after
+* the transient, which keeps the default.
+option abstol=1e-15
+dc vng 0 $&sweep_end 5m
+let id = -i(vnd)
+wrdata nfit_sweep.txt id
 .endc
 .end

@@ -14,14 +14,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from characterise.nfit import MeasurementError, check_time, read_table, run_folder  # noqa: E402
+from characterise.supply import check_supply                        # noqa: E402
 from characterise.swing_load import spice_number                    # noqa: E402
 
 # -------------------------------------------------------------- constants ---
 
 WAVE_FILE      = "bias_wave.txt"
 WAVE_NAMES     = ("time", "v(vdd)", "v(vbn)", "v(vbn0)", "v(vbp)", "v(vbpl)",
-                  "v(xbias.repg)", "v(xbias.repk)", "i(vbuf)", "i(vkeep)")
+                  "v(xbias.repg)", "v(xbias.repk)", "i(vbuf)", "i(vkeep)", "icell")
 LINES          = ("vbn", "vbn0", "vbp", "vbpl")
+
+# The bias cell's own supply: net, source, instance, cell and wave column.
+DECK_FILE      = "run.sp"
+OWN_SUPPLY     = ("vddcell", "vcell", "xbias", "stscl_bias", "icell")
 
 # A waveform file cut at the end of a line still reads cleanly, so its row
 # count is held against the one that ngspice reports in the run's log.
@@ -47,6 +52,7 @@ class Wave:
         self.repk  = table[:, 7]
         self.ibuf  = table[:, 8]
         self.ikeep = table[:, 9]
+        self.icell = table[:, 10]
 
 
 @dataclass
@@ -55,6 +61,7 @@ class Figures:
     keeper_ratio:    float
     swing_error_pct: float
     settle_us:       float
+    supply_na:       float
     finals:          dict
     swings:          dict
     settles:         dict
@@ -106,11 +113,13 @@ def last_outside(time, values):
 
 
 def measure(wave, iss):
-    ibuf, ikeep = wave.ibuf[-1], wave.ikeep[-1]
+    ibuf, ikeep, icell = wave.ibuf[-1], wave.ikeep[-1], wave.icell[-1]
     if not ibuf > 0:
         raise MeasurementError(f"the buffer supply current ends at {ibuf:.6g} A, not a current into the buffer")
     if not ikeep > 0:
         raise MeasurementError(f"the keeper tail current ends at {ikeep:.6g} A, not a current into the keeper")
+    if not icell > 0:
+        raise MeasurementError(f"the bias cell supply current ends at {icell:.6g} A, not a current into the cell")
 
     finals = {name: float(values[-1]) for name, values in wave.lines.items()}
     for name, final in finals.items():
@@ -136,6 +145,7 @@ def measure(wave, iss):
                    keeper_ratio    = iss / ikeep,
                    swing_error_pct = 100 * swing_error / SWING_SET,
                    settle_us       = 1e6 * settle,
+                   supply_na       = 1e9 * float(icell),
                    finals          = finals,
                    swings          = swings,
                    settles         = settles)
@@ -147,6 +157,7 @@ def main():
     try:
         folder = run_folder()
         iss = current_setting()
+        check_supply(Path(folder) / DECK_FILE, *OWN_SUPPLY)
         rows = logged_rows(Path(folder) / LOG_FILE)
         wave = read_wave(Path(folder) / WAVE_FILE, rows)
         figures = measure(wave, iss)
@@ -160,6 +171,7 @@ def main():
     print(f"keeper_ratio = {figures.keeper_ratio:.6g}")
     print(f"swing_error_pct = {figures.swing_error_pct:.6g}")
     print(f"settle_us = {figures.settle_us:.6g}")
+    print(f"supply_nA = {figures.supply_na:.6g}")
     for name, final in figures.finals.items():
         print(f"{name}_v = {final:.6g}")
     return 0

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# delay.py                         full adder carry delay ratios and model
+# delay.py                         full adder delays, ratios, supply and rate
 # ----------------------------------------------------------------------------
 
 import math
@@ -15,10 +15,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from characterise.bias import LOG_FILE                                              # noqa: E402
-from characterise.fa import analysis_rows, read_counted                            # noqa: E402
-from characterise.nfit import check_time, MeasurementError, corner_number                      # noqa: E402
+from characterise.deck import deck_lines, instance_nodes                           # noqa: E402
+from characterise.fa import analysis_rows, read_counted, read_counted_sweep        # noqa: E402
+from characterise.nfit import (SWEEP_FILE, MeasurementError, check_time, corner_number,  # noqa: E402
+                               fit_slope, thermal_voltage)
+from characterise.supply import check_supply, positive                             # noqa: E402
 from characterise.swing_load import spice_number                                   # noqa: E402
-from characterise.timing import edges, gate_area, oxide_capacitance, subcircuit, wiring  # noqa: E402
+from characterise.timing import (edges, gate_area, mean_supply, oxide_capacitance,  # noqa: E402
+                                 subcircuit, toggle_rate, wiring)
 
 # -------------------------------------------------------------- constants ---
 
@@ -30,8 +34,9 @@ CELL          = "stscl_fa"
 # its own supply and bias: m at the corner supply and ISS, l at VDD2 and ISS,
 # d at the corner supply and ten times ISS.
 SETUPS        = ("m", "l", "d")
-WAVE_NAMES    = ("time", *(f"v({name}{setup})" for setup in SETUPS for name in ("ci", "cin", "co", "con")))
-ANALYSES      = (WAVE_FILE,)
+WAVE_NAMES    = ("time", *(f"v({name}{setup})" for setup in SETUPS for name in ("ci", "cin", "co", "con")),
+                 "v(sm)", "v(snm)", "ifa")
+ANALYSES      = (WAVE_FILE, SWEEP_FILE)
 DECADE        = 10
 DECADE_ISS    = 10e-9              # A, the lower current of decade_ratio
 SECOND_SUPPLY = 0.8                # V
@@ -41,12 +46,18 @@ CURRENT_SLACK = 1e-6               # relative
 # its supply; a setup on the wrong supply misses this by 0.28 V or more.
 SUPPLY_SLACK  = 0.05               # V
 
+# The adder under test of the m setup has its own supply: net, source,
+# instance, cell and wave column.
+OWN_SUPPLY    = ("vddfa", "vvddfa", "xdutm", CELL, "ifa")
+
 
 @dataclass
-class Carry:
+class Output:
     setup:  str
-    rise:   object                 # timing.Edge
-    fall:   object
+    name:   str                    # carry or sum
+    rise:   object                 # timing.Edge, CI rising
+    fall:   object                 # timing.Edge, CI falling
+    found:  list                   # every timing.Edge of the run
 
     @property
     def delay(self):
@@ -56,6 +67,14 @@ class Carry:
     def swing(self):
         return (abs(self.rise.settled) + abs(self.fall.settled)) / 2
 
+    @property
+    def worst(self):
+        return max(self.rise.delay, self.fall.delay)
+
+    @property
+    def least(self):
+        return min(abs(self.rise.settled), abs(self.fall.settled))
+
 
 # ------------------------------------------------------------------ input ---
 
@@ -63,16 +82,6 @@ def read_wave(path, rows):
     table = read_counted(path, WAVE_NAMES, rows)
     check_time(path, table, 3)
     return table
-
-
-def deck_lines(path):
-    """The element and dot lines of the run's deck, continuations joined, without its control block."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", path.read_text(errors="replace"))
-    text = re.sub(r"\n\+", " ", text)
-    return [line.split() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
 
 
 def deck_current(path):
@@ -111,34 +120,44 @@ def setup_table(table, setup):
     return np.column_stack([table[:, 0], table[:, start:start + 4]])
 
 
-def carry(table, setup, supply):
-    """The carry edges of one setup, leaving out the first, which starts from the operating point."""
-    columns = setup_table(table, setup)
+def follow(columns, setup, name, supply):
+    """The edges of one output after CI, leaving out the first, which starts from the operating point."""
     high = float(columns[:, 1:3].max())
     if abs(high - supply) > SUPPLY_SLACK:
         raise MeasurementError(f"setup {setup}: CI reaches {high:.4f} V, not its supply of {supply:g} V")
     try:
         found = edges(columns)
     except MeasurementError as error:
-        raise MeasurementError(f"setup {setup}: {error}") from None
+        raise MeasurementError(f"setup {setup}, {name}: {error}") from None
 
     chosen = {}
     for edge in found[1:]:
         chosen.setdefault(edge.rising, edge)
     for rising in (True, False):
         if rising not in chosen:
-            raise MeasurementError(f"setup {setup}: no {'rising' if rising else 'falling'} carry input edge "
+            raise MeasurementError(f"setup {setup}: no {'rising' if rising else 'falling'} {name} input edge "
                                    f"after the first one")
-    return Carry(setup, chosen[True], chosen[False])
+    return Output(setup, name, chosen[True], chosen[False], found)
+
+
+def carry(table, setup, supply):
+    return follow(setup_table(table, setup), setup, "carry", supply)
+
+
+def sum_output(table, supply):
+    """The sum edges of the m setup, with S_N in the place of S, since S falls as CI rises."""
+    columns = np.column_stack([table[:, 0], table[:, 1:3],
+                               table[:, WAVE_NAMES.index("v(snm)")], table[:, WAVE_NAMES.index("v(sm)")]])
+    return follow(columns, "m", "sum", supply)
+
+
+def adder_supply(table, output):
+    """The supply current of the m setup's adder, averaged over whole periods of CI."""
+    columns = np.column_stack([setup_table(table, "m"), table[:, WAVE_NAMES.index(OWN_SUPPLY[4])]])
+    return positive(OWN_SUPPLY[2], mean_supply(columns, output.found))
 
 
 # ---------------------------------------------------------- load capacity ---
-
-def instance_nodes(words):
-    """(nodes, cell) of an instance line, leaving out its parameters."""
-    names = [word for word in words[1:] if "=" not in word]
-    return names[:-1], names[-1] if names else ""
-
 
 def instances_on(lines, net):
     """(instance, cell, port index) of every subcircuit instance that the net reaches."""
@@ -241,14 +260,31 @@ def model_ratio(delay, swing, load, iss):
     return delay / (math.log(2) * swing * load / iss)
 
 
-def measure(folder, vdd, iss, netlist):
+def rates(outputs, bound):
+    """{name: toggle rate} of each output, from its slower edge and its lesser settled swing."""
+    return {output.name: toggle_rate(output.least, output.worst, bound) for output in outputs}
+
+
+def least_rate(found):
+    """(name, rate) of the slowest output."""
+    return min(found.items(), key=lambda item: item[1])
+
+
+def measure(folder, vdd, iss, netlist, temp):
     folder = Path(folder)
     rows = analysis_rows(folder / LOG_FILE, ANALYSES)
     table = read_wave(folder / WAVE_FILE, rows[WAVE_FILE])
+    check_supply(folder / DECK_FILE, *OWN_SUPPLY)
     supplies = {"m": vdd, "l": SECOND_SUPPLY, "d": vdd}
     carries = {setup: carry(table, setup, supplies[setup]) for setup in SETUPS}
+    sums = sum_output(table, vdd)
+    supply = adder_supply(table, carries["m"])
     sides = carry_load(netlist, folder / DECK_FILE)
-    return carries, sides
+
+    fit = fit_slope(*read_counted_sweep(folder / SWEEP_FILE, vdd, rows[SWEEP_FILE]), temp)
+    bound = 4 * fit.nn * thermal_voltage(temp)
+    return dict(carries=carries, sum=sums, supply=supply, sides=sides, fit=fit, bound=bound,
+                rates=rates((carries["m"], sums), bound))
 
 
 # ------------------------------------------------------------------- main ---
@@ -259,17 +295,21 @@ def main():
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not folder or not netlist:
             raise MeasurementError("SIGNOFF_DIR and SIGNOFF_NETLIST must both be set")
+        temp = corner_number("SIGNOFF_TEMP")
         vdd = corner_number("SIGNOFF_VDD")
         iss = current_setting(Path(folder) / DECK_FILE)
-        carries, sides = measure(folder, vdd, iss, netlist)
+        result = measure(folder, vdd, iss, netlist, temp)
     except MeasurementError as error:
         print(f"delay.py: {error}", file=sys.stderr)
         return 1
 
+    carries, sums, sides = result["carries"], result["sum"], result["sides"]
     currents = {"m": iss, "l": iss, "d": DECADE * iss}
     for setup, found in carries.items():
         print(f"setup {setup} at {currents[setup] * 1e9:.4g} nA: rise {found.rise.delay * 1e9:.4f} ns, "
               f"fall {found.fall.delay * 1e9:.4f} ns, settled swing {found.swing * 1e3:.2f} mV")
+    print(f"sum from CI at {iss * 1e9:.4g} nA: S falls {sums.rise.delay * 1e9:.4f} ns after CI rises, "
+          f"rises {sums.fall.delay * 1e9:.4f} ns after CI falls, settled swing {sums.swing * 1e3:.2f} mV")
     main_delay = carries["m"].delay
     print(f"carry_delay_ns = {main_delay * 1e9:.5g}")
     if abs(iss - DECADE_ISS) <= CURRENT_SLACK * DECADE_ISS:
@@ -286,6 +326,15 @@ def main():
             print(f"CL of {net} {total * 1e15:.3f} fF: {', '.join(parts)}")
         print(f"cl_fF = {load * 1e15:.4f}")
         print(f"model_ratio = {model_ratio(main_delay, carries['m'].swing, load, iss):.4f}")
+
+    slowest, rate = least_rate(result["rates"])
+    print(f"4*nn*UT {result['bound'] * 1e3:.2f} mV; slower output: {slowest}")
+    print(f"sum_delay_ns = {sums.delay * 1e9:.5g}")
+    print(f"supply_nA = {result['supply'] * 1e9:.5g}")
+    print(f"nn = {result['fit'].nn:.4f}")
+    print(f"carry_rate_MHz = {result['rates']['carry'] * 1e-6:.5g}")
+    print(f"sum_rate_MHz = {result['rates']['sum'] * 1e-6:.5g}")
+    print(f"rate_MHz = {rate * 1e-6:.5g}")
     return 0
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# hold.py                          full adder held swing over 4*nn*UT
+# hold.py                          full adder held swing and held supply current
 # ----------------------------------------------------------------------------
 
 import sys
@@ -12,10 +12,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from characterise.bias import LOG_FILE, current_setting                            # noqa: E402
-from characterise.delay import DECK_FILE, deck_lines                               # noqa: E402
+from characterise.deck import deck_lines                                           # noqa: E402
+from characterise.delay import DECK_FILE                                           # noqa: E402
 from characterise.fa import (INPUTS, OUTPUTS, analysis_rows, input_bit, logic,     # noqa: E402
                              read_counted, read_counted_sweep, sensed)
 from characterise.nfit import check_time, run_folder, SWEEP_FILE, MeasurementError, corner_number, fit_slope  # noqa: E402
+from characterise.supply import HELD_SHARE, check_supply, greatest, held_current, positive  # noqa: E402
 from characterise.swing import INPUT_STEP, LEVEL_SLACK, swing_ratio                # noqa: E402
 from characterise.timing import crossings                                          # noqa: E402
 
@@ -25,7 +27,7 @@ WAVE_FILE     = "hold_wave.txt"
 WAVE_NAMES    = ("time", "v(ck)", "v(ckb)",
                  "v(shi)", "v(shi_n)", "v(cohi)", "v(cohi_n)",
                  "v(slo)", "v(slo_n)", "v(colo)", "v(colo_n)",
-                 "v(up)", "v(dn)", "v(vbn)", "v(vbp)", "v(vbpl)")
+                 "v(up)", "v(dn)", "v(vbn)", "v(vbp)", "v(vbpl)", "ihi", "ilo")
 ANALYSES      = (WAVE_FILE, SWEEP_FILE)
 BIAS_LINES    = ("vbn", "vbp", "vbpl")
 
@@ -245,6 +247,22 @@ def worst_step(steps):
     return max(steps, key=lambda step: step.percent)
 
 
+# ----------------------------------------------------------------- supply ---
+
+def check_supplies(path):
+    """Each adder has its own supply, and the wave holds its current."""
+    for adder in ADDERS:
+        check_supply(path, f"vdd{adder}", f"vvdd{adder}", f"x{adder}", CELL, f"i{adder}")
+
+
+def held_supplies(table, end):
+    """{adder: supply current} averaged over the last part of the hold."""
+    time = table[:, 0]
+    return {adder: positive(f"x{adder}", held_current(f"x{adder}", time, table[:, WAVE_NAMES.index(f"i{adder}")],
+                                                      end, HOLD_TIME))
+            for adder in ADDERS}
+
+
 # ------------------------------------------------------------------- main ---
 
 def main():
@@ -257,9 +275,11 @@ def main():
         table = read_wave(folder / WAVE_FILE, rows[WAVE_FILE])
         pins  = deck_pins(folder / DECK_FILE)
         check_pins(pins)
+        check_supplies(folder / DECK_FILE)
         start, end, found = held_outputs(table, vdd)
         flipped = check_inputs(table, start, end, vdd, pins)
         steps = bias_steps(table, start, end, evaluation_scale(start, iss))
+        supplies = held_supplies(table, end)
         fit   = fit_slope(*read_counted_sweep(folder / SWEEP_FILE, vdd, rows[SWEEP_FILE]), temp)
     except MeasurementError as error:
         print(f"hold.py: {error}", file=sys.stderr)
@@ -272,14 +292,20 @@ def main():
     for step in steps:
         print(f"{step.line.upper()}: {step.before:.4f} V before the edge, largest deviation "
               f"{step.deviation * 1e3:+.3f} mV ({step.percent:.4f}%) at {step.time * 1e6:.4f} us")
+    for adder, current in supplies.items():
+        print(f"x{adder} held supply current {current * 1e12:.2f} pA over the last "
+              f"{HELD_SHARE * HOLD_TIME * 1e6:g} us of the hold")
     least = least_held(found)
     worst = worst_step(steps)
+    largest, supply = greatest(supplies)
     print(f"least held swing: {least.name}")
     print(f"largest bias step: {worst.line.upper()}")
+    print(f"largest held supply current: x{largest}")
     print(f"swing_ratio = {swing_ratio(least.held, fit.nn, temp):.4f}")
     print(f"swing_mV = {least.held * 1e3:.2f}")
     print(f"nn = {fit.nn:.4f}")
     print(f"bias_step_pct = {worst.percent:.4f}")
+    print(f"supply_nA = {supply * 1e9:.5g}")
     return 0
 
 

@@ -15,7 +15,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from characterise.bias import LOG_FILE                                             # noqa: E402
-from characterise.delay import DECK_FILE, deck_lines, instance_nodes               # noqa: E402
+from characterise.deck import deck_lines, instance_nodes                           # noqa: E402
+from characterise.delay import DECK_FILE                                           # noqa: E402
 from characterise.fa import logged_counts, read_counted                            # noqa: E402
 from characterise.nfit import MeasurementError, check_time, corner_number, run_folder  # noqa: E402
 from characterise.timing import agree, crossings, deck_figures                     # noqa: E402

@@ -24,11 +24,14 @@ STEP     = 1e-6                    # s
 POINTS   = 2001                    # 0 to 2 ms
 FINALS   = {"vbn": 0.125, "vbn0": 0.122, "vbp": 0.929, "vbpl": 1.051}
 SETTLES  = {"vbn": 81e-6, "vbn0": 89e-6, "vbp": 33e-6, "vbpl": 52e-6}
+DECK     = ROOT / "benches" / "bias.sp"
+CELL     = "xbias  iref vswref vbp vbpl vbn vbn0 0 0 vddcell 0 stscl_bias"
 
 
 # ---------------------------------------------------------------- helpers ---
 
-def wave_table(tail=1.02, ratio=91.0, gate_swing=0.301, keeper_swing=0.302, settles=None, points=POINTS):
+def wave_table(tail=1.02, ratio=91.0, gate_swing=0.301, keeper_swing=0.302, settles=None, points=POINTS,
+               supply=26.2e-9):
     """A bench transient: each line sits at 0 V up to its settle time and at its final value after it."""
     index = np.arange(points)
     time = index * STEP
@@ -36,7 +39,7 @@ def wave_table(tail=1.02, ratio=91.0, gate_swing=0.301, keeper_swing=0.302, sett
     lines = [np.where(index <= round((settles or SETTLES)[name] / STEP), 0.0, FINALS[name]) for name in bias.LINES]
     columns = [time, vdd, *lines,
                vdd - gate_swing, vdd - keeper_swing,
-               np.full(points, tail * ISS), np.full(points, ISS / ratio)]
+               np.full(points, tail * ISS), np.full(points, ISS / ratio), np.minimum(index, 1) * supply]
     return np.column_stack(columns)
 
 
@@ -44,6 +47,15 @@ def write_run(folder, table=None, **changes):
     table = wave_table(**changes) if table is None else table
     write_table(folder / bias.WAVE_FILE, bias.WAVE_NAMES, table)
     write_log(folder, len(table))
+    (folder / bias.DECK_FILE).write_text(DECK.read_text())
+    return folder
+
+
+def rewire(folder, old, new):
+    path = folder / bias.DECK_FILE
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
     return folder
 
 
@@ -85,8 +97,9 @@ def test_figures_recovered(tmp_path):
     done = run_post(write_run(tmp_path))
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert set(found) == {"tail_error_pct", "keeper_ratio", "swing_error_pct", "settle_us",
+    assert set(found) == {"tail_error_pct", "keeper_ratio", "swing_error_pct", "settle_us", "supply_nA",
                           "vbn_v", "vbn0_v", "vbp_v", "vbpl_v"}
+    assert found["supply_nA"] == pytest.approx(26.2, rel=1e-6)
     assert found["tail_error_pct"] == pytest.approx(2.0, rel=1e-6)
     assert found["keeper_ratio"] == pytest.approx(91.0, rel=1e-6)
     assert found["swing_error_pct"] == pytest.approx(100 * 0.002 / 0.3, rel=1e-6)
@@ -258,7 +271,8 @@ def test_time_not_from_zero(tmp_path):
     failed(write_run(tmp_path, wave_table()[1:]), "not at 0")
 
 
-@pytest.mark.parametrize("column, message", [(8, "buffer supply current"), (9, "keeper tail current")])
+@pytest.mark.parametrize("column, message", [(8, "buffer supply current"), (9, "keeper tail current"),
+                                             (10, "bias cell supply current")])
 def test_current_sense(tmp_path, column, message):
     table = wave_table()
     table[:, column] = -table[:, column]
@@ -269,6 +283,37 @@ def test_line_at_zero(tmp_path):
     table = wave_table()
     table[-1, 2 + bias.LINES.index("vbn0")] = 0.0
     failed(write_run(tmp_path, table), "band is empty")
+
+
+# ----------------------------------------------------------------- supply ---
+
+def test_supply_read_at_the_end(tmp_path):
+    """The current at the end of the run, where the lines have settled, not a mean over the start-up."""
+    table = wave_table()
+    table[:1500, 10] = 80e-9
+    assert bias.measure(read_run(write_run(tmp_path, table)), ISS).supply_na == pytest.approx(26.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (CELL, CELL.replace("vddcell", "vdd"), "vddcell feeds the stscl_bias instances none, not xbias alone"),
+    ("VCELL  vddcell 0", "VCELL  vddcell vdd", "vcell is not one voltage source from vddcell to 0"),
+    ("VBUF   vdd     vddbuf  0", "VBUF   vddcell vddbuf  0", "VBUF on vddcell, which feeds only stscl_bias"),
+    ("let icell = -i(vcell)", "let icell = -i(vdd)", "no line 'let icell = -i(vcell)'"),
+])
+def test_supply_wired_otherwise(tmp_path, old, new, message):
+    failed(rewire(write_run(tmp_path), old, new), message)
+
+
+def test_missing_deck(tmp_path):
+    (write_run(tmp_path) / bias.DECK_FILE).unlink()
+    failed(tmp_path, "no such file")
+
+
+def test_post_prints_each_figure_once(tmp_path):
+    done = run_post(write_run(tmp_path))
+    assert done.returncode == 0, done.stderr
+    names = re.findall(r"(?m)^(\w+) = \S+$", done.stdout)
+    assert len(names) == len(set(names))
 
 
 # ------------------------------------------------------------ environment ---

@@ -12,10 +12,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from characterise import delay
+from characterise import delay, nfit, timing
 from characterise.nfit import MeasurementError
 from characterise.swing_load import spice_number
-from test_nfit import write_table
+from test_nfit import exponential_sweep, write_sweep, write_table
 
 ROOT      = Path(__file__).resolve().parent.parent
 SCRIPT    = ROOT / "characterise" / "delay.py"
@@ -25,6 +25,10 @@ ISS       = 10e-9
 HALF      = 1e-6                   # s, of the m and l setups at 10 nA
 STEP      = HALF / 4000
 DELAYS    = {"m": (72e-9, 64e-9), "l": (80e-9, 70e-9), "d": (7.3e-9, 6.5e-9)}
+SUMS      = (66e-9, 58e-9)         # s, S after CI rises and after CI falls, m setup
+CURRENT   = 20.2e-9                # A, the m setup's adder between edges
+NN        = 1.4
+BOUND     = 4 * NN * nfit.thermal_voltage(25)
 OXIDE     = 3.9 * 8.8541878128e-12 / 2.2404e-9                      # F/m2, tt
 
 
@@ -59,7 +63,7 @@ def time_grid(half, delays):
     """A coarse grid with fine steps around every edge, as a transient with a step limit takes them."""
     ramp = half / 1000
     pieces = [np.arange(0, 4 * half + half / 800, half / 400)]
-    for setup in delay.SETUPS:
+    for setup in delays:
         setup_half = half / delay.DECADE if setup == "d" else half
         fine = min(ramp / 4, min(delays[setup]) / 100)
         for number in range(1, 4):
@@ -69,39 +73,65 @@ def time_grid(half, delays):
     return np.unique([float(f"{moment:.8e}") for moment in time[time <= 4 * half]])
 
 
-def wave_table(delays=None, supplies=None, swings=None, half=HALF):
-    """The deck's transient: m and l toggle at half, 2*half, 3*half; d ten times faster, then rests."""
+def wave_table(delays=None, supplies=None, swings=None, half=HALF, sums=None, sum_swings=(0.3, 0.3), bump=0.0):
+    """The deck's transient: m and l toggle at half, 2*half, 3*half; d ten times faster, then rests.
+
+    S of the m setup falls sums[0] after each rising CI crossing and rises
+    sums[1] after each falling one (SUMS scaled with half by default),
+    settling at sum_swings (after CI rises, after CI falls). The adder's
+    supply current is CURRENT with a triangle of bump amps, 40 ns wide, at
+    each rising CI crossing of the m setup.
+    """
+    sums = sums or tuple(value * half / HALF for value in SUMS)
     delays = DELAYS | (delays or {})
     supplies = {"m": VDD, "l": delay.SECOND_SUPPLY, "d": VDD} | (supplies or {})
     swings = swings or {}
-    time = time_grid(half, delays)
+    time = time_grid(half, delays | {"s": sums})
     columns = [time]
     for setup in delay.SETUPS:
         setup_half = half / delay.DECADE if setup == "d" else half
         high, low = swings.get(setup, (0.3, 0.3))
         columns += setup_columns(time, setup_half, half / 1000, 3, *delays[setup], supplies[setup], high, low)
-    return np.column_stack(columns)
+    _, _, follower, complement = setup_columns(time, half, half / 1000, 3, *sums, supplies["m"], *sum_swings)
+    current = np.full(time.shape, CURRENT)
+    for number in (1, 3):
+        crossing = number * half + half / 2000
+        current += bump * np.interp(time, [crossing, crossing + 20e-9, crossing + 40e-9], [0, 1, 0], left=0, right=0)
+    return np.column_stack(columns + [complement, follower, current])
 
 
 def write_log(folder, *counts):
     (Path(folder) / delay.LOG_FILE).write_text("".join(f"No. of Data Rows : {count}\n" for count in counts))
 
 
+def write_slope(folder, nn=NN):
+    gate, current = exponential_sweep(nn, 25)
+    write_sweep(Path(folder) / nfit.SWEEP_FILE, gate, current)
+    return len(gate)
+
+
 # The run's deck, as signoff writes it: models, the deck's own iss, the m
 # setup's adder and its load, then the row's iss last where a row sets one.
 LOAD = "xloadm hm lm lm hm com conm zsm zsnm zcm zcnm vbpm vbplm vbnm vbn0m ckm 0 vddm 0 stscl_fa"
+DUT  = "xdutm   hm lm lm hm cim cinm sm snm com conm vbpm vbplm vbnm vbn0m ckm 0 vddfa 0 stscl_fa"
+OWN  = "vvddfa  vddfa  0      {vdd}"
+LET  = "let ifa = -i(vvddfa)"
 
 
-def deck_text(iss_row=None, load=LOAD):
+def deck_text(iss_row=None, load=LOAD, dut=DUT, own=OWN, let=LET):
     lines = [f"* delay at tt, {VDD:g} V, 25 C",
              f".lib {KIT}/cornerMOSlv.lib mos_tt",
              ".param iss        = 10n",
              ".param iss_decade = {10*iss}",
              ".include cells.spice",
-             "xdutm   hm lm lm hm cim cinm sm snm com conm vbpm vbplm vbnm vbn0m ckm 0 vddm 0 stscl_fa",
+             "vvddm   vddm   0      {vdd}",
+             own,
+             dut,
              load,
+             "xsumm   sm snm ysm ysnm vbpm vbplm vbnm vbn0m ckm 0 vddm 0 stscl_buf",
              ".control",
-             "wrdata delay_wave.txt v(com) v(conm)",
+             let,
+             "wrdata delay_wave.txt v(com) v(conm) ifa",
              ".endc"]
     if iss_row:
         lines.append(f".param iss={iss_row}")
@@ -144,9 +174,14 @@ def good_run(folder, table=None, iss_row="10n", netlist=NETLIST, **changes):
     folder = Path(folder)
     table = wave_table(**changes) if table is None else table
     write_table(folder / delay.WAVE_FILE, delay.WAVE_NAMES, table)
-    write_log(folder, len(table))
+    write_log(folder, len(table), write_slope(folder))
     (folder / delay.DECK_FILE).write_text(deck_text(iss_row))
     (folder / "cells.spice").write_text(netlist)
+    return folder
+
+
+def rewrite_deck(folder, **changes):
+    (Path(folder) / delay.DECK_FILE).write_text(deck_text("10n", **changes))
     return folder
 
 
@@ -167,13 +202,13 @@ def mean(pair):
 
 
 def measured(folder):
-    return delay.measure(folder, VDD, ISS, Path(folder) / "cells.spice")
+    return delay.measure(folder, VDD, ISS, Path(folder) / "cells.spice", 25)
 
 
 # ---------------------------------------------------------------- delays ---
 
 def test_known_delays_recovered(tmp_path):
-    carries, _ = measured(good_run(tmp_path))
+    carries = measured(good_run(tmp_path))["carries"]
     for setup, (rise, fall) in DELAYS.items():
         assert carries[setup].rise.delay == pytest.approx(rise, rel=2e-3), setup
         assert carries[setup].fall.delay == pytest.approx(fall, rel=2e-3), setup
@@ -184,7 +219,7 @@ def test_known_delays_recovered(tmp_path):
 def test_first_edge_left_out(tmp_path):
     """The first CI edge starts from the operating point, so the second rise is measured."""
     table = wave_table()
-    carries, _ = measured(good_run(tmp_path, table))
+    carries = measured(good_run(tmp_path, table))["carries"]
     assert carries["m"].rise.input == pytest.approx(3 * HALF + HALF / 2000, abs=STEP)
     assert carries["m"].fall.input == pytest.approx(2 * HALF + HALF / 2000, abs=STEP)
     assert carries["d"].rise.input == pytest.approx(0.3 * HALF + HALF / 2000, abs=STEP)
@@ -192,7 +227,7 @@ def test_first_edge_left_out(tmp_path):
 
 @pytest.mark.parametrize("rise, fall", [(72e-9, 64e-9), (64e-9, 72e-9)])
 def test_edges_in_either_order(tmp_path, rise, fall):
-    carries, _ = measured(good_run(tmp_path, delays={"m": (rise, fall)}))
+    carries = measured(good_run(tmp_path, delays={"m": (rise, fall)}))["carries"]
     assert carries["m"].rise.delay == pytest.approx(rise, rel=2e-3)
     assert carries["m"].fall.delay == pytest.approx(fall, rel=2e-3)
 
@@ -204,7 +239,7 @@ def test_missing_carry_edge(tmp_path, setup):
     half = HALF / delay.DECADE if setup == "d" else HALF
     stuck = table[:, 0] > 2.5 * half
     table[stuck, start + 2], table[stuck, start + 3] = VDD - 0.3, VDD
-    with pytest.raises(MeasurementError, match=f"setup {setup}: no output edge follows the rising input edge"):
+    with pytest.raises(MeasurementError, match=f"setup {setup}, carry: no output edge follows the rising input edge"):
         measured(good_run(tmp_path, table))
 
 
@@ -213,7 +248,7 @@ def test_swapped_carry_output(tmp_path, setup):
     table = wave_table()
     start = 1 + 4 * delay.SETUPS.index(setup)
     table[:, [start + 2, start + 3]] = table[:, [start + 3, start + 2]]
-    with pytest.raises(MeasurementError, match=f"setup {setup}: at the start the output differential"):
+    with pytest.raises(MeasurementError, match=f"setup {setup}, carry: at the start the output differential"):
         measured(good_run(tmp_path, table))
 
 
@@ -236,7 +271,8 @@ def test_post_figures(tmp_path):
     done = run_post(good_run(tmp_path))
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert set(found) == {"carry_delay_ns", "decade_ratio", "supply_ratio", "cl_fF", "model_ratio"}
+    assert set(found) == {"carry_delay_ns", "decade_ratio", "supply_ratio", "cl_fF", "model_ratio", "sum_delay_ns",
+                          "supply_nA", "nn", "carry_rate_MHz", "sum_rate_MHz", "rate_MHz"}
     assert found["carry_delay_ns"] == pytest.approx(68, rel=2e-3)
     assert found["decade_ratio"] == pytest.approx(68 / 6.9, rel=2e-3)
     assert found["supply_ratio"] == pytest.approx(75 / 68, rel=2e-3)
@@ -306,6 +342,122 @@ def test_model_ratio_on_the_settled_swing(tmp_path):
     assert found["model_ratio"] == pytest.approx(68e-9 / (math.log(2) * 0.27 * found["cl_fF"] * 1e-15 / ISS), rel=2e-3)
 
 
+# ------------------------------------------------------------- sum delay ---
+
+def test_sum_delays_recovered(tmp_path):
+    result = measured(good_run(tmp_path))
+    assert result["sum"].rise.delay == pytest.approx(SUMS[0], rel=2e-3)
+    assert result["sum"].fall.delay == pytest.approx(SUMS[1], rel=2e-3)
+    assert result["sum"].delay == pytest.approx(mean(SUMS), rel=2e-3)
+    assert result["carries"]["m"].delay == pytest.approx(mean(DELAYS["m"]), rel=2e-3)
+
+
+@pytest.mark.parametrize("sums", [(66e-9, 58e-9), (58e-9, 66e-9)])
+def test_sum_edges_in_either_order(tmp_path, sums):
+    result = measured(good_run(tmp_path, sums=sums))
+    assert (result["sum"].rise.delay, result["sum"].fall.delay) == pytest.approx(sums, rel=2e-3)
+    assert result["sum"].worst == pytest.approx(max(sums), rel=2e-3)
+
+
+def test_sum_in_the_carry_sense(tmp_path):
+    """S that follows CI itself, not its inverse, is the wrong logic for A high and B low."""
+    table = wave_table()
+    table[:, [13, 14]] = table[:, [14, 13]]
+    with pytest.raises(MeasurementError, match="setup m, sum: at the start the output differential"):
+        measured(good_run(tmp_path, table))
+
+
+def test_missing_sum_edge(tmp_path):
+    table = wave_table()
+    stuck = table[:, 0] > 2.5 * HALF
+    table[stuck, 13], table[stuck, 14] = VDD, VDD - 0.3
+    with pytest.raises(MeasurementError, match="setup m, sum: no output edge follows the rising input edge"):
+        measured(good_run(tmp_path, table))
+
+
+# ------------------------------------------------------------------ rate ---
+
+def test_rate_by_hand(tmp_path):
+    """Each output's rate from its slower edge and lesser swing, the adder's the smaller of the two."""
+    result = measured(good_run(tmp_path, swings={"m": (0.29, 0.31)}, sum_swings=(0.27, 0.28)))
+    carry = 1 / (2 * 72e-9 * math.log2(2 / (1 - BOUND / 0.29)))
+    total = 1 / (2 * 66e-9 * math.log2(2 / (1 - BOUND / 0.27)))
+    assert result["bound"] == pytest.approx(BOUND, rel=1e-3)
+    assert result["rates"]["carry"] == pytest.approx(carry, rel=3e-3)
+    assert result["rates"]["sum"] == pytest.approx(total, rel=3e-3)
+
+
+@pytest.mark.parametrize("sums, slowest", [((66e-9, 58e-9), "carry"), ((80e-9, 58e-9), "sum")])
+def test_least_rate_in_both_orders(tmp_path, sums, slowest):
+    result = measured(good_run(tmp_path, sums=sums))
+    name, rate = delay.least_rate(result["rates"])
+    assert name == slowest
+    assert rate == min(result["rates"].values())
+
+
+def test_rate_printed_is_the_least(tmp_path):
+    done = run_post(good_run(tmp_path, sums=(80e-9, 58e-9)))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["rate_MHz"] == found["sum_rate_MHz"] < found["carry_rate_MHz"]
+    assert found["rate_MHz"] == pytest.approx(timing.toggle_rate(0.3, 80e-9, BOUND) * 1e-6, rel=3e-3)
+    assert "slower output: sum" in done.stdout
+
+
+def test_sum_swing_under_the_bound(tmp_path):
+    with pytest.raises(MeasurementError, match="does not exceed 4\\*nn\\*UT"):
+        measured(good_run(tmp_path, sum_swings=(0.99 * BOUND, 0.99 * BOUND)))
+
+
+# ---------------------------------------------------------------- supply ---
+
+def test_supply_by_hand(tmp_path):
+    """The mean over the one whole period of CI, which holds one of the two current triangles."""
+    result = measured(good_run(tmp_path, bump=50e-9))
+    assert result["supply"] == pytest.approx(CURRENT + 50e-9 * 20e-9 / (2 * HALF), rel=1e-6)
+
+
+def test_supply_period_is_rise_to_rise(tmp_path):
+    """A current step after the third CI crossing lies outside the period and leaves the mean alone."""
+    table = wave_table()
+    late = table[:, 0] > 3.2 * HALF
+    table[late, 15] += 50e-9
+    assert measured(good_run(tmp_path, table))["supply"] == pytest.approx(CURRENT, rel=1e-6)
+
+
+def test_supply_of_the_wrong_sense(tmp_path):
+    table = wave_table()
+    table[:, 15] *= -1
+    with pytest.raises(MeasurementError, match="supply current of xdutm is -20.2 nA"):
+        measured(good_run(tmp_path, table))
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"dut": DUT.replace("vddfa", "vddm")}, "vddfa feeds the stscl_fa instances none, not xdutm alone"),
+    ({"load": LOAD.replace("vddm", "vddfa")}, "vddfa feeds the stscl_fa instances xdutm, xloadm, not xdutm alone"),
+    ({"own": OWN + "\ncw vddfa 0 1p"}, "cw on vddfa, which feeds only stscl_fa"),
+    ({"own": "vvddfa  vddfa  vddm   0"}, "vvddfa is not one voltage source from vddfa to 0"),
+    ({"let": "let ifa = i(vvddfa)"}, "the control block has no line 'let ifa = -i(vvddfa)'"),
+])
+def test_supply_wired_otherwise(tmp_path, changes, message):
+    with pytest.raises(MeasurementError, match=re.escape(message)):
+        measured(rewrite_deck(good_run(tmp_path), **changes))
+
+
+def test_post_prints_each_figure_once(tmp_path):
+    done = run_post(good_run(tmp_path))
+    assert done.returncode == 0, done.stderr
+    names = re.findall(r"(?m)^(\w+) = \S+$", done.stdout)
+    assert len(names) == len(set(names))
+
+
+def test_post_supply_wired_otherwise(tmp_path):
+    done = run_post(rewrite_deck(good_run(tmp_path), dut=DUT.replace("vddfa", "vddm")))
+    assert done.returncode != 0
+    assert "vddfa feeds the stscl_fa instances none" in done.stderr
+    assert not figures(done.stdout)
+
+
 # ---------------------------------------------------------- load capacity ---
 
 def test_load_by_hand(tmp_path):
@@ -320,7 +472,8 @@ def test_schematic_netlist_prints_no_model(tmp_path):
     done = run_post(good_run(tmp_path, netlist=schematic))
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert set(found) == {"carry_delay_ns", "decade_ratio", "supply_ratio"}
+    assert set(found) == {"carry_delay_ns", "decade_ratio", "supply_ratio", "sum_delay_ns", "supply_nA", "nn",
+                          "carry_rate_MHz", "sum_rate_MHz", "rate_MHz"}
     assert "model ratio not printed" in done.stdout
 
 
@@ -383,7 +536,7 @@ def test_deck_current_last_wins(tmp_path):
 def test_truncated_rows(tmp_path):
     table = wave_table()
     good_run(tmp_path, table[:-500])
-    write_log(tmp_path, len(table))
+    write_log(tmp_path, len(table), write_slope(tmp_path))
     with pytest.raises(MeasurementError, match=f"{len(table) - 500} rows, but the log reports {len(table)}"):
         measured(tmp_path)
 
@@ -413,7 +566,7 @@ def test_garbled_names(tmp_path):
         measured(tmp_path)
 
 
-@pytest.mark.parametrize("column", [3, 12])
+@pytest.mark.parametrize("column", [3, 12, 14, 15])
 def test_nan(tmp_path, column):
     table = wave_table()
     table[3000, column] = math.nan
@@ -423,14 +576,21 @@ def test_nan(tmp_path, column):
 
 def test_log_with_other_analyses(tmp_path):
     good_run(tmp_path)
-    write_log(tmp_path, 16001, 241)
-    with pytest.raises(MeasurementError, match="2 lines give the number of data rows, not 1"):
+    write_log(tmp_path, 16001, 241, 8)
+    with pytest.raises(MeasurementError, match="3 lines give the number of data rows, not 2"):
+        measured(tmp_path)
+
+
+def test_log_without_the_sweep(tmp_path):
+    good_run(tmp_path)
+    write_log(tmp_path, len(wave_table()))
+    with pytest.raises(MeasurementError, match="1 lines give the number of data rows, not 2"):
         measured(tmp_path)
 
 
 # ------------------------------------------------------------ post script ---
 
-@pytest.mark.parametrize("absent", [delay.WAVE_FILE, delay.LOG_FILE, delay.DECK_FILE, "cells.spice"])
+@pytest.mark.parametrize("absent", [delay.WAVE_FILE, delay.LOG_FILE, delay.DECK_FILE, "cells.spice", nfit.SWEEP_FILE])
 def test_post_without_file(tmp_path, absent):
     (good_run(tmp_path) / absent).unlink()
     done = run_post(tmp_path)
@@ -439,7 +599,7 @@ def test_post_without_file(tmp_path, absent):
     assert not figures(done.stdout)
 
 
-@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"])
 def test_post_without_setting(tmp_path, name):
     done = run_post(good_run(tmp_path), **{name: None})
     assert done.returncode != 0
@@ -588,3 +748,35 @@ def test_delay_against_hand_model():
     assert MODEL_LOW < measured["carry_delay_ns"] * 1e-9 / hand < MODEL_HIGH
     model = math.log(2) * measured["swing"] * measured["cl_ff"] * 1e-15 / ISS
     assert measured["model_ratio"] == pytest.approx(measured["carry_delay_ns"] * 1e-9 / model, rel=1e-3)
+
+
+# ------------------------------------------------- hand calculation, rate ---
+
+# The post log of the delay run at tt and 10 nA with S loaded by the sum
+# buffer, the copy that tests/test_supply.py names with its command.
+RATE_RUN = ROOT / "tests" / "cases" / "supply_tt_10n" / "delay_post_log.txt"
+
+# The printed swings are the means of both edges, not the lesser one that
+# the rate takes, which they exceed by under a millivolt here.
+RATE_CLOSE = 0.02
+
+
+def hand_rate(delay_ns, swing_mv, nn):
+    """1/(2*t_min), where an opposite full swing that settles with one pole reaches 4*nn*UT."""
+    bound = 4 * nn * nfit.thermal_voltage(25)
+    return 1 / (2 * delay_ns * 1e-9 * math.log2(2 / (1 - bound / (swing_mv * 1e-3))))
+
+
+def test_rate_against_hand_calculation():
+    text = RATE_RUN.read_text()
+    found = {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    carry = re.search(r"(?m)^setup m at 10 nA: rise (\S+) ns, fall (\S+) ns, settled swing (\S+) mV$", text)
+    total = re.search(r"(?m)^sum from CI at 10 nA: S falls (\S+) ns after CI rises, rises (\S+) ns after CI falls, "
+                      r"settled swing (\S+) mV$", text)
+    rates = {}
+    for name, match in (("carry", carry), ("sum", total)):
+        slower = max(float(match[1]), float(match[2]))
+        rates[name] = hand_rate(slower, float(match[3]), found["nn"])
+        assert found[f"{name}_rate_mhz"] * 1e6 == pytest.approx(rates[name], rel=RATE_CLOSE), name
+    assert found["rate_mhz"] == min(found["carry_rate_mhz"], found["sum_rate_mhz"])
+    assert found["sum_delay_ns"] == pytest.approx((float(total[1]) + float(total[2])) / 2, rel=1e-4)

@@ -21,8 +21,8 @@ SCRIPT   = ROOT / "characterise" / "hold.py"
 CELLS    = [ROOT / "cells" / name / f"{name}.cdl" for name in ("stscl_bias", "stscl_keep", "stscl_fa")]
 TAIL     = ROOT / "tests" / "cases" / "hold_tail_only.sp"
 DECK     = ROOT / "benches" / "hold.sp"
-HIGH     = "xhi    up dn up dn up dn shi shi_n cohi cohi_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_fa"
-LOW      = "xlo    dn up dn up dn up slo slo_n colo colo_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_fa"
+HIGH     = "xhi    up dn up dn up dn shi shi_n cohi cohi_n vbp vbpl vbn vbn0 ck ckb vddhi vss stscl_fa"
+LOW      = "xlo    dn up dn up dn up slo slo_n colo colo_n vbp vbpl vbn vbn0 ck ckb vddlo vss stscl_fa"
 VDD      = 1.2
 NN       = 1.4
 BOUND    = 4 * NN * nfit.thermal_voltage(25)
@@ -33,11 +33,13 @@ SLOPE    = 10e-9                   # s
 STEP     = hold.HOLD_TIME / 4000
 COLUMNS  = {name[2:-1]: index for index, name in enumerate(hold.WAVE_NAMES)}
 LINES    = {"vbn": 0.35, "vbp": 0.93, "vbpl": 1.10}
+EVALUATING = 20.2e-9               # A, each adder's supply current before the hold
 
 
 # ---------------------------------------------------------------- helpers ---
 
-def wave_table(held=None, evaluated=0.3, hold_time=hold.HOLD_TIME, evaluation=EVAL, flip=FLIP, steps=None):
+def wave_table(held=None, evaluated=0.3, hold_time=hold.HOLD_TIME, evaluation=EVAL, flip=FLIP, steps=None,
+               supplies=(220e-12, 210e-12)):
     """The deck's transient: evaluation up to EVAL, then the clock stops and each output relaxes.
 
     held maps (adder, output) to the swing at the end of the hold, in the
@@ -45,7 +47,9 @@ def wave_table(held=None, evaluated=0.3, hold_time=hold.HOLD_TIME, evaluation=EV
     hi evaluates A, B, CI = 1 1 1, so S and CO are high, and lo evaluates 0 0 0.
     The inputs start to change flip after the edge, or never for None. steps
     maps a bias line to (share of its level, time from the edge) of one
-    triangular deviation 2 ns wide.
+    triangular deviation 2 ns wide. Each adder draws EVALUATING until the
+    edge, and its current then falls to its value in supplies (hi, lo) with a
+    time constant of 5 us.
     """
     held = held or {}
     steps = steps or {}
@@ -74,7 +78,18 @@ def wave_table(held=None, evaluated=0.3, hold_time=hold.HOLD_TIME, evaluation=EV
         peak = evaluation + at
         bump = np.interp(time, [peak - EDGE, peak, peak + EDGE], [0, share * level, 0], left=0, right=0)
         columns.append(level + bump)
+
+    after = np.clip(time - evaluation, 0, None)
+    for current in supplies:
+        columns.append(np.where(time <= evaluation, EVALUATING,
+                                current + (EVALUATING - current) * np.exp(-after / 5e-6)))
     return np.column_stack(columns)
+
+
+def held_mean(current, evaluation=EVAL):
+    """A current that falls as wave_table's do, averaged by hand over the last 10 us of the hold."""
+    start, end = 0.9 * hold.HOLD_TIME, hold.HOLD_TIME
+    return current + (EVALUATING - current) * 5e-6 * (math.exp(-start / 5e-6) - math.exp(-end / 5e-6)) / (end - start)
 
 
 def write_log(folder, *counts):
@@ -115,6 +130,13 @@ def rewire(folder, line, original=HIGH):
     assert text.count(original + "\n") == 1
     path.write_text(text.replace(original + "\n", line + "\n"))
     return folder
+
+
+def read_supplies(folder):
+    table = read_wave(folder)
+    hold.check_supplies(folder / hold.DECK_FILE)
+    _, end = hold.hold_window(table, VDD)
+    return hold.held_supplies(table, end)
 
 
 def read_steps(folder, iss=10e-9):
@@ -430,13 +452,82 @@ def test_bias_column_missing(tmp_path, line):
     assert not figures(done.stdout)
 
 
+# ----------------------------------------------------------------- supply ---
+
+def test_supplies_by_hand(tmp_path):
+    """Each adder's current over the last 10 us of the hold, long after the evaluating current has gone."""
+    found = read_supplies(write_run(tmp_path, supplies=(200e-12, 230e-12)))
+    assert found == pytest.approx({"hi": held_mean(200e-12), "lo": held_mean(230e-12)}, rel=1e-6)
+    assert held_mean(200e-12) == pytest.approx(200e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("supplies, largest", [((200e-12, 230e-12), "lo"), ((230e-12, 200e-12), "hi")])
+def test_largest_supply(tmp_path, supplies, largest):
+    found = read_supplies(write_run(tmp_path, supplies=supplies))
+    assert hold.greatest(found) == (largest, pytest.approx(held_mean(230e-12), rel=1e-6))
+
+
+def test_supply_window_ends_100us_after_the_edge(tmp_path):
+    """A longer run is averaged up to 100 us after CK leaves its high level, not up to its end."""
+    table = wave_table(hold_time=2 * hold.HOLD_TIME)
+    table[table[:, 0] > EVAL + hold.HOLD_TIME + STEP, hold.WAVE_NAMES.index("ilo")] = 1e-9
+    found = read_supplies(write_run(tmp_path, table))
+    assert found["lo"] == pytest.approx(held_mean(210e-12), rel=1e-3)
+
+
+def test_supply_not_settled(tmp_path):
+    table = wave_table()
+    column = hold.WAVE_NAMES.index("ilo")
+    table[:, column] = 200e-12 * (1 + 3 * table[:, 0] / hold.HOLD_TIME)
+    with pytest.raises(MeasurementError, match="supply current of xlo moves from .* so it has not settled"):
+        read_supplies(write_run(tmp_path, table))
+
+
+def test_supply_of_the_wrong_sense(tmp_path):
+    table = wave_table()
+    table[:, hold.WAVE_NAMES.index("ihi")] *= -1
+    with pytest.raises(MeasurementError, match="supply current of xhi is -0.22"):
+        read_supplies(write_run(tmp_path, table))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (HIGH, HIGH.replace("vddhi", "vdd"), "vddhi feeds the stscl_fa instances none, not xhi alone"),
+    (LOW, LOW.replace("vddlo", "vddhi"), "vddhi feeds the stscl_fa instances xhi, xlo, not xhi alone"),
+    ("vvddlo vddlo  0      {vdd}", "vvddlo vddlo  0      {vdd}\ncx vddlo 0 1f", "cx on vddlo"),
+    ("let ilo = -i(vvddlo)", "let ilo = -i(vvdd)", "no line 'let ilo = -i(vvddlo)'"),
+])
+def test_supply_wired_otherwise(tmp_path, old, new, message):
+    folder = write_run(tmp_path)
+    path = folder / hold.DECK_FILE
+    assert path.read_text().count(old) == 1
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(MeasurementError, match=re.escape(message)):
+        read_supplies(folder)
+
+
 # ------------------------------------------------------------ post script ---
+
+def test_post_prints_each_figure_once(tmp_path):
+    done = run_post(write_run(tmp_path))
+    assert done.returncode == 0, done.stderr
+    names = re.findall(r"(?m)^(\w+) = \S+$", done.stdout)
+    assert len(names) == len(set(names))
+
+
+def test_post_supply_wired_otherwise(tmp_path):
+    done = run_post(rewire(write_run(tmp_path), HIGH.replace("vddhi", "vdd")))
+    assert done.returncode != 0
+    assert "vddhi feeds the stscl_fa instances none" in done.stderr
+    assert not figures(done.stdout)
+
 
 def test_post_figures(tmp_path):
     done = run_post(write_run(tmp_path, held={("hi", "co"): 0.19, ("lo", "s"): 0.2}))
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert set(found) == {"swing_ratio", "swing_mV", "nn", "bias_step_pct"}
+    assert set(found) == {"swing_ratio", "swing_mV", "nn", "bias_step_pct", "supply_nA"}
+    assert found["supply_nA"] == pytest.approx(held_mean(220e-12) * 1e9, rel=1e-4)
+    assert "largest held supply current: xhi" in done.stdout
     assert found["bias_step_pct"] == 0
     assert found["nn"] == pytest.approx(NN, abs=1e-4)
     assert found["swing_mV"] == pytest.approx(190, abs=0.01)
@@ -530,6 +621,7 @@ def test_deck_on_schematic(tmp_path):
     found = figures(done.stdout)
     assert found["swing_ratio"] > 1
     assert "bias_step_pct" in found
+    assert 0.1 < found["supply_nA"] < 0.4
 
 
 def test_tail_only_hold_loses_the_state(tmp_path):

@@ -23,17 +23,26 @@ VDD      = 1.2
 NN       = 1.4
 BOUND    = 4 * NN * nfit.thermal_voltage(25)
 POINTS   = 4001                    # 0 to 100 us
+DECK     = ROOT / "benches" / "keep.sp"
+HIGH     = "xhi    qhi qhi_n vbp vbpl vbn vbn0 ck ckb vddhi vss stscl_keep"
+LOW      = "xlo    qlo qlo_n vbp vbpl vbn vbn0 ck ckb vddlo vss stscl_keep"
 
 
 # ---------------------------------------------------------------- helpers ---
 
-def wave_table(high=0.25, low=0.25, points=POINTS, end=keep.HOLD_TIME):
-    """Both keepers start at a 0.3 V swing and relax to the given held swings, each in its own sense."""
+def wave_table(high=0.25, low=0.25, points=POINTS, end=keep.HOLD_TIME, supplies=(100e-12, 110e-12)):
+    """Both keepers start at a 0.3 V swing and relax to the given held swings, each in its own sense.
+
+    Each keeper's supply current starts ten times too high and settles to
+    its value in supplies with a time constant of 10 us.
+    """
     time = np.linspace(0, end, points)
     settle = 1 - np.exp(-time / 10e-6)
     held_high = 0.3 + (high - 0.3) * settle / (1 - math.exp(-keep.HOLD_TIME / 10e-6))
     held_low = 0.3 + (low - 0.3) * settle / (1 - math.exp(-keep.HOLD_TIME / 10e-6))
-    return np.column_stack([time, np.full(points, VDD), VDD - held_high, VDD - held_low, np.full(points, VDD)])
+    currents = [current * (1 + 9 * np.exp(-time / 10e-6)) for current in supplies]
+    return np.column_stack([time, np.full(points, VDD), VDD - held_high, VDD - held_low, np.full(points, VDD),
+                            *currents])
 
 
 def write_log(folder, *counts):
@@ -44,10 +53,31 @@ def write_log(folder, *counts):
 def write_run(folder, table=None, **changes):
     table = wave_table(**changes) if table is None else table
     write_table(folder / keep.WAVE_FILE, keep.WAVE_NAMES, table)
+    (folder / keep.DECK_FILE).write_text(DECK.read_text())
     gate, current = exponential_sweep(NN, 25)
     write_sweep(folder / nfit.SWEEP_FILE, gate, current)
     write_log(folder, len(table), len(gate))
     return folder
+
+
+def read_supplies(folder):
+    rows = keep.analysis_rows(folder / keep.LOG_FILE, keep.ANALYSES)
+    keep.check_supplies(folder / keep.DECK_FILE)
+    return keep.held_supplies(keep.read_wave(folder / keep.WAVE_FILE, rows[keep.WAVE_FILE]))
+
+
+def rewire(folder, old, new):
+    path = folder / keep.DECK_FILE
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    return folder
+
+
+def held_mean(current):
+    """A current that settles as wave_table's do, averaged by hand over the last 10 us of the hold."""
+    start, end = 0.9 * keep.HOLD_TIME, keep.HOLD_TIME
+    return current * (1 + 9 * 10e-6 * (math.exp(-start / 10e-6) - math.exp(-end / 10e-6)) / (end - start))
 
 
 def read_run(folder):
@@ -177,14 +207,75 @@ def test_log_without_the_sweep(tmp_path):
         read_run(tmp_path)
 
 
+# ---------------------------------------------------------------- supply ---
+
+def test_supplies_by_hand(tmp_path):
+    """Each keeper's current over the last 10 us of the hold, after its start-up has decayed."""
+    found = read_supplies(write_run(tmp_path, supplies=(100e-12, 130e-12)))
+    assert found == pytest.approx({"hi": held_mean(100e-12), "lo": held_mean(130e-12)}, rel=1e-5)
+    assert held_mean(100e-12) == pytest.approx(100e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("supplies, largest", [((100e-12, 120e-12), "lo"), ((120e-12, 100e-12), "hi")])
+def test_largest_supply(tmp_path, supplies, largest):
+    found = read_supplies(write_run(tmp_path, supplies=supplies))
+    assert keep.greatest(found) == (largest, pytest.approx(held_mean(120e-12), rel=1e-5))
+
+
+def test_supply_read_before_a_longer_run_ends(tmp_path):
+    """A run that goes on after 100 us is averaged up to 100 us, not up to its end."""
+    table = wave_table(points=2 * POINTS - 1, end=2 * keep.HOLD_TIME)
+    table[table[:, 0] > keep.HOLD_TIME, 5] = 1e-9
+    assert read_supplies(write_run(tmp_path, table))["hi"] == pytest.approx(held_mean(100e-12), rel=1e-3)
+
+
+def test_supply_not_settled(tmp_path):
+    table = wave_table()
+    table[:, 5] = 100e-12 * (1 + 3 * table[:, 0] / keep.HOLD_TIME)
+    with pytest.raises(MeasurementError, match="supply current of xhi moves from .* so it has not settled"):
+        read_supplies(write_run(tmp_path, table))
+
+
+def test_supply_of_the_wrong_sense(tmp_path):
+    with pytest.raises(MeasurementError, match=f"supply current of xlo is {-held_mean(110e-12) * 1e9:.6g} nA, not"):
+        read_supplies(write_run(tmp_path, supplies=(100e-12, -110e-12)))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (HIGH, HIGH.replace("vddhi", "vdd"), "vddhi feeds the stscl_keep instances none, not xhi alone"),
+    (LOW, LOW.replace("vddlo", "vddhi"), "vddhi feeds the stscl_keep instances xhi, xlo, not xhi alone"),
+    ("vvddlo vddlo  0      {vdd}", "vvddlo vddlo  0      {vdd}\ncx vddlo 0 1f", "cx on vddlo"),
+    ("let ihi = -i(vvddhi)", "let ihi = i(vvddhi)", "no line 'let ihi = -i(vvddhi)'"),
+])
+def test_supply_wired_otherwise(tmp_path, old, new, message):
+    with pytest.raises(MeasurementError, match=re.escape(message)):
+        read_supplies(rewire(write_run(tmp_path), old, new))
+
+
 # ------------------------------------------------------------ post script ---
+
+def test_post_prints_each_figure_once(tmp_path):
+    done = run_post(write_run(tmp_path))
+    assert done.returncode == 0, done.stderr
+    names = re.findall(r"(?m)^(\w+) = \S+$", done.stdout)
+    assert len(names) == len(set(names))
+    assert "largest supply current: xlo" in done.stdout
+
+
+def test_post_supply_wired_otherwise(tmp_path):
+    done = run_post(rewire(write_run(tmp_path), HIGH, HIGH.replace("vddhi", "vdd")))
+    assert done.returncode != 0
+    assert "vddhi feeds the stscl_keep instances none" in done.stderr
+    assert not figures(done.stdout)
+
 
 def test_post_figures(tmp_path):
     done = run_post(write_run(tmp_path, high=0.23, low=0.21))
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert set(found) == {"hold_ratio", "held_mV_q_high", "held_mV_q_low", "nn"}
+    assert set(found) == {"hold_ratio", "held_mV_q_high", "held_mV_q_low", "nn", "supply_nA"}
     assert found["nn"] == pytest.approx(NN, abs=1e-4)
+    assert found["supply_nA"] == pytest.approx(held_mean(110e-12) * 1e9, rel=1e-4)
     assert found["held_mV_q_high"] == pytest.approx(230, abs=0.01)
     assert found["held_mV_q_low"] == pytest.approx(210, abs=0.01)
     assert found["hold_ratio"] == pytest.approx(0.21 / BOUND, abs=1e-4)
@@ -206,7 +297,7 @@ def test_post_flipped(tmp_path):
     assert figures(done.stdout)["hold_ratio"] == pytest.approx(-0.2 / BOUND, abs=1e-4)
 
 
-@pytest.mark.parametrize("absent", [keep.WAVE_FILE, nfit.SWEEP_FILE, keep.LOG_FILE])
+@pytest.mark.parametrize("absent", [keep.WAVE_FILE, nfit.SWEEP_FILE, keep.LOG_FILE, keep.DECK_FILE])
 def test_post_without_file(tmp_path, absent):
     (write_run(tmp_path) / absent).unlink()
     done = run_post(tmp_path)
@@ -242,3 +333,4 @@ def test_deck_on_schematic(tmp_path):
     found = figures(done.stdout)
     assert found["hold_ratio"] > 1
     assert found["held_mV_q_high"] > 0 and found["held_mV_q_low"] > 0
+    assert 0.05 < found["supply_nA"] < 0.2

@@ -6,7 +6,7 @@ hold_tail_only: full adder hold with its main loads left joined to VDD
 * hold_wave.txt columns: time, ck, ckb, then s, s_n, co, co_n of xhi (held
 * high, inputs 111 then 000), then s, s_n, co, co_n of xlo (held low, inputs
 * 000 then 111), then the input levels up and dn, then the bias lines vbn,
-* vbp and vbpl
+* vbp and vbpl, then the supply currents ihi and ilo of xhi and xlo
 * nfit_sweep.txt columns: gate voltage, drain current of the slope device
 
 * The adder evaluates until teval, when the clock stops in hold, and the
@@ -26,6 +26,8 @@ hold_tail_only: full adder hold with its main loads left joined to VDD
 
 * supplies and clocks
 vvdd   vdd    0      {vdd}
+vvddhi vddhi  0      {vdd}
+vvddlo vddlo  0      {vdd}
 vvss   vss    0      0
 vck    ck     0      pwl(0 {vdd} {teval} {vdd} {teval+tedge} 0)
 vckb   ckb    0      pwl(0 0 {teval} 0 {teval+tedge} {vdd})
@@ -39,12 +41,12 @@ xbias  iref vswref vbp vbpl vbn vbn0 ck ckb vdd vss stscl_bias
 vup    up     0      pwl(0 {vdd}     {tflip} {vdd}     {tflip+tslope} {vdd-0.3})
 vdn    dn     0      pwl(0 {vdd-0.3} {tflip} {vdd-0.3} {tflip+tslope} {vdd})
 
-* adders under test, one for each held polarity
+* adders under test, one for each held polarity, each on its own supply
 * Their CKB pins stay low, so the main loads stay joined to VDD through the
 * hold while CK opens the tail and output switches as in the hold bench.
 vjoin  join   0      0
-xhi    up dn up dn up dn shi shi_n cohi cohi_n vbp vbpl vbn vbn0 ck join vdd vss stscl_fa
-xlo    dn up dn up dn up slo slo_n colo colo_n vbp vbpl vbn vbn0 ck join vdd vss stscl_fa
+xhi    up dn up dn up dn shi shi_n cohi cohi_n vbp vbpl vbn vbn0 ck join vddhi vss stscl_fa
+xlo    dn up dn up dn up slo slo_n colo colo_n vbp vbpl vbn vbn0 ck join vddlo vss stscl_fa
 
 * slope device
 xn     nd ng ns vdd vss stscl_nfit
@@ -63,7 +65,9 @@ set wr_vecnames
 
 * evaluation and hold
 tran $&tmax $&tstop 0 $&tmax
-wrdata hold_wave.txt v(ck) v(ckb) v(shi) v(shi_n) v(cohi) v(cohi_n) v(slo) v(slo_n) v(colo) v(colo_n) v(up) v(dn) v(vbn) v(vbp) v(vbpl)
+let ihi = -i(vvddhi)
+let ilo = -i(vvddlo)
+wrdata hold_wave.txt v(ck) v(ckb) v(shi) v(shi_n) v(cohi) v(cohi_n) v(slo) v(slo_n) v(colo) v(colo_n) v(up) v(dn) v(vbn) v(vbp) v(vbpl) ihi ilo
 
 * slope sweep
 dc vng 0 $&sweep_end 5m
