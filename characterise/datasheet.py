@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # datasheet.py                     measured-figure table of a cell's datasheet
 # ----------------------------------------------------------------------------
-# usage: datasheet.py CELL REPORT [REPORT ...] [-o OUT.rst] [--corners tt,ss]
+# usage: datasheet.py CELL REPORT [REPORT ...] [-o OUT.rst] [--corners tt,ss] [--pending FILE]
 
 import argparse
 import datetime
@@ -23,6 +23,7 @@ from characterise.swing_load import spice_number      # noqa: E402
 
 ROOT        = Path(__file__).resolve().parents[1]
 LIMITS      = ROOT / "signoff" / "stscl.limits.toml"
+PENDING     = ROOT / "signoff" / "pending"
 ISS_POINTS  = ("10n", "100n")
 TITLE       = re.compile(r"\* run at ([^,\s]+), ([-+.\deE]+) V, ([-+.\deE]+) C\b")
 VALUE       = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -31,6 +32,10 @@ RUN_ERROR   = re.compile(r"(?im)^\s*(?:error|fatal)\b(?!\s*=)|aborted|timestep t
 POST_ERROR  = re.compile(r"(?m)^(?:\w+\.py: .*|Traceback .*)$")
 EXTRACTED   = re.compile(r"(?im)^\*\s*(\S+), extracted by\b")
 SUBCIRCUIT  = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
+
+# A figure that no run gives at a point is shown so, and the pending list
+# must then hold a row for it, keyed as pending_key gives.
+ABSENT      = "not measured"
 
 
 class DatasheetError(Exception):
@@ -81,19 +86,24 @@ TABLES = {
         per_iss=False,
         text=["nn is the subthreshold slope factor fitted to the gate sweep of the extracted device."]),
     "stscl_bias": Table(
-        [Column("Tail error (%)",  "bias", "tail_error_pct",  "{:.2f}"),
-         Column("Keeper ratio",    "bias", "keeper_ratio",    "{:.1f}"),
-         Column("Swing error (%)", "bias", "swing_error_pct", "{:.2f}"),
-         Column("Settling (us)",   "bias", "settle_us",       "{:.1f}", only=("10n",))],
+        [Column("Tail error (%)",      "bias", "tail_error_pct",  "{:.2f}"),
+         Column("Keeper ratio",        "bias", "keeper_ratio",    "{:.1f}"),
+         Column("Swing error (%)",     "bias", "swing_error_pct", "{:.2f}"),
+         Column("Settling (us)",       "bias", "settle_us",       "{:.1f}", only=("10n",)),
+         Column("Supply current (nA)", "bias", "supply_na",       "{:#.4g}")],
         per_iss=True,
         text=["Tail error is the tail current against ISS, keeper ratio is ISS over the keeper tail",
               "current, swing error is the replica swing against its set point, and settling is the",
-              "time for all four bias voltages to come within 2% of their final values after VDD ramps."],
+              "time for all four bias voltages to come within 2% of their final values after VDD ramps.",
+              "Supply current is the current that the bias cell draws from a supply of its own, which",
+              "ramps with VDD, at the end of the run. It leaves out IREF, which has its own source, and",
+              "the cells that the bias lines feed."],
         notes=["Start-up is measured at 10 nA only."]),
     "stscl_keep": Table(
-        [Column("Held high (mV)", "keep", "held_mv_q_high", "{:.1f}"),
-         Column("Held low (mV)",  "keep", "held_mv_q_low",  "{:.1f}"),
-         Column("Hold ratio",     "keep", "hold_ratio",     "{:.3f}")],
+        [Column("Held high (mV)",      "keep", "held_mv_q_high", "{:.1f}"),
+         Column("Held low (mV)",       "keep", "held_mv_q_low",  "{:.1f}"),
+         Column("Hold ratio",          "keep", "hold_ratio",     "{:.3f}"),
+         Column("Supply current (nA)", "keep", "supply_na",      "{:#.4g}")],
         per_iss=True,
         text=["Two keepers are placed with their clocks in hold (CK low, CKB high), their bias from a",
               "stscl_bias at ISS and nothing else on Q and Q_N. An initial condition sets one keeper with",
@@ -101,42 +111,69 @@ TABLES = {
               "Held high is Q − Q_N of the first keeper and held low is Q_N − Q of the second, each read",
               "100 us after the release. Hold ratio is the lesser of the two over 4·nn·UT, with nn fitted",
               "to the gate sweep of the slope device in the same run and UT the thermal voltage at the",
-              "corner temperature."]),
-    "stscl_fa": Table(
-        [Column("Swing (mV)",       "fa",    "swing_mv",       "{:.1f}"),
-         Column("Swing ratio",      "fa",    "swing_ratio",    "{:.3f}"),
-         Column("Held swing ratio", "hold",  "swing_ratio",    "{:.3f}"),
-         Column("Carry delay (ns)", "delay", "carry_delay_ns", "{:.4g}"),
-         Column("Decade ratio",     "delay", "decade_ratio",   "{:.3f}", only=("10n",), plain=True),
-         Column("CL (fF)",          "delay", "cl_ff",          "{:.2f}"),
-         Column("Model ratio",      "delay", "model_ratio",    "{:.3f}"),
-         Column("Supply ratio",     "delay", "supply_ratio",   "{:.3f}")],
-        per_iss=True,
-        text=["Swing is the least static output swing over the eight input states and both outputs, S and",
-              "CO, with the clock held in evaluation (CK high, CKB low) and the inputs at VDD and",
-              "VDD − 0.3 V. Each output swing is taken in the sense that the logic sets, so an output in",
-              "the wrong sense counts as negative. Swing ratio is that swing over 4·nn·UT, with nn fitted",
-              "to the gate sweep of the slope device in the same run and UT the thermal voltage at the",
-              "corner temperature.",
-              "",
-              "Held swing ratio is measured on two adders, one evaluating A B CI = 1 1 1 and the other",
-              "0 0 0 for 1 us·(10 nA/ISS). The clock then stops in hold, and the inputs are driven to the",
-              "opposite state 100 ns·(10 nA/ISS) later. Each output is read in the sense that it evaluated,",
-              "100 us after CK leaves its high level, and the least of the four held swings (S and CO of",
-              "both adders) is divided by 4·nn·UT.",
-              "",
-              "Carry delay is measured with the clock held in evaluation, A high and B low, so CO follows",
-              "CI. CI is driven by a stscl_buf and CO drives the CI input of a second stscl_fa. The delay",
-              "runs from the differential zero crossing of CI to that of CO and is the mean of the rising",
-              "and the falling edge, leaving out the first edge, which starts from the operating point.",
-              "Supply ratio is the carry delay at a supply of 0.8 V over that at the corner supply, at the",
-              "same ISS. Decade ratio is the carry delay at 10 nA over that at 100 nA at the corner supply,",
-              "both taken from the run at the bench's own ISS of 10 nA. Model ratio is the carry delay over",
-              "ln2·VSW·CL/ISS, with VSW the mean settled swing of CO, read at 90% of each half-period, and",
-              "CL the mean capacitance of CO and CO_N. CL adds the extracted wiring of the adder on CO and",
-              "of the second adder on CI, with a capacitor to the complement net counted twice, and the",
-              "gate area of the second adder on CI times Cox from the corner's model file."],
-        notes=["The decade ratio is measured at 10 nA only."]),
+              "corner temperature. Each keeper has a supply of its own, and supply current is the larger",
+              "of the two supply currents, each averaged over the last 10 us of the hold."]),
+    "stscl_fa": (
+        Table(
+            [Column("Swing (mV)",       "fa",    "swing_mv",       "{:.1f}"),
+             Column("Swing ratio",      "fa",    "swing_ratio",    "{:.3f}"),
+             Column("Held swing ratio", "hold",  "swing_ratio",    "{:.3f}"),
+             Column("Carry delay (ns)", "delay", "carry_delay_ns", "{:.4g}"),
+             Column("Sum delay (ns)",   "delay", "sum_delay_ns",   "{:.4g}"),
+             Column("Rate (MHz)",       "delay", "rate_mhz",       "{:#.4g}")],
+            per_iss=True,
+            subject="swings, delays and rates",
+            text=["Swing is the least static output swing over the eight input states and both outputs, S and",
+                  "CO, with the clock held in evaluation (CK high, CKB low) and the inputs at VDD and",
+                  "VDD − 0.3 V. Each output swing is taken in the sense that the logic sets, so an output in",
+                  "the wrong sense counts as negative. Swing ratio is that swing over 4·nn·UT, with nn fitted",
+                  "to the gate sweep of the slope device in the same run and UT the thermal voltage at the",
+                  "corner temperature.",
+                  "",
+                  "Held swing ratio is measured on two adders, one evaluating A B CI = 1 1 1 and the other",
+                  "0 0 0 for 1 us·(10 nA/ISS). The clock then stops in hold, and the inputs are driven to the",
+                  "opposite state 100 ns·(10 nA/ISS) later. Each output is read in the sense that it evaluated,",
+                  "100 us after CK leaves its high level, and the least of the four held swings (S and CO of",
+                  "both adders) is divided by 4·nn·UT.",
+                  "",
+                  "Carry delay is measured with the clock held in evaluation, A high and B low, so CO follows",
+                  "CI. CI is driven by a stscl_buf and CO drives the CI input of a second stscl_fa. The delay",
+                  "runs from the differential zero crossing of CI to that of CO and is the mean of the rising",
+                  "and the falling edge, leaving out the first edge, which starts from the operating point.",
+                  "Sum delay is measured on the same adder in the same run. With A high and B low, S is the",
+                  "inverse of CI, so the sum delay is that of the path from CI through the bottom level of",
+                  "the sum tree. S drives the input of a stscl_buf, as in the bit slice, and the delay runs",
+                  "from the zero crossing of CI to that of S, the mean of both edges without the first.",
+                  "",
+                  "Rate is a single-pole estimate from the measured delays, not a measured toggle. For the",
+                  "carry and for the sum, with td the larger of the two edge delays and VSW the lesser",
+                  "settled swing of the same two edges, read at 90% of each half-period, a full opposite",
+                  "swing settles as D(t) = VSW·(1 − 2·2^(−t/td)). The rate is 1/(2·t_min) where",
+                  "D(t_min) = 4·nn·UT, with nn fitted to the gate sweep of the slope device in the same run,",
+                  "and the table gives the smaller of the two rates."]),
+        Table(
+            [Column("Supply current (nA)", "delay", "supply_na",    "{:#.4g}"),
+             Column("Held current (nA)",   "hold",  "supply_na",    "{:#.4g}"),
+             Column("Decade ratio",        "delay", "decade_ratio", "{:.3f}", only=("10n",), plain=True),
+             Column("CL (fF)",             "delay", "cl_ff",        "{:.2f}"),
+             Column("Model ratio",         "delay", "model_ratio",  "{:.3f}"),
+             Column("Supply ratio",        "delay", "supply_ratio", "{:.3f}")],
+            per_iss=True,
+            subject="supply currents and delay ratios",
+            text=["Supply current is the current that the adder of the carry delay run draws from a supply of",
+                  "its own while it evaluates, averaged over one whole period of CI, from one rising edge to",
+                  "the next. Held current is measured in the hold run above, where each of the two adders has",
+                  "a supply of its own. It is the larger of the two supply currents, each averaged over the",
+                  "last 10 us of the hold, when the keepers alone draw current.",
+                  "",
+                  "Supply ratio is the carry delay at a supply of 0.8 V over that at the corner supply, at the",
+                  "same ISS. Decade ratio is the carry delay at 10 nA over that at 100 nA at the corner supply,",
+                  "both taken from the run at the bench's own ISS of 10 nA. Model ratio is the carry delay over",
+                  "ln2·VSW·CL/ISS, with VSW the mean settled swing of CO, read at 90% of each half-period, and",
+                  "CL the mean capacitance of CO and CO_N. CL adds the extracted wiring of the adder on CO and",
+                  "of the second adder on CI, with a capacitor to the complement net counted twice, and the",
+                  "gate area of the second adder on CI times Cox from the corner's model file."],
+            notes=["The decade ratio is measured at 10 nA only."])),
     "stscl_s2c": (
         Table(
             [Column("Low (%)",          "s2c", "z_low_pct",        "{:z.2f}"),
@@ -312,6 +349,23 @@ def netlists(runs):
     return sorted(plain)
 
 
+def pending_rows(path):
+    """{key: reason} of the open items in a pending list."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    rows = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+def pending_key(cell, column):
+    return f"library:measured:{cell}:{column.bench}.{column.figure}"
+
+
 def default_corners():
     try:
         limits = tomllib.loads(LIMITS.read_text())
@@ -341,17 +395,22 @@ def pick(runs, bench, corner, iss, plain=False):
 
 
 def figure(chosen, column):
-    values = set()
+    """The one value of a figure in the chosen runs, or None where none of them printed it."""
+    values, silent = set(), []
     for run in chosen:
         value = run.figures.get(column.figure)
         if value is None:
-            raise DatasheetError(f"{run.folder}: bench {column.bench} printed no {column.figure}")
+            silent.append(run)
+            continue
         if not math.isfinite(value):
             raise DatasheetError(f"{run.folder}: {column.figure} is not a finite number")
         values.add(value)
+    if silent and values:
+        raise DatasheetError(f"{silent[0].folder}: bench {column.bench} printed no {column.figure}, "
+                             f"though another run at the same corner did")
     if len(values) > 1:
         raise DatasheetError(f"{column.bench}.{column.figure} differs between runs at one corner: {sorted(values)}")
-    return values.pop()
+    return values.pop() if values else None
 
 
 def listed(names):
@@ -377,8 +436,8 @@ def rst_table(header, rows):
 
 
 def table_rows(table, runs, corners):
-    """(rows, runs used) of one table."""
-    rows, used = [], []
+    """(rows, runs used, {heading: places where no run gave it}, headings given somewhere) of one table."""
+    rows, used, missing, given = [], [], {}, set()
     for corner in corners:
         for point in ISS_POINTS if table.per_iss else (None,):
             iss = spice_number(point) if point else None
@@ -389,12 +448,34 @@ def table_rows(table, runs, corners):
                     continue
                 chosen = pick(runs, column.bench, corner, iss, column.plain)
                 used += chosen
-                cells.append(column.form.format(figure(chosen, column)))
+                value = figure(chosen, column)
+                if value is None:
+                    missing.setdefault(column.heading, []).append((f"at {iss * 1e9:g} nA " if point else "") + f"at {corner}")
+                    cells.append(ABSENT)
+                else:
+                    given.add(column.heading)
+                    cells.append(column.form.format(value))
             rows.append(cells)
-    return rows, used
+    return rows, used, missing, given
 
 
-def caption(cell, table, sources, used):
+def missing_notes(cell, table, missing, pending):
+    """A sentence for each column that some run did not give, with the reason of its pending row."""
+    notes = []
+    for column in table.columns:
+        if column.heading not in missing:
+            continue
+        key = pending_key(cell, column)
+        places = listed(missing[column.heading])
+        if key not in pending:
+            raise DatasheetError(f"{cell}: bench {column.bench} gives no {column.figure} {places}, and the "
+                                 f"pending list holds no row {key}")
+        notes.append(f"{caption_words(column.heading).capitalize()} is not measured {places} "
+                     f"(open item {key}: {pending[key]}).")
+    return notes
+
+
+def caption(cell, table, sources, used, given):
     """The caption naming the runs and benches that one table takes its figures from."""
     named = []
     for folder, words, date in sources:
@@ -404,16 +485,18 @@ def caption(cell, table, sources, used):
             named.append(f"{words}, in {shown(folder)} on {date}")
     benches = {}
     for column in table.columns:
+        if column.heading not in given:
+            continue
         benches.setdefault(column.bench, []).append(caption_words(column.heading))
     made = [f"bench {bench} gives {listed(names)}" for bench, names in benches.items()]
-    made = ", ".join(made[:-1]) + ", and " + made[-1] if len(made) > 1 else made[0]
+    made = ", ".join(made[:-1]) + ", and " + made[-1] if len(made) > 1 else made[0] if made else "no bench gives a figure"
     schematic = netlists(used)
     netlist = "on extracted netlists" + (f" except {listed(schematic)}, simulated from the schematic"
                                          if schematic else "")
-    return f"{cell} measured by {', and by '.join(named)}. B{made[1:]}, {netlist}."
+    return f"{cell} measured by {', and by '.join(named)}. {made[0].upper()}{made[1:]}, {netlist}."
 
 
-def write(cell, reports, corners):
+def write(cell, reports, corners, pending_path=PENDING):
     if cell not in TABLES:
         raise DatasheetError(f"no table is defined for {cell}; there are {', '.join(TABLES)}")
     tables = TABLES[cell] if isinstance(TABLES[cell], tuple) else (TABLES[cell],)
@@ -423,19 +506,21 @@ def write(cell, reports, corners):
 
     made = [(table, *table_rows(table, runs, corners)) for table in tables]
     for folder, _, _ in sources:
-        if not any(run.folder.is_relative_to(folder) for _, _, used in made for run in used):
+        if not any(run.folder.is_relative_to(folder) for _, _, used, _, _ in made for run in used):
             raise DatasheetError(f"{folder}: the table takes no figure from this folder")
+    pending = pending_rows(pending_path) if any(missing for _, _, _, missing, _ in made) else {}
 
     place = listed(shown(folder) for folder, _, _ in sources)
     lines = [f".. Generated by characterise/datasheet.py from {place}; do not edit.", ""]
-    for table, rows, used in made:
+    for table, rows, used, missing, given in made:
         header = ["Corner"] + (["ISS (nA)"] if table.per_iss else []) + [column.heading for column in table.columns]
+        notes = table.notes + missing_notes(cell, table, missing, pending)
         lines += table.text + [""]
         lines += [f"The following table gives the measured {table.subject} of {cell} at each corner"
                   + (" and tail current." if table.per_iss else "."), ""]
-        lines += [f".. table:: {caption(cell, table, sources, used)}", ""]
+        lines += [f".. table:: {caption(cell, table, sources, used, given)}", ""]
         lines += ["   " + line for line in rst_table(header, rows)]
-        lines += [""] + [note for note in table.notes] + ([""] if table.notes else [])
+        lines += [""] + notes + ([""] if notes else [])
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
@@ -449,10 +534,12 @@ def main(argv=None):
                              "are read from the run folders under its spec/, each bench from the one that holds it")
     parser.add_argument("-o", "--output", help="the .rst file to write; standard output if left out")
     parser.add_argument("--corners", help="corner names with commas between them; default: the specification's")
+    parser.add_argument("--pending", default=PENDING, help="the pending list that must name each figure a run does "
+                                                          "not give; default: signoff/pending")
     args = parser.parse_args(argv)
     try:
         corners = args.corners.split(",") if args.corners else default_corners()
-        text = write(args.cell, args.reports, corners)
+        text = write(args.cell, args.reports, corners, args.pending)
     except (DatasheetError, MeasurementError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1

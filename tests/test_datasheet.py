@@ -54,6 +54,17 @@ def delay_folder(tmp_path):
     return unpack("datasheet_delay.txt", tmp_path / "stscl.sim.delay")
 
 
+def bias_folder(tmp_path):
+    return unpack("datasheet_bias.txt", tmp_path / "stscl.sim.bias")
+
+
+def pending_file(tmp_path, *rows):
+    """A pending list that holds the given rows and nothing else of the library's."""
+    path = tmp_path / "pending"
+    path.write_text("# a pending list for the test\n" + "".join(f"{key}  {reason}\n" for key, reason in rows))
+    return path
+
+
 # Figures of one converter run as its deck and its post script print them,
 # for tt at 10 nA; the other points scale them as S2C_POINTS gives.
 S2C_DECK = {"limit_p_ratio": 2.557, "limit_n_ratio": 3.099, "delay_rise_ns": 615.65, "delay_fall_ns": 846.41,
@@ -86,12 +97,13 @@ def generate(*argv):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, argv)], cwd=ROOT, capture_output=True, text=True)
 
 
-def table_rows(text):
-    """The body rows of the one simple table, as lists of cells."""
+def table_rows(text, tables=1, which=0):
+    """The body rows of one of the simple tables, as lists of cells, which stand two spaces apart at least."""
     lines = [line.strip() for line in text.splitlines() if line.startswith("   ")]
     rules = [number for number, line in enumerate(lines) if set(line) <= {"=", " "}]
-    assert len(rules) == 3, text
-    return [line.split() for line in lines[rules[1] + 1:rules[2]]]
+    assert len(rules) == 3 * tables, text
+    body = lines[rules[3 * which + 1] + 1:rules[3 * which + 2]]
+    return [[cell.strip() for cell in line.split("  ") if cell.strip()] for line in body]
 
 
 def replace_in(path, old, new):
@@ -148,14 +160,28 @@ def test_keeper_table(tmp_path):
     done = generate("stscl_keep", cells_folder(tmp_path))
     assert done.returncode == 0, done.stderr
     assert table_rows(done.stdout) == [
-        ["tt", "10",  "300.5", "299.9", "2.062"],
-        ["tt", "100", "297.2", "297.6", "2.044"],
-        ["ss", "10",  "267.9", "267.4", "1.518"],
-        ["ss", "100", "303.7", "303.1", "1.721"],
+        ["tt", "10",  "300.5", "299.9", "2.062", "0.1087"],
+        ["tt", "100", "297.2", "297.6", "2.044", "1.034"],
+        ["ss", "10",  "267.9", "267.4", "1.518", "0.1032"],
+        ["ss", "100", "303.7", "303.1", "1.721", "0.9302"],
     ]
     caption = next(line for line in done.stdout.splitlines() if line.startswith(".. table::"))
     assert "signoff sim of configuration stscl, not a sign-off" in caption
-    assert "Bench keep gives held high, held low and hold ratio, on extracted netlists." in caption
+    assert "Bench keep gives held high, held low, hold ratio and supply current, on extracted netlists." in caption
+
+
+def test_bias_table(tmp_path):
+    done = generate("stscl_bias", bias_folder(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert table_rows(done.stdout) == [
+        ["tt", "10",  "1.96", "90.9",  "0.59", "88.7",  "26.07"],
+        ["tt", "100", "2.27", "93.7",  "0.61", "--",    "256.4"],
+        ["ss", "10",  "0.27", "98.3",  "5.04", "204.8", "25.65"],
+        ["ss", "100", "2.59", "106.0", "2.13", "--",    "250.0"],
+    ]
+    assert ("Bench bias gives tail error, keeper ratio, swing error, settling and supply current, "
+            "on extracted netlists.") in done.stdout
+    assert "It leaves out IREF, which has its own source" in done.stdout
 
 
 def test_adder_table(tmp_path):
@@ -163,19 +189,30 @@ def test_adder_table(tmp_path):
     done = generate("stscl_fa", cells_folder(tmp_path), delay_folder(tmp_path), "-o", output)
     assert done.returncode == 0, done.stderr
     text = output.read_text()
-    assert table_rows(text) == [
-        ["tt", "10",  "297.2", "2.044", "2.057", "943.5", "10.123", "34.34", "1.331", "1.015"],
-        ["tt", "100", "300.2", "2.064", "2.042", "93.56", "--",     "34.34", "1.306", "1.022"],
-        ["ss", "10",  "275.5", "1.564", "1.466", "1028",  "10.045", "34.27", "1.555", "1.015"],
-        ["ss", "100", "278.4", "1.580", "1.711", "102.3", "--",     "34.27", "1.530", "1.023"],
+    assert table_rows(text, 2, 0) == [
+        ["tt", "10",  "297.2", "2.044", "2.057", "943.5", "1612", "0.2655"],
+        ["tt", "100", "300.2", "2.064", "2.042", "93.56", "160.2", "2.671"],
+        ["ss", "10",  "275.5", "1.564", "1.466", "1028",  "1750", "0.2202"],
+        ["ss", "100", "278.4", "1.580", "1.711", "102.3", "175.9", "2.204"],
     ]
-    caption = next(line for line in text.splitlines() if line.startswith(".. table::"))
-    assert caption.count("signoff sim of configuration stscl, not a sign-off") == 2
-    assert "stscl.sim.keep+fa+hold on " in caption and "stscl.sim.delay on " in caption
+    assert table_rows(text, 2, 1) == [
+        ["tt", "10",  "20.21", "0.2226", "10.123", "34.34", "1.331", "1.015"],
+        ["tt", "100", "202.1", "2.070",  "--",     "34.34", "1.306", "1.022"],
+        ["ss", "10",  "20.10", "0.2122", "10.045", "34.27", "1.555", "1.015"],
+        ["ss", "100", "201.1", "1.865",  "--",     "34.27", "1.530", "1.023"],
+    ]
+    captions = [line for line in text.splitlines() if line.startswith(".. table::")]
+    assert len(captions) == 2
+    assert all(caption.count("signoff sim of configuration stscl, not a sign-off") == 2 for caption in captions)
+    assert "stscl.sim.keep+fa+hold on " in captions[0] and "stscl.sim.delay on " in captions[0]
     assert ("Bench fa gives swing and swing ratio, bench hold gives held swing ratio, and bench delay "
-            "gives carry delay, decade ratio, CL, model ratio and supply ratio, on extracted netlists.") in caption
+            "gives carry delay, sum delay and rate, on extracted netlists.") in captions[0]
+    assert ("Bench delay gives supply current, decade ratio, CL, model ratio and supply ratio, and bench hold "
+            "gives held current, on extracted netlists.") in captions[1]
     assert "The decade ratio is measured at 10 nA only." in text
     assert "from the run at the bench's own ISS of 10 nA" in text
+    assert "Rate is a single-pole estimate from the measured delays, not a measured toggle." in text
+    assert "the path from CI through the bottom level of\nthe sum tree" in text
 
 
 def test_converter_tables(tmp_path):
@@ -203,7 +240,9 @@ def test_converter_tables(tmp_path):
 def test_converter_figure_missing(tmp_path):
     folder = s2c_folder(tmp_path)
     replace_in(folder / "spec/s2c/ss_iss_10n/run.log", "limit_n_ratio = 9.297\n", "")
-    assert "printed no limit_n_ratio" in failure("stscl_s2c", folder)
+    error = failure("stscl_s2c", folder, "--pending", pending_file(tmp_path))
+    assert "gives no limit_n_ratio at 10 nA at ss" in error
+    assert "no row library:measured:stscl_s2c:s2c.limit_n_ratio" in error
 
 
 # ---------------------------------------------------------------- failures ---
@@ -215,22 +254,69 @@ def failure(*argv):
     return done.stderr
 
 
-def test_missing_figure(tmp_path):
+def test_missing_figure_without_pending_row(tmp_path):
     folder = sim_folder(tmp_path)
     replace_in(folder / "spec/buf_timing/ss_iss_10n/run.log", "delay_ns = 60.4\n", "")
-    assert "printed no delay_ns" in failure("stscl_buf", folder)
+    pending = pending_file(tmp_path, ("library:measured:stscl_buf:buf_timing.supply_na", "another figure"))
+    error = failure("stscl_buf", folder, "--pending", pending)
+    assert error == ("datasheet.py: stscl_buf: bench buf_timing gives no delay_ns at 10 nA at ss, and the pending "
+                     "list holds no row library:measured:stscl_buf:buf_timing.delay_ns\n")
+
+
+def test_missing_figure_with_pending_row(tmp_path):
+    """A figure that a run does not give reads 'not measured', with the reason of its pending row below."""
+    folder = sim_folder(tmp_path)
+    replace_in(folder / "spec/buf_timing/ss_iss_10n/run.log", "delay_ns = 60.4\n", "")
+    replace_in(folder / "spec/buf_timing/tt_iss_100n/run.log", "delay_ns = 5.733\n", "")
+    pending = pending_file(tmp_path, ("library:measured:stscl_buf:buf_timing.delay_ns", "the deck prints no delay"))
+    done = generate("stscl_buf", folder, "--pending", pending)
+    assert done.returncode == 0, done.stderr
+    rows = table_rows(done.stdout)
+    assert [row[4] for row in rows] == ["58.05", "not measured", "not measured", "5.923"]
+    assert ("Delay is not measured at 100 nA at tt and at 10 nA at ss (open item "
+            "library:measured:stscl_buf:buf_timing.delay_ns: the deck prints no delay).") in done.stdout
+    assert "bench buf_timing gives supply current, delay and rate" in done.stdout
+
+
+def test_figure_never_measured(tmp_path):
+    """A column that no run gives is left out of the caption's list of what each bench gives."""
+    folder = cells_folder(tmp_path)
+    for point in ("tt_iss_10n", "tt_iss_100n", "ss_iss_10n", "ss_iss_100n"):
+        path = folder / "spec/keep" / point / "post.log"
+        path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if "supply_nA" not in line))
+    pending = pending_file(tmp_path, ("library:measured:stscl_keep:keep.supply_na", "the keepers share a supply"))
+    done = generate("stscl_keep", folder, "--pending", pending)
+    assert done.returncode == 0, done.stderr
+    assert [row[5] for row in table_rows(done.stdout)] == ["not measured"] * 4
+    assert "Bench keep gives held high, held low and hold ratio, on extracted netlists." in done.stdout
+    assert "Supply current is not measured at 10 nA at tt, at 100 nA at tt, at 10 nA at ss and at 100 nA at ss" in done.stdout
 
 
 def test_missing_keeper_figure(tmp_path):
     folder = cells_folder(tmp_path)
     replace_in(folder / "spec/keep/ss_iss_100n/post.log", "held_mV_q_low = 303.12\n", "")
-    assert "printed no held_mv_q_low" in failure("stscl_keep", folder)
+    assert "gives no held_mv_q_low at 100 nA at ss" in failure("stscl_keep", folder, "--pending", pending_file(tmp_path))
 
 
 def test_missing_load(tmp_path):
     delay = delay_folder(tmp_path)
     replace_in(delay / "spec/delay/ss_iss_100n/post.log", "cl_fF = 34.2670\n", "")
-    assert "printed no cl_ff" in failure("stscl_fa", cells_folder(tmp_path), delay)
+    error = failure("stscl_fa", cells_folder(tmp_path), delay, "--pending", pending_file(tmp_path))
+    assert "gives no cl_ff at 100 nA at ss" in error
+
+
+def test_missing_figure_in_one_of_two_runs(tmp_path):
+    folder = run_folder(tmp_path)
+    shutil.copytree(folder / "spec/nfit/tt", folder / "spec/nfit/tt_again")
+    replace_in(folder / "spec/nfit/tt_again/post.log", "nn = 1.4152\n", "")
+    error = failure("stscl_nfit", folder / "report.json")
+    assert "tt_again: bench nfit printed no nn, though another run at the same corner did" in error
+
+
+def test_pending_list_missing(tmp_path):
+    folder = sim_folder(tmp_path)
+    replace_in(folder / "spec/buf_timing/ss_iss_10n/run.log", "delay_ns = 60.4\n", "")
+    assert "no such file" in failure("stscl_buf", folder, "--pending", tmp_path / "nothing")
 
 
 def test_missing_point(tmp_path):
@@ -338,8 +424,25 @@ def test_unknown_cell(tmp_path):
 
 def test_bias_start_up_only_at_10n():
     table = datasheet.TABLES["stscl_bias"]
-    assert [column.only for column in table.columns] == [(), (), (), ("10n",)]
+    assert [column.only for column in table.columns] == [(), (), (), ("10n",), ()]
     assert {column.bench for column in table.columns} == {"bias"}
+
+
+# The figures that the library promises in every measured table where they
+# apply: swing, supply current, delay and maximum rate.
+PROMISED = {"stscl_bias": {"bias.supply_na"},
+            "stscl_keep": {"keep.held_mv_q_high", "keep.held_mv_q_low", "keep.supply_na"},
+            "stscl_buf":  {"buf.swing_mv", "buf_timing.supply_na", "buf_timing.delay_ns", "buf_timing.rate_mhz"},
+            "stscl_fa":   {"fa.swing_mv", "hold.swing_ratio", "delay.supply_na", "hold.supply_na",
+                           "delay.carry_delay_ns", "delay.sum_delay_ns", "delay.rate_mhz"}}
+
+
+def test_promised_figures_have_columns():
+    for cell, figures in PROMISED.items():
+        tables = datasheet.TABLES[cell] if isinstance(datasheet.TABLES[cell], tuple) else (datasheet.TABLES[cell],)
+        columns = {f"{column.bench}.{column.figure}": column for table in tables for column in table.columns}
+        assert figures <= set(columns), cell
+        assert all(not columns[name].only for name in figures), cell
 
 
 # ------------------------------------------------------ kinds of delay run ---
@@ -372,8 +475,8 @@ def test_decade_ratio_at_another_deck_iss(tmp_path):
 def test_decade_ratio_not_printed(tmp_path):
     delay = delay_folder(tmp_path)
     replace_in(delay / "spec/delay/tt/post.log", "decade_ratio = 10.1234\n", "")
-    error = failure("stscl_fa", cells_folder(tmp_path), delay)
-    assert "printed no decade_ratio" in error
+    error = failure("stscl_fa", cells_folder(tmp_path), delay, "--pending", pending_file(tmp_path))
+    assert "bench delay gives no decade_ratio at 10 nA at tt" in error
 
 
 def test_adder_bench_not_given(tmp_path):
