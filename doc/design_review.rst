@@ -252,7 +252,7 @@ from the first extracted cells, R20, are listed below with their status.
      - An equaliser on CKH and a delayed CKH moves its gates in hold and
        costs held swing.
      - One pulse net EQN from CKE, on one PMOS for each output pair.
-     - Studied, not built. The chain study (bench chain4, section 6 of the
+     - Studied, not built. The chain study (bench chain4, section 7 of the
        stscl_fa datasheet) runs a schematic chain of four adders with such
        an equaliser at 3·td. Its post script fails when an equaliser pulse
        falls outside its stage's evaluation (tests/test_chain4.py). The
