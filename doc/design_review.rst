@@ -249,7 +249,7 @@ from the first extracted cells, R20, are listed below with their status.
      - An equaliser on CKH and a delayed CKH moves its gates in hold and
        costs held swing.
      - One pulse net EQN from CKE, on one PMOS for each output pair.
-     - Studied, not built. The chain study (bench chain4, section 6 of the
+     - Studied, not built. The chain study (bench chain4, section 7 of the
        stscl_fa datasheet) runs a schematic chain of four adders with such
        an equaliser at 3·td. Its post script fails when an equaliser pulse
        falls outside its stage's evaluation (tests/test_chain4.py). The
@@ -305,5 +305,5 @@ from the first extracted cells, R20, are listed below with their status.
        (CI_N to CKB, 8.04 of 15.62 fF) with the clocks in the channel. The
        coupling of that pair from the bench was compared with an
        AC run of ngspice on the extracted capacitors (tests/test_coupling.py).
-       The extracted chain of four is given in section 6 of the stscl_fa
+       The extracted chain of four is given in section 7 of the stscl_fa
        datasheet.
