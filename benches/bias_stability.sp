@@ -23,7 +23,7 @@ xbias  iref vswref vbp vbpl vbn vbn0 0 0 vdd 0 stscl_bias
 * every gate with its own keeper, and 80 um of Metal2.
 VLOAD  vdd     low     0.3
 XLN    vdd     vbn     0       0     sg13_lv_nmos w=1u   l=2u   ng=1 m=32
-XLP    low     vbp     vdd     low   sg13_lv_pmos w=150n l=130n ng=1 m=64
+XLP    low     vbp     vdd     low   sg13_lv_pmos w=300n l=700n ng=1 m=64
 XLN0   low     vbn0    0       0     sg13_lv_nmos w=300n l=130n ng=1 m=32
 XLPL   low     vbpl    vdd     low   sg13_lv_pmos w=150n l=2u   ng=1 m=64
 CWN    vbn     0       8f

@@ -435,7 +435,13 @@ def static_deck(corner, fixture, netlists, kit_root=None):
 
 
 def drive_deck(iss, corner, fixture, netlists, load, kit_root=None):
-    """A buffer at the tail current iss drives the converter's inputs, with one register pin on Z."""
+    """A buffer at the tail current iss drives the converter's inputs, with one register pin on Z.
+
+    The buffer takes its bias from a copy of the fixture of its own. The
+    converter's edges step VBP and VBN for some microseconds, and on a
+    shared line those steps would move the buffer's settled level, so the
+    edge that drives the converter would never settle.
+    """
     half = DRIVE_HALF * 10e-9 / iss
     low, high = corner.vdd - fixture.levels[0], corner.vdd - fixture.levels[1]
     edge = half / 1000
@@ -444,7 +450,11 @@ def drive_deck(iss, corner, fixture, netlists, load, kit_root=None):
     lines += [*supplies(corner, replace(fixture, lines=bias)),
               f"va a 0 pulse({low:.10g} {high:.10g} {half:.6g} {edge:.6g} {edge:.6g} {half - edge:.6g} {2 * half:.6g})",
               f"va_n a_n 0 pulse({high:.10g} {low:.10g} {half:.6g} {edge:.6g} {edge:.6g} {half - edge:.6g} {2 * half:.6g})",
+              ".subckt driver a a_n d d_n ck ckb vdd vss",
+              *bias,
               "xdrv a a_n d d_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_buf",
+              ".ends",
+              "xdriver a a_n d d_n ck ckb vdd vss driver",
               "xdut d d_n z vbp vbpl vbn vbn0 ck ckb vdd vss stscl_s2c",
               f"cload z 0 {load:.6g}",
               ".option " + OPTIONS.format(abstol=ABSTOL_PER_V * corner.vdd),

@@ -274,7 +274,16 @@ from the first extracted cells, R20, are listed below with their status.
        margin in a macro.
      - Loads sized so that the mean less 3.5 standard deviations of the
        swing ratio stays above 1, from 300 samples.
-     - Open: mc_fa_swing stays in signoff/pending with its measured miss.
+     - Met. A sweep of the gate load size (characterise/load_sweep.py, the
+       fa bench on the schematic with 300 samples at tt and 10 nA) found
+       the least area that holds at 0.3 um by 0.7 um: mean 1.819, standard
+       deviation 0.223, mean less 3.5 standard deviations 1.040, against
+       1.527, 0.502 and -0.228 at the minimum size. The gate loads of
+       stscl_fa and stscl_buf and the replica in stscl_bias take that size,
+       and mc_fa_swing passes in ``signoff run`` with its least sample at
+       1.326 (30 fixed samples on the extracted adder). The departure from
+       the minimum size is stated in section 8 of the stscl_fa datasheet,
+       with the draw of every candidate.
    * - R18
      - medium
      - A keeper cannot follow a gate set point of 0.40 V at ss and 10 nA.

@@ -46,7 +46,7 @@ PMOS_VDD = [
     Device("MLC", "pmos", "VDD",  "VBPL",   "VDD",  "VDD",  5.0,   5.0),
 ]
 PMOS_LOADS = [
-    Device("MGL", "pmos", "REPG", "VBP",    "VDD",  "REPG", 0.15,  0.13),
+    Device("MGL", "pmos", "REPG", "VBP",    "VDD",  "REPG", 0.3,   0.7),
     Device("MLL", "pmos", "REPK", "VBPL",   "VDD",  "REPK", 0.15,  2.0),
 ]
 

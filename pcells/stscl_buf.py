@@ -14,7 +14,7 @@ NAME = "stscl_buf"
 # ranges are those whose ends pass the kit's DRC: other pair widths do not.
 PARAMETERS = (
     Parameter("tail_l", 2.0,  1.5,  2.0, "um", "length of the tail"),
-    Parameter("load_l", 0.13, 0.13, 0.3, "um", "length of the loads"),
+    Parameter("load_l", 0.7,  0.5,  1.0, "um", "length of the loads"),
 )
 DEFAULTS = {parameter.name: parameter.default for parameter in PARAMETERS}
 
@@ -23,7 +23,7 @@ def sizes(values):
     """(tail, pair, load) device parameters of the kit's PCells."""
     return ({"w": "1u", "l": f"{values['tail_l']:.3f}u", "ng": "1"},
             {"w": "0.5u", "l": "0.13u", "ng": "1"},
-            {"w": "0.15u", "l": f"{values['load_l']:.3f}u", "ng": "1"})
+            {"w": "0.3u", "l": f"{values['load_l']:.3f}u", "ng": "1"})
 
 # ------------------------------------------------------------- placement ---
 
@@ -38,8 +38,9 @@ GATE_REACH   = 0.36           # Activ edge to pair gate contact centre
 LOAD_Y       = 9.10           # load origin, source at the top
 LOAD_N_X     = 2.21           # Y_N well
 LOAD_P_X     = 4.96           # Y well
-TAP_Y        = 7.57
+TAP_Y        = 7.57           # n-tap of a minimum load
 WELL_BOTTOM  = 7.15
+TAP_CLEAR    = 0.56           # load Activ bottom to the centre of a lower n-tap
 Y_N_RUN      = 4.20
 Y_RUN        = 4.65
 
@@ -49,18 +50,22 @@ def center(b):
 
 
 def draw_load(canvas, x, load_size):
-    """A load turned so that its source faces VDD, in its own well."""
+    """A load turned so that its source faces VDD, in its own well, with its n-tap under the drain.
+
+    Returns the device, the x of its tap and drain column and the y of its tap.
+    """
     load = canvas.device("pmos", x, LOAD_Y, rotation=270, **load_size)
     pads = sorted(load.pads(), key=lambda b: b[1])
     drain, source = pads[0], pads[-1]
     tap_x = center(drain)[0]
+    tap_y = min(TAP_Y, round(load.bbox()[1] - TAP_CLEAR, 3))
 
-    canvas.ntap(tap_x, TAP_Y, well=False)
+    canvas.ntap(tap_x, tap_y, well=False)
     well = load.bbox("NWell")
-    canvas.rect("NWell", well[0], WELL_BOTTOM, well[2], well[3])
+    canvas.rect("NWell", well[0], tap_y - (TAP_Y - WELL_BOTTOM), well[2], well[3])
     canvas.wire("Metal1", [(tap_x, center(source)[1]), (tap_x, template.CELL_HEIGHT - 0.33)])
-    canvas.wire("Metal1", [(tap_x, center(drain)[1]), (tap_x, TAP_Y)])
-    return load, tap_x
+    canvas.wire("Metal1", [(tap_x, center(drain)[1]), (tap_x, tap_y)])
+    return load, tap_x, tap_y
 
 
 def draw(layout, cell, **given):
@@ -102,8 +107,8 @@ def draw(layout, cell, **given):
                            (join_x, 2.75), (join_x, join_y)])
 
     # loads with their gates on one GatPoly line to the VBP track
-    load_n, yn_x = draw_load(canvas, LOAD_N_X, load_size)
-    load_p, y_x = draw_load(canvas, LOAD_P_X, load_size)
+    load_n, yn_x, yn_tap = draw_load(canvas, LOAD_N_X, load_size)
+    load_p, y_x, y_tap = draw_load(canvas, LOAD_P_X, load_size)
     gate_n, gate_p = load_n.gates()[0], load_p.gates()[0]
     canvas.rect("GatPoly", vbp_x, gate_n[1], gate_p[2], gate_n[3])
     gate_y = (gate_n[1] + gate_n[3]) / 2
@@ -113,10 +118,10 @@ def draw(layout, cell, **given):
     # outputs: Y_N on the A side, Y on the A_N side
     yn_pin = canvas.data_pin(NAME, "Y_N")
     y_pin = canvas.data_pin(NAME, "Y")
-    canvas.wire("Metal1", [(yn_x, TAP_Y), (yn_x, yn_pin[1]), (join_x, yn_pin[1]),
+    canvas.wire("Metal1", [(yn_x, yn_tap), (yn_x, yn_pin[1]), (join_x, yn_pin[1]),
                            (join_x, center(a_drain)[1])])
     drain_x = center(an_drain)[0] - 0.1
-    canvas.wire("Metal1", [(y_x, TAP_Y), (y_x, y_pin[1]), (drain_x, y_pin[1]),
+    canvas.wire("Metal1", [(y_x, y_tap), (y_x, y_pin[1]), (drain_x, y_pin[1]),
                            (drain_x, center(an_drain)[1])])
 
     # substrate tap

@@ -57,17 +57,17 @@ CARRY = [
 SUM_WELLS = [
     ("VDD",  [Device("MSH",  "pmos", "SP",   "CKB",  "VDD", "VDD",  0.15, 0.13),
               Device("MSHN", "pmos", "SPN",  "CKB",  "VDD", "VDD",  0.15, 0.13)]),
-    ("S",    [Device("MSL",  "pmos", "S",    "VBP",  "SP",  "S",    0.15, 0.13),
+    ("S",    [Device("MSL",  "pmos", "S",    "VBP",  "SP",  "S",    0.3,  0.7),
               Device("KSL",  "pmos", "S",    "VBPL", "VDD", "S",    0.15, 2.0)]),
-    ("S_N",  [Device("MSLN", "pmos", "S_N",  "VBP",  "SPN", "S_N",  0.15, 0.13),
+    ("S_N",  [Device("MSLN", "pmos", "S_N",  "VBP",  "SPN", "S_N",  0.3,  0.7),
               Device("KSLN", "pmos", "S_N",  "VBPL", "VDD", "S_N",  0.15, 2.0)]),
 ]
 CARRY_WELLS = [
     ("VDD",  [Device("MCH",  "pmos", "CP",   "CKB",  "VDD", "VDD",  0.15, 0.13),
               Device("MCHN", "pmos", "CPN",  "CKB",  "VDD", "VDD",  0.15, 0.13)]),
-    ("CO",   [Device("MCL",  "pmos", "CO",   "VBP",  "CP",  "CO",   0.15, 0.13),
+    ("CO",   [Device("MCL",  "pmos", "CO",   "VBP",  "CP",  "CO",   0.3,  0.7),
               Device("KCL",  "pmos", "CO",   "VBPL", "VDD", "CO",   0.15, 2.0)]),
-    ("CO_N", [Device("MCLN", "pmos", "CO_N", "VBP",  "CPN", "CO_N", 0.15, 0.13),
+    ("CO_N", [Device("MCLN", "pmos", "CO_N", "VBP",  "CPN", "CO_N", 0.3,  0.7),
               Device("KCLN", "pmos", "CO_N", "VBPL", "VDD", "CO_N", 0.15, 2.0)]),
 ]
 SUM_X   = 24.0                # left edge of the sum tree's wells

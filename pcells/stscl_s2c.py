@@ -9,7 +9,7 @@ NAME = "stscl_s2c"
 
 # -------------------------------------------------------------- devices ---
 
-# MT, MLN, MNO and MPO are drawn in fingers; LVS merges them.
+# MT, MLN, MLP, MNO and MPO are drawn in fingers; LVS merges them.
 #          name   kind    d     g      s      b      w     l     ng
 NMOS = [
     Device("MT",  "nmos", "CS", "VBN", "VSS", "VSS", 1.0,  2.0,  2),
@@ -28,7 +28,7 @@ PMOS = [
     Device("MPB", "pmos", "XB", "XB",  "VDD", "VDD", 1.0,  0.5),
     Device("MPO", "pmos", "O",  "XA",  "VDD", "VDD", 2.0,  0.5,  2),
     Device("MPM", "pmos", "XN", "XB",  "VDD", "VDD", 1.0,  0.5),
-    Device("MLP", "pmos", "SP", "VBP", "VDD", "VDD", 1.0,  0.13),
+    Device("MLP", "pmos", "SP", "VBP", "VDD", "VDD", 2.0,  0.13, 3),
     Device("MFP", "pmos", "SP", "W",   "VDD", "VDD", 0.3,  0.13),
     Device("MEP", "pmos", "Y",  "O",   "SP",  "VDD", 0.3,  0.13),
     Device("MWP", "pmos", "W",  "Y",   "VDD", "VDD", 0.3,  0.13),

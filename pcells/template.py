@@ -104,7 +104,7 @@ CELLS = {
         "pins": {"Q": (9, 5.04), "Q_N": (10, 5.46)},
     },
     "stscl_fa": {
-        "columns": 155,
+        "columns": 156,
         "rows": 1,
         "tracks": True,
         "pins": {"A": (9, 3.50), "A_N": (10, 4.34), "B": (11, 3.92), "B_N": (12, 4.76),
@@ -119,7 +119,7 @@ CELLS = {
         "pins": {"A": (9, 3.92), "A_N": (10, 4.76), "Z": (11, 5.60)},
     },
     "stscl_bias": {
-        "columns": 147,
+        "columns": 149,
         "rows": 2,
         "tracks": True,
         "pins": {"IREF": (9, 8.40), "VSWREF": (10, 8.82)},

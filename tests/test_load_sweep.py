@@ -2,10 +2,12 @@
 # test_load_sweep.py               tests of the gate load sizing sweep
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from characterise import load_sweep
+from characterise import load_sweep, nfit
 from characterise.load_sweep import Candidate
 from characterise.nfit import MeasurementError
 
@@ -143,3 +145,44 @@ def test_every_listed_load_of_the_project_is_sized(tmp_path):
 def test_a_garbled_candidate_fails(text):
     with pytest.raises(MeasurementError, match="not WxL"):
         load_sweep.parse_candidates(text)
+
+
+# ---------------------------------------------------------- hand estimate ---
+
+# The 300-sample draws of the sweep, in its committed report, against the
+# estimate from the load's threshold spread alone. Tails, pair and replica
+# add spread the estimate leaves out, so it runs low, but a factor of 2 in
+# either direction fails.
+REPORT = Path(__file__).resolve().parent / "cases" / "load_sweep_report.txt"
+
+
+def report_rows():
+    text = REPORT.read_text().splitlines()
+    nominal = {(float(w), float(l)): float(value) for _, w, l, value in
+               (line.split() for line in text if line.startswith("nominal "))}
+    rows = []
+    for line in text:
+        words = line.split()
+        if len(words) == 8 and words[-1] in ("yes", "no"):
+            w, l, _, mean, sigma = map(float, words[:5])
+            rows.append((w, l, nominal[(w, l)], mean, sigma))
+    return rows
+
+
+def test_the_report_holds_every_candidate():
+    assert [(w, l) for w, l, *_ in report_rows()] == [(0.15, 0.13), (0.3, 0.3), (0.3, 0.6), (0.3, 0.7),
+                                                      (0.3, 0.8), (0.3, 1.0)]
+
+
+@pytest.mark.parametrize("w, l, nominal, mean, sigma", report_rows())
+def test_draw_against_the_threshold_spread(w, l, nominal, mean, sigma):
+    estimate, spread = load_sweep.estimate(nominal, w, l, 1.4152, nfit.thermal_voltage(25))
+    assert 0.6 < mean / estimate < 1.6
+    assert 0.6 < sigma / spread < 1.6
+
+
+def test_the_estimate_scales_with_the_load_area():
+    """Sixteen times the area gives a quarter of the relative spread."""
+    small_mean, small_sigma = load_sweep.estimate(2.0, 0.15, 0.13, 1.4, 0.0257)
+    large_mean, large_sigma = load_sweep.estimate(2.0, 0.6, 0.52, 1.4, 0.0257)
+    assert (small_sigma / small_mean) / (large_sigma / large_mean) == pytest.approx(4, rel=1e-9)

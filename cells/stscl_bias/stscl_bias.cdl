@@ -36,7 +36,7 @@ MKS  VBN0  CSC    NK    VDD   sg13_lv_pmos m=1 w=150n  l=130n  ng=1
 MKD  VBN0  VBN0   VSS   VSS   sg13_lv_nmos m=1 w=300n  l=130n  ng=1
 
 * VBP, gate half replica
-MGL  REPG  VBP    VDD   REPG  sg13_lv_pmos m=1 w=150n  l=130n  ng=1
+MGL  REPG  VBP    VDD   REPG  sg13_lv_pmos m=1 w=300n  l=700n  ng=1
 MGP  REPG  VDD    CSG   VSS   sg13_lv_nmos m=1 w=500n  l=130n  ng=1
 MGT  CSG   VBN    VSS   VSS   sg13_lv_nmos m=1 w=1u    l=2u    ng=1
 

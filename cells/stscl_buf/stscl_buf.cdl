@@ -12,6 +12,6 @@ MA  Y_N A   CS  VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
 MAN Y   A_N CS  VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
 
 * loads, each bulk tied to its own drain
-MLN Y_N VBP VDD Y_N sg13_lv_pmos m=1 w=150n l=130n ng=1
-MLP Y   VBP VDD Y   sg13_lv_pmos m=1 w=150n l=130n ng=1
+MLN Y_N VBP VDD Y_N sg13_lv_pmos m=1 w=300n l=700n ng=1
+MLP Y   VBP VDD Y   sg13_lv_pmos m=1 w=300n l=700n ng=1
 .ENDS

@@ -36,8 +36,8 @@ MSON  S_N   CK    SIN   VSS   sg13_lv_nmos m=1 w=150n l=130n ng=1
 * sum loads and supply switches
 * The switches sit in the VDD well. In an output well, the source at VDD
 * would forward-bias the well by the swing and feed the low output in hold.
-MSL   S     VBP   SP    S     sg13_lv_pmos m=1 w=150n l=130n ng=1
-MSLN  S_N   VBP   SPN   S_N   sg13_lv_pmos m=1 w=150n l=130n ng=1
+MSL   S     VBP   SP    S     sg13_lv_pmos m=1 w=300n l=700n ng=1
+MSLN  S_N   VBP   SPN   S_N   sg13_lv_pmos m=1 w=300n l=700n ng=1
 MSH   SP    CKB   VDD   VDD   sg13_lv_pmos m=1 w=150n l=130n ng=1
 MSHN  SPN   CKB   VDD   VDD   sg13_lv_pmos m=1 w=150n l=130n ng=1
 
@@ -69,8 +69,8 @@ MCO   CO    CK    CIP   VSS   sg13_lv_nmos m=1 w=150n l=130n ng=1
 MCON  CO_N  CK    CIN   VSS   sg13_lv_nmos m=1 w=150n l=130n ng=1
 
 * carry loads and supply switches
-MCL   CO    VBP   CP    CO    sg13_lv_pmos m=1 w=150n l=130n ng=1
-MCLN  CO_N  VBP   CPN   CO_N  sg13_lv_pmos m=1 w=150n l=130n ng=1
+MCL   CO    VBP   CP    CO    sg13_lv_pmos m=1 w=300n l=700n ng=1
+MCLN  CO_N  VBP   CPN   CO_N  sg13_lv_pmos m=1 w=300n l=700n ng=1
 MCH   CP    CKB   VDD   VDD   sg13_lv_pmos m=1 w=150n l=130n ng=1
 MCHN  CPN   CKB   VDD   VDD   sg13_lv_pmos m=1 w=150n l=130n ng=1
 

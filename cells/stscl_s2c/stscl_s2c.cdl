@@ -26,7 +26,7 @@ MNO  O    XN   VSS  VSS  sg13_lv_nmos m=1 w=1u    l=500n  ng=1
 * begun to follow, MFP or MFN bypasses the limit and Y snaps. A bypass
 * stays on after its edge, but the input device in series with it is then
 * off, so no static current flows.
-MLP  SP   VBP  VDD  VDD  sg13_lv_pmos m=1 w=1u    l=130n  ng=1
+MLP  SP   VBP  VDD  VDD  sg13_lv_pmos m=1 w=2u    l=130n  ng=1
 MFP  SP   W    VDD  VDD  sg13_lv_pmos m=1 w=300n  l=130n  ng=1
 MEP  Y    O    SP   VDD  sg13_lv_pmos m=1 w=300n  l=130n  ng=1
 MEN  Y    O    SN   VSS  sg13_lv_nmos m=1 w=150n  l=130n  ng=1

@@ -20,6 +20,6 @@ module stscl_s2c (
     assign Z = A;
 
     specify
-        (A => Z) = (652.7400, 911.1900);
+        (A => Z) = (691.0000, 956.3900);
     endspecify
 endmodule
