@@ -62,7 +62,7 @@ irefl   vdd    irefl  {iss}
 xbiasl  irefl vswref vbpc vbplc vbnc vbn0c ck ckb vdd vss stscl_bias
 vlimp   limp   0      {vdd/2}
 vlimn   limn   0      {vdd/2}
-xlimp   limp vbpc vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlimp   limp vbpc vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlimn   limn vbnc vss vss sg13_lv_nmos w=3u l=0.5u
 
 .control

@@ -97,20 +97,21 @@ the test or run that covers each one.
      - high
      - A plain inverter after a slow edge draws microamps of crowbar current.
      - Current-starved output stage; converter current reported apart.
-     - Partly met. The output stage limits each edge to 2.6 and 3.1 times
+     - Partly met. The output stage limits each edge to 2.3 and 3.1 times
        ISS (MLP and MLN at tt and 10 nA) and snaps through bypass devices
        gated by a feedback inverter. The converter bench, with each cell on
-       its own supply, measured the converter's own current at 61.9 nA
-       averaged over a toggle period of 8 us at tt and 10 nA (10.8 nA static
-       with Z low, 20.4 nA with Z high), against 3.1 nA for the register.
-       Its energy per output edge is 223 fJ at tt and 10 nA, 1.46 times less
+       its own supply (``make views``, the measured table of the stscl_s2c
+       datasheet), measured the converter's own current at 74.5 nA averaged
+       over a toggle period of 8 us at tt and 10 nA (10.8 nA static with Z
+       low, 20.4 nA with Z high), against 3.2 nA for the register. Its
+       energy per output edge is 283 fJ at tt and 10 nA, 1.32 times less
        than a minimum inverter driven by a copy of the same slow edge on O,
-       and at 100 nA the plain inverter draws less (ratio 0.60). Most of the
-       edge charge flows in the feedback inverter while Y crosses its
-       threshold at the limited current, so the converter still draws a few
-       times the current of one adder bit when its output toggles every
-       data period. The comparison bench against the kit's cells is not
-       built yet.
+       but at ss and 10 nA (ratio 0.90) and at 100 nA (0.59 and 0.28) the
+       plain inverter draws less. Most of the edge charge flows in the
+       feedback inverter while Y crosses its threshold at the limited
+       current, so the converter still draws a few times the current of one
+       adder bit when its output toggles every data period. The comparison
+       bench against the kit's cells is not built yet.
    * - R9
      - medium
      - No static clock state holds every bit of stscl_add8 in evaluation.

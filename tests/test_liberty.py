@@ -444,6 +444,12 @@ def y_capacitance(deck):
     return total
 
 
+# The two limit currents lie within a factor of 1.4 of each other, so a
+# swapped edge moves the hand figure by 10% on the rising edge; the
+# tolerance stays under that.
+HAND_TOLERANCE = 0.09
+
+
 def test_output_stage_against_a_hand_calculation(tmp_path):
     """Y moves from its rail to the feedback threshold in C*dV/I, with I the limit of MLP or MLN."""
     sweep, up, down, w = stage_currents(tmp_path / "dc")
@@ -475,11 +481,10 @@ def test_output_stage_against_a_hand_calculation(tmp_path):
     for rising in (True, False):
         sweep_, current, inside, swing = hands[rising]
         hand = capacitance * swing / float(np.mean(current[inside]))
-        assert times[rising] == pytest.approx(hand, rel=0.12), (rising, times[rising], hand)
-
         other = hands[not rising]
         swapped = capacitance * swing / float(np.mean(other[1][other[2]]))
-        assert abs(times[rising] / swapped - 1) > 0.15, (rising, times[rising], swapped)
+        assert times[rising] == pytest.approx(hand, rel=HAND_TOLERANCE), (rising, times[rising], hand)
+        assert abs(times[rising] / swapped - 1) > HAND_TOLERANCE, (rising, times[rising], swapped)
 
 
 def test_driving_edge_between_ramp_and_single_pole(tmp_path):
