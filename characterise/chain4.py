@@ -3,8 +3,6 @@
 # chain4.py                        four-adder chain swings over 4*nn*UT
 # ----------------------------------------------------------------------------
 
-import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,7 +16,7 @@ from characterise.fa import analysis_rows, read_counted, read_counted_sweep     
 from characterise.nfit import (SWEEP_FILE, MeasurementError, check_time,           # noqa: E402
                                corner_number, fit_slope, run_folder)
 from characterise.swing import swing_ratio                                         # noqa: E402
-from characterise.timing import NUMBER, agree, crossings                           # noqa: E402
+from characterise.timing import agree, crossings, deck_figures                     # noqa: E402
 
 # -------------------------------------------------------------- constants ---
 
@@ -80,27 +78,6 @@ class Swing:
 
 
 # ------------------------------------------------------------------ input ---
-
-def deck_figures(path, names=DECK_FIGURES):
-    """The figures that the deck printed into its log, each exactly once."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match and match[1].lower() in names:
-            found.setdefault(match[1].lower(), []).append(match[2])
-    figures = {}
-    for name in names:
-        words = found.get(name, [])
-        if len(words) != 1:
-            raise MeasurementError(f"{path}: '{name} = number' appears {len(words)} times, not once")
-        if not NUMBER.fullmatch(words[0]) or not math.isfinite(float(words[0])):
-            raise MeasurementError(f"{path}: {name} is '{words[0]}', not a finite number")
-        figures[name] = float(words[0])
-    return figures
-
 
 def read_wave(path, names, rows):
     table = read_counted(path, names, rows)
@@ -287,7 +264,7 @@ def main():
         temp   = corner_number("SIGNOFF_TEMP")
         vdd    = corner_number("SIGNOFF_VDD")
         rows   = analysis_rows(folder / LOG_FILE, ANALYSES)
-        printed = deck_figures(folder / LOG_FILE)
+        printed = deck_figures(folder / LOG_FILE, DECK_FIGURES)
         held   = read_wave(folder / TD_FILE, TD_NAMES, rows[TD_FILE])
         table  = read_wave(folder / WAVE_FILE, WAVE_NAMES, rows[WAVE_FILE])
         fit    = fit_slope(*read_counted_sweep(folder / SWEEP_FILE, vdd, rows[SWEEP_FILE]), temp)

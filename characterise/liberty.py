@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from characterise.nfit import MeasurementError, check_time, read_table     # noqa: E402
 from characterise.swing_load import run_ngspice, spice_number               # noqa: E402
-from characterise.timing import crossings, subcircuit                       # noqa: E402
+from characterise.timing import crossings, deck_figures, subcircuit         # noqa: E402
 
 # -------------------------------------------------------------- constants ---
 
@@ -95,7 +95,6 @@ DRIVE_NAMES   = ("time", "v(d)", "v(d_n)", "v(z)")
 SUPPLIES      = ("vvdd", "vvss", "vck", "vckb")
 STATIC_NAMES  = ("all_high", "all_low", "z_high", "z_low")
 IREF_LINE     = re.compile(r"(?i)i\w*\s+vdd\s+iref\s")
-FIGURE        = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 NUMBER        = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
@@ -542,30 +541,9 @@ def input_charge(table, pin):
     return -integral(table[:, 0], table[:, WAVE_NAMES.index(f"i(v{pin.lower()})")], 0.0, table[-1, 0])
 
 
-def printed_figures(path, names):
-    """The 'name = number' lines that ngspice printed, each exactly once."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match and match[1].lower() in names:
-            found.setdefault(match[1].lower(), []).append(match[2])
-    figures = {}
-    for name in names:
-        words = found.get(name, [])
-        if len(words) != 1:
-            raise MeasurementError(f"{path}: '{name} = number' appears {len(words)} times, not once")
-        if not NUMBER.fullmatch(words[0]) or not math.isfinite(float(words[0])):
-            raise MeasurementError(f"{path}: {name} is '{words[0]}', not a finite number")
-        figures[name] = float(words[0])
-    return figures
-
-
 def static_states(log, corner):
     """Power of each input state, with Z at its rail."""
-    figures = printed_figures(log, STATIC_NAMES)
+    figures = deck_figures(log, STATIC_NAMES)
     for name, rail in (("high", corner.vdd), ("low", 0.0)):
         if abs(figures[f"z_{name}"] - rail) > RAIL_SHARE * corner.vdd:
             raise MeasurementError(f"{log}: with A {name} Z settles at {figures[f'z_{name}']:.4g} V, "

@@ -5,7 +5,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -362,7 +361,6 @@ def test_limit_copies_sized_as_the_cell():
 
 # ---------------------------------------------------------------- liberty ---
 
-@pytest.mark.skipif(not (KIT / s2c.LIBERTY_FOLDER).is_dir(), reason="the kit's Liberty files are not installed")
 @pytest.mark.parametrize("process, vdd, temp", [("tt", 1.2, 25), ("ss", 1.08, 125)])
 def test_kit_d_pin_limit(process, vdd, temp):
     assert s2c.d_max_transition(s2c.liberty_path(process, vdd, temp)) == pytest.approx(2.5074e-9, rel=1e-9)
@@ -490,7 +488,6 @@ CROWBAR_LOW  = 0.7
 CROWBAR_HIGH = 1.2
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_plain_energy_against_crowbar_estimate(tmp_path):
     gate, current = inverter_sweep(tmp_path)
     peak = int(np.argmax(current))
@@ -507,7 +504,6 @@ def operating_point(name):
     return float(re.search(rf"(?m)^{name}\s+(\S+)\s*$", (REAL_RUN / "run_log.txt").read_text())[1])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_limit_ratios_against_a_second_simulation(tmp_path):
     """Lone limit devices at the bias voltages of the real run pass the currents that the deck printed."""
     run_ngspice("\n".join([
