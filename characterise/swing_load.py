@@ -21,6 +21,9 @@ from characterise.swing import STATES_FILE, read_states             # noqa: E402
 
 # -------------------------------------------------------------- constants ---
 
+# the gate load of the library, as in the cells' netlists
+LOAD_SIZE  = "w=300n l=700n"
+
 LOAD_DECK     = "swing_load.sp"
 LOAD_FILE     = "swing_load.txt"
 LOAD_NAMES    = ("v-sweep", "current")
@@ -43,13 +46,13 @@ def spice_number(text):
 
 def load_deck(process, temp, vdd, vbp):
     return "\n".join([
-        f"swing_load: one gate load, sg13_lv_pmos w=150n l=130n, bulk to drain, at {process} {temp:g} C",
+        f"swing_load: one gate load, sg13_lv_pmos {LOAD_SIZE}, bulk to drain, at {process} {temp:g} C",
         f".lib cornerMOSlv.lib mos_{process}",
         f".temp {temp:g}",
         f"vvdd  vdd 0   {vdd:g}",
         f"vvbp  vbp 0   {vbp:.9g}",
         "vdrop vdd out 0",
-        "xload out vbp vdd out sg13_lv_pmos w=150n l=130n ng=1 m=1",
+        f"xload out vbp vdd out sg13_lv_pmos {LOAD_SIZE} ng=1 m=1",
         ".option abstol=1e-15",
         ".control",
         f"dc vdrop 0 {DROP_END:g} {DROP_STEP:g}",
