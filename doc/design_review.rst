@@ -254,9 +254,10 @@ from the first extracted cells, R20, are listed below with their status.
        stscl_fa datasheet) runs a schematic chain of four adders with such
        an equaliser at 3·td. Its post script fails when an equaliser pulse
        falls outside its stage's evaluation (tests/test_chain4.py). The
-       equalised chain stays under the bound at ss (0.889 at the end of
-       evaluation and 0.851 in hold at 10 nA with a gate set point of
-       0.36 V), so the equaliser is not added to stscl_fa and the fault that
+       equalised chain stays under the bound at ss and 10 nA with a gate
+       set point of 0.36 V: 0.889 at the end of evaluation and 0.851 in hold
+       with the minimum loads, and 0.947 and 0.909 with the loads of R17.
+       The equaliser is therefore not added to stscl_fa and the fault that
        drives it in hold is not planted.
    * - R16
      - high
@@ -292,7 +293,9 @@ from the first extracted cells, R20, are listed below with their status.
      - Studied, not built. The chain study takes its gate set point from
        one bias cell and the keepers' 0.30 V from a second; at 0.36 V the
        equalised chain at ss and 10 nA rose from 0.801 to 0.889 at the end
-       of evaluation, still under the bound. stscl_bias keeps one set point.
+       of evaluation with the minimum loads, and from 0.859 to 0.947 with
+       the loads of R17, still under the bound. stscl_bias keeps one set
+       point.
    * - R19
      - medium
      - A chain period derived from a td measured in the same transient, or
