@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# hold.py                          full adder held swing and held supply current
+# hold.py                          full adder held swing, unloaded and loaded, and held supply current
 # ----------------------------------------------------------------------------
 
 import sys
@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from characterise.bias import LOG_FILE, current_setting                            # noqa: E402
-from characterise.deck import deck_lines                                           # noqa: E402
+from characterise.deck import deck_lines, instance_nodes                           # noqa: E402
 from characterise.delay import DECK_FILE                                           # noqa: E402
 from characterise.fa import (INPUTS, OUTPUTS, analysis_rows, input_bit, logic,     # noqa: E402
                              read_counted, read_counted_sweep, sensed)
@@ -23,19 +23,28 @@ from characterise.timing import crossings                                       
 
 # -------------------------------------------------------------- constants ---
 
-WAVE_FILE     = "hold_wave.txt"
-WAVE_NAMES    = ("time", "v(ck)", "v(ckb)",
-                 "v(shi)", "v(shi_n)", "v(cohi)", "v(cohi_n)",
-                 "v(slo)", "v(slo_n)", "v(colo)", "v(colo_n)",
-                 "v(up)", "v(dn)", "v(vbn)", "v(vbp)", "v(vbpl)", "ihi", "ilo")
-ANALYSES      = (WAVE_FILE, SWEEP_FILE)
-BIAS_LINES    = ("vbn", "vbp", "vbpl")
-
 # Each adder is meant to evaluate its state in ADDERS and to hold it against
 # the opposite one. The nets at its pins are read from its instance line in
-# the run's deck, and the bits from the levels of those nets.
-ADDERS        = {"hi": (1, 1, 1), "lo": (0, 0, 0)}
+# the run's deck, and the bits from the levels of those nets. hi and lo hold
+# with nothing on their outputs. The others are loaded as the chain loads
+# them: S drives A and CO drives CI of one load adder, whose clock runs on the
+# phase in LOADS, opposite (it starts to evaluate at the hold edge) or same
+# (it stops with the adder under test). Only hi and lo have supplies of their
+# own.
+ADDERS        = {"hi": (1, 1, 1), "lo": (0, 0, 0), "hio": (1, 1, 1), "loo": (0, 0, 0),
+                 "his": (1, 1, 1), "los": (0, 0, 0)}
+LOADS         = {"hi": None, "lo": None, "hio": "opposite", "loo": "opposite", "his": "same", "los": "same"}
+SUPPLIED      = ("hi", "lo")
 CELL          = "stscl_fa"
+
+WAVE_FILE     = "hold_wave.txt"
+WAVE_NAMES    = (("time", "v(ck)", "v(ckb)")
+                 + tuple(f"v({output}{adder}{suffix})" for adder in ADDERS
+                         for output in ("s", "co") for suffix in ("", "_n"))
+                 + ("v(up)", "v(dn)", "v(vbn)", "v(vbp)", "v(vbpl)")
+                 + tuple(f"i{adder}" for adder in SUPPLIED))
+ANALYSES      = (WAVE_FILE, SWEEP_FILE)
+BIAS_LINES    = ("vbn", "vbp", "vbpl")
 PINS          = ("a", "a_n", "b", "b_n", "ci", "ci_n", "s", "s_n", "co", "co_n",
                  "vbp", "vbpl", "vbn", "vbn0", "ck", "ckb", "vdd", "vss")
 
@@ -64,10 +73,23 @@ class Held:
     output:    str
     evaluated: float               # V, in the logic sense as the hold starts
     held:      float               # V, the same after the hold time
+    least:     float = None        # V, the least over the hold
+    jump:      float = None        # V, the largest common-mode move from the hold edge, with its sign
+
+    @property
+    def load(self):
+        return LOADS[self.adder]
 
     @property
     def name(self):
-        return f"{self.output.upper()} of A B CI = {' '.join(map(str, self.bits))}"
+        loaded = f", loaded on the {self.load} phase" if self.load else ", unloaded"
+        return f"{self.output.upper()} of A B CI = {' '.join(map(str, self.bits))}{loaded}"
+
+    @property
+    def label(self):
+        """A short name for a picture's legend."""
+        loaded = f", {self.load} load" if self.load else ""
+        return f"{self.output.upper()}, {''.join(map(str, self.bits))}{loaded}"
 
 
 @dataclass
@@ -116,23 +138,57 @@ def hold_window(table, vdd):
 
 # ---------------------------------------------------------------- figures ---
 
-def held_outputs(table, vdd):
-    """Both outputs of both adders, each in the sense of the state that it evaluated before the hold."""
+def held_outputs(table, vdd, jump_window=None):
+    """Both outputs of every adder, each in the sense of the state that it evaluated before the hold.
+
+    Each output also gets its least swing over the hold and, when a jump
+    window (s) is given, the largest move of its common mode from its value
+    at the hold edge within that window after it.
+    """
     start, end = hold_window(table, vdd)
     time = table[:, 0]
     column = {name[2:-1]: index for index, name in enumerate(WAVE_NAMES)}
+    inside = (time > start) & (time < end)
     found = []
     for adder, bits in ADDERS.items():
         for output in OUTPUTS:
             bit = logic(output, bits)
-            difference = sensed(table[:, column[output + adder]], table[:, column[output + adder + "_n"]], bit)
+            true, complement = table[:, column[output + adder]], table[:, column[output + adder + "_n"]]
+            difference = sensed(true, complement, bit)
             evaluated, held = np.interp([start, end], time, difference)
-            found.append(Held(adder, bits, output, float(evaluated), float(held)))
+            least = min(float(evaluated), float(held), float(difference[inside].min(initial=np.inf)))
+            one = Held(adder, bits, output, float(evaluated), float(held), least)
+            if jump_window is not None:
+                one.jump = common_mode_jump(time, (true + complement) / 2, start, min(start + jump_window, end))
+            found.append(one)
     return start, end, found
+
+
+def common_mode_jump(time, common, start, end):
+    """The largest move of the common mode from its value at start, within start to end, with its sign."""
+    window = np.concatenate([[start], time[(time > start) & (time < end)], [end]])
+    move = np.interp(window, time, common) - np.interp(start, time, common)
+    return float(move[int(np.argmax(np.abs(move)))])
 
 
 def least_held(found):
     return min(found, key=lambda one: one.held)
+
+
+def least_during(found):
+    return min(found, key=lambda one: one.least)
+
+
+def largest_jump(found):
+    return max(found, key=lambda one: abs(one.jump))
+
+
+def of_kind(found, loaded):
+    """The outputs of the loaded adders, or of the unloaded ones."""
+    chosen = [one for one in found if (one.load is not None) == loaded]
+    if not chosen:
+        raise MeasurementError(f"no {'loaded' if loaded else 'unloaded'} adder was read")
+    return chosen
 
 
 # ----------------------------------------------------------------- inputs ---
@@ -166,6 +222,46 @@ def check_pins(pins):
         for line in BIAS_LINES:
             if nets[line] != line:
                 raise MeasurementError(f"{line.upper()} of x{adder} is on {nets[line]}, not on the line {line}")
+
+
+def check_loads(path, pins):
+    """Each loaded adder drives A with S and CI with CO of one load adder on its phase; the others drive nothing.
+
+    The load is found among the deck's other stscl_fa instances, and no
+    instance but that load may take an input from the adder's outputs.
+    """
+    others = {}
+    for words in deck_lines(path):
+        nodes, cell = instance_nodes(words)
+        name = words[0].lower()
+        if name.startswith("x") and cell.lower() == CELL and name[1:] not in ADDERS:
+            if len(nodes) != len(PINS):
+                raise MeasurementError(f"{path}: {name} is not an instance of {CELL} with {len(PINS)} pins")
+            others[name] = dict(zip(PINS, (node.lower() for node in nodes)))
+    inputs = [pin for name in INPUTS for pin in (name, name + "_n")]
+    for adder, load in LOADS.items():
+        nets = pins[adder]
+        outputs = {nets[pin] for output in OUTPUTS for pin in (output, output + "_n")}
+        driven = sorted(name for name, taken in others.items() if outputs & {taken[pin] for pin in inputs})
+        if load is None:
+            if driven:
+                raise MeasurementError(f"x{adder} is to hold unloaded, but its outputs drive {', '.join(driven)}")
+            continue
+        if len(driven) != 1:
+            found = ", ".join(driven) or "none"
+            raise MeasurementError(f"x{adder} is to drive one load adder, but its outputs drive {found}")
+        name = driven[0]
+        taken = others[name]
+        wanted = {"a": nets["s"], "a_n": nets["s_n"], "ci": nets["co"], "ci_n": nets["co_n"]}
+        for pin, net in wanted.items():
+            if taken[pin] != net:
+                raise MeasurementError(f"{pin.upper()} of the load {name} is on {taken[pin]}, not on {net}")
+        if taken["b"] in outputs or taken["b_n"] in outputs:
+            raise MeasurementError(f"B of the load {name} is driven by x{adder}, which is to drive A and CI only")
+        clocks = (nets["ck"], nets["ckb"]) if load == "same" else (nets["ckb"], nets["ck"])
+        if (taken["ck"], taken["ckb"]) != clocks:
+            raise MeasurementError(f"the load {name} has CK and CKB on {taken['ck']} and {taken['ckb']}, "
+                                   f"not on the {load} phase of x{adder}, {clocks[0]} and {clocks[1]}")
 
 
 def input_levels(table, nets):
@@ -250,8 +346,8 @@ def worst_step(steps):
 # ----------------------------------------------------------------- supply ---
 
 def check_supplies(path):
-    """Each adder has its own supply, and the wave holds its current."""
-    for adder in ADDERS:
+    """Each unloaded adder has its own supply, and the wave holds its current."""
+    for adder in SUPPLIED:
         check_supply(path, f"vdd{adder}", f"vvdd{adder}", f"x{adder}", CELL, f"i{adder}")
 
 
@@ -260,7 +356,7 @@ def held_supplies(table, end):
     time = table[:, 0]
     return {adder: positive(f"x{adder}", held_current(f"x{adder}", time, table[:, WAVE_NAMES.index(f"i{adder}")],
                                                       end, HOLD_TIME))
-            for adder in ADDERS}
+            for adder in SUPPLIED}
 
 
 # ------------------------------------------------------------------- main ---
@@ -275,12 +371,15 @@ def main():
         table = read_wave(folder / WAVE_FILE, rows[WAVE_FILE])
         pins  = deck_pins(folder / DECK_FILE)
         check_pins(pins)
+        check_loads(folder / DECK_FILE, pins)
         check_supplies(folder / DECK_FILE)
-        start, end, found = held_outputs(table, vdd)
+        scale = evaluation_scale(hold_window(table, vdd)[0], iss)
+        start, end, found = held_outputs(table, vdd, WINDOW_AFTER * scale)
         flipped = check_inputs(table, start, end, vdd, pins)
-        steps = bias_steps(table, start, end, evaluation_scale(start, iss))
+        steps = bias_steps(table, start, end, scale)
         supplies = held_supplies(table, end)
         fit   = fit_slope(*read_counted_sweep(folder / SWEEP_FILE, vdd, rows[SWEEP_FILE]), temp)
+        unloaded, loaded = of_kind(found, False), of_kind(found, True)
     except MeasurementError as error:
         print(f"hold.py: {error}", file=sys.stderr)
         return 1
@@ -288,7 +387,8 @@ def main():
     print(f"hold from {start * 1e6:.4f} us to {end * 1e6:.4f} us")
     print(f"inputs at the opposite state from {flipped * 1e6:.4f} us")
     for one in found:
-        print(f"{one.name}: {one.evaluated * 1e3:.2f} mV as the hold starts, {one.held * 1e3:.2f} mV at its end")
+        print(f"{one.name}: {one.evaluated * 1e3:.2f} mV as the hold starts, {one.held * 1e3:.2f} mV at its end, "
+              f"least {one.least * 1e3:.2f} mV, common mode {one.jump * 1e3:+.2f} mV from the edge")
     for step in steps:
         print(f"{step.line.upper()}: {step.before:.4f} V before the edge, largest deviation "
               f"{step.deviation * 1e3:+.3f} mV ({step.percent:.4f}%) at {step.time * 1e6:.4f} us")
@@ -296,13 +396,21 @@ def main():
         print(f"x{adder} held supply current {current * 1e12:.2f} pA over the last "
               f"{HELD_SHARE * HOLD_TIME * 1e6:g} us of the hold")
     least = least_held(found)
+    dip = least_during(found)
+    jump = largest_jump(found)
     worst = worst_step(steps)
     largest, supply = greatest(supplies)
     print(f"least held swing: {least.name}")
+    print(f"least swing during the hold: {dip.name}")
+    print(f"largest common-mode jump: {jump.name}")
     print(f"largest bias step: {worst.line.upper()}")
     print(f"largest held supply current: x{largest}")
     print(f"swing_ratio = {swing_ratio(least.held, fit.nn, temp):.4f}")
     print(f"swing_mV = {least.held * 1e3:.2f}")
+    print(f"unloaded_ratio = {swing_ratio(least_held(unloaded).held, fit.nn, temp):.4f}")
+    print(f"loaded_ratio = {swing_ratio(least_held(loaded).held, fit.nn, temp):.4f}")
+    print(f"dip_ratio = {swing_ratio(dip.least, fit.nn, temp):.4f}")
+    print(f"cm_jump_mV = {jump.jump * 1e3:+.2f}")
     print(f"nn = {fit.nn:.4f}")
     print(f"bias_step_pct = {worst.percent:.4f}")
     print(f"supply_nA = {supply * 1e9:.5g}")

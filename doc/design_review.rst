@@ -58,8 +58,12 @@ the test or run that covers each one.
        bias nets on shielded Metal3 rails along the straps and a VSS track
        between the bias and clock tracks, the same command gave 8.5%, 5.3%,
        17.0% and 6.1%, each a sag of VBN by 9.7 to 10.7 mV, with VBP within
-       0.8% and VBPL within 0.3%. No row of the specification gates this
-       figure, and no decoupling is drawn (R16).
+       0.8% and VBPL within 0.3%. With the hold bench loaded as the chain
+       loads it, eight adders on the bias cell of which two start to
+       evaluate at the edge, the same command gave 10.8%, 6.5%, 18.4% and
+       6.7%, sags of VBN by 10.5 to 13.5 mV, with VBP within 1.3% and VBPL
+       within 1.7%. No row of the specification gates this figure, and no
+       decoupling is drawn (R16).
    * - R5
      - high
      - A keeper at ISS/100 against loads sized for ISS cannot hold the swing.
@@ -68,7 +72,16 @@ the test or run that covers each one.
        with loads at VBPL. In ``signoff run`` on the extracted netlists the
        keep bench held 1.52 times 4·nn·UT at ss and 10 nA (keep_hold) and the
        hold bench held 1.47 times the bound after 100 us at ss and 10 nA
-       (fa_hold), the least of both polarities of S and CO.
+       (fa_hold), the least of both polarities of S and CO. The hold bench
+       now also loads S and CO of four more adders with a further stscl_fa
+       each, on the opposite and on the same phase, as the chain does. A
+       run of the extracted adder with CO loaded that way, reported before
+       the clocks left the data channel and not repeated here, held only
+       0.58 of the bound at ss and 10 nA. With the loads,
+       ``signoff sim signoff/stscl.toml hold --at iss=10n,100n`` held 1.441
+       of the bound at ss and 10 nA (a load on the same phase) against 1.462
+       unloaded, and no output fell under 1.176 of it at any time in the
+       hold; fa_hold is gated on the least of all twelve outputs.
    * - R6
      - high
      - Off-tail leakage at 125 C exceeds the keeper current.

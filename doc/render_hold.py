@@ -32,7 +32,7 @@ MOST_PIXELS  = 4000                # px, on either side
 LEFT         = 70                  # px, beside the plot: tick labels and axis title
 BOTTOM       = 50
 TOP          = 40
-LEGEND       = 250
+LEGEND       = 275
 HEADROOM     = 1.15                # of the largest value shown
 
 # One layout unit is drawn as one pixel. Text is drawn in KLayout's stroke
@@ -50,7 +50,8 @@ BLACK        = 0x000000
 GRID         = 0xdddddd
 BOUND        = 0xd62728
 MARK         = 0x7f7f7f
-PALETTE      = (0x1f77b4, 0xff7f0e, 0x2ca02c, 0x9467bd)
+PALETTE      = (0x1f77b4, 0xff7f0e, 0x2ca02c, 0x9467bd, 0x8c564b, 0xe377c2,
+                0x17becf, 0xbcbd22, 0xaec7e8, 0xffbb78, 0x98df8a, 0xc5b0d5)
 
 
 class PictureError(Exception):
@@ -75,7 +76,7 @@ class Plot:
 # ------------------------------------------------------------------ input ---
 
 def adder_traces(folder, vdd):
-    """Both outputs of both adders of a hold run, and the time in us at which CK leaves its high level."""
+    """Both outputs of every adder of a hold run, and the time in us at which CK leaves its high level."""
     rows = analysis_rows(folder / LOG_FILE, hold.ANALYSES)
     table = hold.read_wave(folder / hold.WAVE_FILE, rows[hold.WAVE_FILE])
     start, _, _ = hold.held_outputs(table, vdd)
@@ -85,7 +86,7 @@ def adder_traces(folder, vdd):
     for adder, bits in hold.ADDERS.items():
         for output in hold.OUTPUTS:
             true, complement = (table[:, column[f"v({output}{adder}{suffix})"]] for suffix in ("", "_n"))
-            name = hold.Held(adder, bits, output, 0.0, 0.0).name
+            name = hold.Held(adder, bits, output, 0.0, 0.0).label
             traces.append(Trace(name, time, sensed(true, complement, logic(output, bits)) * 1e3))
     return traces, [(start * 1e6, "CK falls")]
 

@@ -195,21 +195,29 @@ def test_adder_table(tmp_path):
     done = generate("stscl_fa", cells_folder(tmp_path), delay_folder(tmp_path), coupling_folder(tmp_path), "-o", output)
     assert done.returncode == 0, done.stderr
     text = output.read_text()
-    assert table_rows(text, 3, 0) == [
+    assert table_rows(text, 4, 0) == [
         ["tt", "10",  "297.2", "2.044", "2.057", "943.5", "1612", "0.2655"],
         ["tt", "100", "300.2", "2.064", "2.042", "93.56", "160.2", "2.671"],
         ["ss", "10",  "275.5", "1.564", "1.466", "1028",  "1750", "0.2202"],
         ["ss", "100", "278.4", "1.580", "1.711", "102.3", "175.9", "2.204"],
     ]
-    assert table_rows(text, 3, 1) == [
+    assert table_rows(text, 4, 1) == [
         ["tt", "10",  "20.21", "0.2226", "10.123", "34.34", "1.331", "1.015"],
         ["tt", "100", "202.1", "2.070",  "--",     "34.34", "1.306", "1.022"],
         ["ss", "10",  "20.10", "0.2122", "10.045", "34.27", "1.555", "1.015"],
         ["ss", "100", "201.1", "1.865",  "--",     "34.27", "1.530", "1.023"],
     ]
+    assert table_rows(text, 4, 2) == [
+        ["tt", "10",  "2.057", "2.069", "1.723", "+59.5",  "10.8"],
+        ["tt", "100", "2.055", "2.042", "1.697", "+54.5",  "6.5"],
+        ["ss", "10",  "1.479", "1.466", "1.206", "+104.4", "18.4"],
+        ["ss", "100", "1.711", "1.724", "1.176", "-98.7",  "6.7"],
+    ]
     captions = [line for line in text.splitlines() if line.startswith(".. table::")]
-    assert len(captions) == 3
+    assert len(captions) == 4
     assert all(caption.count("signoff sim of configuration stscl, not a sign-off") == 2 for caption in captions[:2])
+    assert ("Bench hold gives unloaded, loaded, least in hold, common-mode jump and bias step, "
+            "on extracted netlists.") in captions[2]
     assert "stscl.sim.keep+fa+hold on " in captions[0] and "stscl.sim.delay on " in captions[0]
     assert ("Bench fa gives swing and swing ratio, bench hold gives held swing ratio, and bench delay "
             "gives carry delay, sum delay and rate, on extracted netlists.") in captions[0]

@@ -14,6 +14,7 @@ import pytest
 
 from characterise import hold, nfit
 from characterise.nfit import MeasurementError
+from characterise.swing_load import run_ngspice
 from test_nfit import exponential_sweep, schematic_run, write_sweep, write_table
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -23,6 +24,8 @@ TAIL     = ROOT / "tests" / "cases" / "hold_tail_only.sp"
 DECK     = ROOT / "benches" / "hold.sp"
 HIGH     = "xhi    up dn up dn up dn shi shi_n cohi cohi_n vbp vbpl vbn vbn0 ck ckb vddhi vss stscl_fa"
 LOW      = "xlo    dn up dn up dn up slo slo_n colo colo_n vbp vbpl vbn vbn0 ck ckb vddlo vss stscl_fa"
+OPPOSITE = "xlhio  shio shio_n bh bl cohio cohio_n lshio lshio_n lcohio lcohio_n vbp vbpl vbn vbn0 ckb ck vdd vss stscl_fa"
+SAME     = "xllos  slos slos_n bh bl colos colos_n lslos lslos_n lcolos lcolos_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_fa"
 VDD      = 1.2
 NN       = 1.4
 BOUND    = 4 * NN * nfit.thermal_voltage(25)
@@ -34,27 +37,40 @@ STEP     = hold.HOLD_TIME / 4000
 COLUMNS  = {name[2:-1]: index for index, name in enumerate(hold.WAVE_NAMES)}
 LINES    = {"vbn": 0.35, "vbp": 0.93, "vbpl": 1.10}
 EVALUATING = 20.2e-9               # A, each adder's supply current before the hold
+COMMON   = VDD - 0.15              # V, the outputs' common mode, which only a jump moves
 
 
 # ---------------------------------------------------------------- helpers ---
 
+def bump(time, peak, height):
+    """A triangular deviation of the given height, 2 ns wide, peaking at peak."""
+    return np.interp(time, [peak - EDGE, peak, peak + EDGE], [0, height, 0], left=0, right=0)
+
+
 def wave_table(held=None, evaluated=0.3, hold_time=hold.HOLD_TIME, evaluation=EVAL, flip=FLIP, steps=None,
-               supplies=(220e-12, 210e-12)):
+               supplies=(220e-12, 210e-12), dips=None, jumps=None):
     """The deck's transient: evaluation up to EVAL, then the clock stops and each output relaxes.
 
     held maps (adder, output) to the swing at the end of the hold, in the
-    sense of the state that the adder evaluated; the rest hold 0.25 V. The adder
-    hi evaluates A, B, CI = 1 1 1, so S and CO are high, and lo evaluates 0 0 0.
-    The inputs start to change flip after the edge, or never for None. steps
-    maps a bias line to (share of its level, time from the edge) of one
-    triangular deviation 2 ns wide. Each adder draws EVALUATING until the
-    edge, and its current then falls to its value in supplies (hi, lo) with a
-    time constant of 5 us.
+    sense of the state that the adder evaluated; the rest hold 0.25 V. The
+    adders whose bits are 1 1 1 (hi, hio, his) hold S and CO high, and the
+    others (lo, loo, los) hold them low. dips maps (adder, output) to (depth,
+    time from the edge) of one triangular loss of swing, and jumps to (height,
+    time from the edge) of one triangular move of both outputs together. The
+    inputs start to change flip after the edge, or never for None. steps maps
+    a bias line to (share of its level, time from the edge) of one triangular
+    deviation. Each unloaded adder draws EVALUATING until the edge, and its
+    current then falls to its value in supplies (hi, lo) with a time constant
+    of 5 us.
     """
     held = held or {}
     steps = steps or {}
+    dips = dips or {}
+    jumps = jumps or {}
     end = evaluation + hold_time
-    marks = [evaluation + EDGE] + [evaluation + at + side for _, at in steps.values() for side in (-EDGE, 0, EDGE)]
+    marks = [evaluation + EDGE] + [evaluation + at + side for _, at in (*steps.values(), *dips.values(),
+                                                                         *jumps.values())
+                                   for side in (-EDGE, 0, EDGE)]
     if flip is not None:
         marks += [evaluation + flip, evaluation + flip + SLOPE]
     time = np.unique(np.round(np.append(np.arange(0, end + STEP / 2, STEP), marks), 15))
@@ -62,11 +78,15 @@ def wave_table(held=None, evaluated=0.3, hold_time=hold.HOLD_TIME, evaluation=EV
     columns = [time, clock, VDD - clock]
 
     fraction = np.clip((time - evaluation) / hold_time, 0, 1)
-    for adder in ("hi", "lo"):
+    for adder, bits in hold.ADDERS.items():
         for output in ("s", "co"):
             swing = evaluated + (held.get((adder, output), 0.25) - evaluated) * fraction
-            true, complement = (VDD, VDD - swing) if adder == "hi" else (VDD - swing, VDD)
-            columns += [np.broadcast_to(true, time.shape), np.broadcast_to(complement, time.shape)]
+            depth, at = dips.get((adder, output), (0.0, 0.0))
+            swing = swing - bump(time, evaluation + at, depth)
+            height, at = jumps.get((adder, output), (0.0, 0.0))
+            move = bump(time, evaluation + at, height)
+            high, low = COMMON + swing / 2 + move, COMMON - swing / 2 + move
+            columns += [high, low] if bits == (1, 1, 1) else [low, high]
 
     up = np.full(time.shape, VDD)
     if flip is not None:
@@ -76,8 +96,7 @@ def wave_table(held=None, evaluated=0.3, hold_time=hold.HOLD_TIME, evaluation=EV
     for line, level in LINES.items():
         share, at = steps.get(line, (0.0, 0.0))
         peak = evaluation + at
-        bump = np.interp(time, [peak - EDGE, peak, peak + EDGE], [0, share * level, 0], left=0, right=0)
-        columns.append(level + bump)
+        columns.append(level + bump(time, peak, share * level))
 
     after = np.clip(time - evaluation, 0, None)
     for current in supplies:
@@ -111,14 +130,15 @@ def read_wave(folder):
     return hold.read_wave(folder / hold.WAVE_FILE, rows[hold.WAVE_FILE])
 
 
-def read_run(folder):
-    return hold.held_outputs(read_wave(folder), VDD)
+def read_run(folder, jump_window=None):
+    return hold.held_outputs(read_wave(folder), VDD, jump_window)
 
 
 def read_inputs(folder):
     table = read_wave(folder)
     pins = hold.deck_pins(folder / hold.DECK_FILE)
     hold.check_pins(pins)
+    hold.check_loads(folder / hold.DECK_FILE, pins)
     start, end = hold.hold_window(table, VDD)
     return hold.check_inputs(table, start, end, VDD, pins)
 
@@ -159,12 +179,70 @@ def figures(text):
 # ---------------------------------------------------------------- figures ---
 
 def test_held_swings_recovered(tmp_path):
-    held = {("hi", "s"): 0.21, ("hi", "co"): 0.22, ("lo", "s"): 0.23, ("lo", "co"): 0.24}
+    held = {(adder, output): 0.20 + 0.005 * number
+            for number, (adder, output) in enumerate((adder, output) for adder in hold.ADDERS for output in ("s", "co"))}
     start, end, found = read_run(write_run(tmp_path, held=held))
     assert start == pytest.approx(EVAL, abs=1e-15)
     assert end == pytest.approx(EVAL + hold.HOLD_TIME, rel=1e-12)
     assert {(one.adder, one.output): one.held for one in found} == pytest.approx(held, abs=1e-9)
     assert all(one.evaluated == pytest.approx(0.3, abs=1e-9) for one in found)
+    assert {(one.adder, one.output): one.least for one in found} == pytest.approx(held, abs=1e-9)
+
+
+@pytest.mark.parametrize("unloaded, loaded, worse", [(0.20, 0.22, "lo"), (0.22, 0.20, "loo")])
+def test_least_of_loaded_and_unloaded(tmp_path, unloaded, loaded, worse):
+    _, _, found = read_run(write_run(tmp_path, held={("lo", "co"): unloaded, ("loo", "co"): loaded}))
+    least = hold.least_held(found)
+    assert (least.adder, least.output) == (worse, "co")
+    assert least.held == pytest.approx(0.20, abs=1e-9)
+    assert hold.least_held(hold.of_kind(found, False)).held == pytest.approx(unloaded, abs=1e-9)
+    assert hold.least_held(hold.of_kind(found, True)).held == pytest.approx(loaded, abs=1e-9)
+
+
+@pytest.mark.parametrize("same, opposite, worse", [(0.21, 0.23, "his"), (0.23, 0.21, "hio")])
+def test_least_of_the_two_load_phases(tmp_path, same, opposite, worse):
+    _, _, found = read_run(write_run(tmp_path, held={("his", "s"): same, ("hio", "s"): opposite}))
+    least = hold.least_held(found)
+    assert (least.adder, least.output) == (worse, "s")
+    assert least.name == f"S of A B CI = 1 1 1, loaded on the {hold.LOADS[worse]} phase"
+
+
+@pytest.mark.parametrize("first, second, worse", [(0.12, 0.10, "hio"), (0.10, 0.12, "los")])
+def test_least_during_the_hold(tmp_path, first, second, worse):
+    """A dip that recovers before the end of the hold counts in the least swing during it, not in the held one."""
+    dips = {("hio", "co"): (first, 5e-6), ("los", "s"): (second, 20e-6)}
+    _, _, found = read_run(write_run(tmp_path, dips=dips))
+    dip = hold.least_during(found)
+    assert (dip.adder, dip.output) == (worse, {"hio": "co", "los": "s"}[worse])
+    held_then = 0.3 + (0.25 - 0.3) * (5e-6 if worse == "hio" else 20e-6) / hold.HOLD_TIME
+    assert dip.least == pytest.approx(held_then - 0.12, abs=1e-9)
+    assert hold.least_held(found).held == pytest.approx(0.25, abs=1e-9)
+
+
+@pytest.mark.parametrize("rise, fall, largest", [(0.08, -0.06, "hio"), (0.06, -0.08, "his")])
+def test_largest_common_mode_jump(tmp_path, rise, fall, largest):
+    """The jump of the larger size is picked, whichever its sign, and keeps its sign."""
+    jumps = {("hio", "co"): (rise, 1e-6), ("his", "co"): (fall, 2e-6)}
+    _, _, found = read_run(write_run(tmp_path, jumps=jumps), jump_window=10e-6)
+    jump = hold.largest_jump(found)
+    assert (jump.adder, jump.output) == (largest, "co")
+    assert jump.jump == pytest.approx(rise if largest == "hio" else fall, abs=1e-9)
+    others = [one.jump for one in found if (one.adder, one.output) not in jumps]
+    assert others == pytest.approx([0.0] * len(others), abs=1e-9)
+
+
+@pytest.mark.parametrize("at, counted", [(9.9e-6, True), (10.1e-6, False)])
+def test_common_mode_jump_window(tmp_path, at, counted):
+    _, _, found = read_run(write_run(tmp_path, jumps={("loo", "s"): (0.05, at)}), jump_window=10e-6)
+    assert hold.largest_jump(found).jump == pytest.approx(0.05 if counted else 0.0, abs=1e-9)
+
+
+def test_common_mode_jump_not_a_swing(tmp_path):
+    """Both outputs moving together leave the held swing as it is."""
+    _, _, found = read_run(write_run(tmp_path, jumps={("hio", "co"): (0.2, 99.9e-6)}), jump_window=100e-6)
+    one = next(one for one in found if (one.adder, one.output) == ("hio", "co"))
+    assert one.jump == pytest.approx(0.2, abs=1e-9)
+    assert one.least == pytest.approx(0.25, abs=1e-6)
 
 
 @pytest.mark.parametrize("sum_swing, carry_swing, worse", [(0.20, 0.22, "s"), (0.22, 0.20, "co")])
@@ -193,7 +271,7 @@ def test_flipped_output_is_negative(tmp_path, adder, output):
 
 def test_wrong_sense_evaluated(tmp_path):
     """An adder that evaluated the wrong sense and kept it gives a negative held swing."""
-    kept = {(adder, output): -0.25 for adder in ("hi", "lo") for output in ("s", "co")}
+    kept = {(adder, output): -0.25 for adder in hold.ADDERS for output in ("s", "co")}
     _, _, found = read_run(write_run(tmp_path, evaluated=-0.3, held=kept))
     assert all(one.evaluated == pytest.approx(-0.3, abs=1e-9) for one in found)
     assert hold.least_held(found).held == pytest.approx(-0.25, abs=1e-9)
@@ -365,6 +443,25 @@ def test_inputs_low_adder_wired_otherwise(tmp_path, line, message):
         read_inputs(rewire(write_run(tmp_path), line, LOW))
 
 
+@pytest.mark.parametrize("old, line, message", [
+    (OPPOSITE, OPPOSITE.replace(" ckb ck ", " ck ckb ", 1),
+     "the load xlhio has CK and CKB on ck and ckb, not on the opposite phase of xhio, ckb and ck"),
+    (SAME, SAME.replace(" ck ckb ", " ckb ck ", 1),
+     "the load xllos has CK and CKB on ckb and ck, not on the same phase of xlos, ck and ckb"),
+    (OPPOSITE, "* " + OPPOSITE, "xhio is to drive one load adder, but its outputs drive none"),
+    (OPPOSITE, OPPOSITE.replace("shio shio_n bh bl cohio cohio_n", "cohio cohio_n bh bl shio shio_n", 1),
+     "A of the load xlhio is on cohio, not on shio"),
+    (SAME, SAME.replace("bh bl", "colos bl", 1), "B of the load xllos is driven by xlos"),
+    (SAME, SAME + "\n" + SAME.replace("xllos", "xllos2", 1),
+     "xlos is to drive one load adder, but its outputs drive xllos, xllos2"),
+    (SAME, SAME + "\n" + SAME.replace("xllos", "xlhi", 1).replace("slos slos_n", "shi shi_n", 1),
+     "xhi is to hold unloaded, but its outputs drive xlhi"),
+    (SAME, SAME.replace(" vss stscl_fa", " stscl_fa", 1), "xllos is not an instance of stscl_fa with 18 pins")])
+def test_loads_wired_otherwise(tmp_path, old, line, message):
+    with pytest.raises(MeasurementError, match=re.escape(message)):
+        read_inputs(rewire(write_run(tmp_path), line, old))
+
+
 def test_inputs_off_level(tmp_path):
     table = wave_table()
     table[:, COLUMNS["dn"]] -= 0.05
@@ -525,14 +622,35 @@ def test_post_figures(tmp_path):
     done = run_post(write_run(tmp_path, held={("hi", "co"): 0.19, ("lo", "s"): 0.2}))
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert set(found) == {"swing_ratio", "swing_mV", "nn", "bias_step_pct", "supply_nA"}
+    assert set(found) == {"swing_ratio", "swing_mV", "unloaded_ratio", "loaded_ratio", "dip_ratio",
+                          "cm_jump_mV", "nn", "bias_step_pct", "supply_nA"}
     assert found["supply_nA"] == pytest.approx(held_mean(220e-12) * 1e9, rel=1e-4)
     assert "largest held supply current: xhi" in done.stdout
     assert found["bias_step_pct"] == 0
     assert found["nn"] == pytest.approx(NN, abs=1e-4)
     assert found["swing_mV"] == pytest.approx(190, abs=0.01)
     assert found["swing_ratio"] == pytest.approx(0.19 / BOUND, abs=1e-4)
-    assert "least held swing: CO of A B CI = 1 1 1" in done.stdout
+    assert found["unloaded_ratio"] == pytest.approx(0.19 / BOUND, abs=1e-4)
+    assert found["loaded_ratio"] == pytest.approx(0.25 / BOUND, abs=1e-4)
+    assert found["dip_ratio"] == pytest.approx(0.19 / BOUND, abs=1e-4)
+    assert found["cm_jump_mV"] == 0
+    assert "least held swing: CO of A B CI = 1 1 1, unloaded" in done.stdout
+
+
+def test_post_loaded_figures(tmp_path):
+    """The gated swing is the least of all six adders; the jump is read within 10 us of the edge at 10 nA."""
+    done = run_post(write_run(tmp_path, held={("los", "s"): 0.18}, dips={("hio", "co"): (0.2, 3e-6)},
+                              jumps={("loo", "co"): (-0.07, 4e-6), ("his", "s"): (0.09, 12e-6)}))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["swing_ratio"] == pytest.approx(0.18 / BOUND, abs=1e-4)
+    assert found["loaded_ratio"] == pytest.approx(0.18 / BOUND, abs=1e-4)
+    assert found["unloaded_ratio"] == pytest.approx(0.25 / BOUND, abs=1e-4)
+    held_then = 0.3 + (0.25 - 0.3) * 3e-6 / hold.HOLD_TIME
+    assert found["dip_ratio"] == pytest.approx((held_then - 0.2) / BOUND, abs=1e-4)
+    assert found["cm_jump_mV"] == pytest.approx(-70, abs=0.01)
+    assert "least held swing: S of A B CI = 0 0 0, loaded on the same phase" in done.stdout
+    assert "largest common-mode jump: CO of A B CI = 0 0 0, loaded on the opposite phase" in done.stdout
 
 
 @pytest.mark.parametrize("ratio, meets", [(0.99, False), (1.01, True)])
@@ -597,6 +715,13 @@ def test_post_inputs(tmp_path, changes, message):
     assert not figures(done.stdout)
 
 
+def test_post_load_wired_otherwise(tmp_path):
+    done = run_post(rewire(write_run(tmp_path), "* " + OPPOSITE, OPPOSITE))
+    assert done.returncode != 0
+    assert "xhio is to drive one load adder, but its outputs drive none" in done.stderr
+    assert not figures(done.stdout)
+
+
 def test_post_wired_otherwise(tmp_path):
     done = run_post(rewire(write_run(tmp_path), HIGH.replace("up dn up dn up dn", "dn up dn up dn up", 1)))
     assert done.returncode != 0
@@ -612,6 +737,42 @@ def test_post_current_disagrees_with_the_deck(tmp_path):
 
 
 # ------------------------------------------------------ deck on ngspice ---
+
+DIVIDER = """cm_jump_divider: two held nodes kicked together through a coupling capacitor
+* Each node holds C_HELD to ground and C_COUPLED to a clock that rises from 0
+* to 1.08 V at 1 us; a 100 Gohm leak sets the nodes' level before the edge.
+.param c_held = 20f
+.param c_coupled = 2f
+vclk clk 0 pwl(0 0 1u 0 1.001u 1.08)
+vlev lev 0 1.05
+rq  q   lev 100g
+rqn qn  lev 100g
+cq  q   0 {c_held}
+cqn qn  0 {c_held}
+ccq  q  clk {c_coupled}
+ccqn qn clk {c_coupled}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 11u 0 1n
+wrdata divider_wave.txt v(q) v(qn)
+.endc
+.end
+"""
+
+
+def test_common_mode_jump_against_a_capacitive_divider(tmp_path):
+    """ngspice kicks two held nodes through 2 fF of 22 fF by 1.08 V: C_c/(C_c + C_h)*1.08 V = 98.18 mV by hand.
+
+    The leak takes 2.2 ms to discharge the nodes, so they lose under 0.5% of
+    the jump in the 10 us window. A jump of half or twice the size, or of the
+    wrong sign, fails.
+    """
+    run_ngspice(DIVIDER, tmp_path, "divider.sp")
+    table = np.loadtxt(tmp_path / "divider_wave.txt", skiprows=1)
+    time, common = table[:, 0], (table[:, 1] + table[:, 2]) / 2
+    jump = hold.common_mode_jump(time, common, 0.999e-6, 0.999e-6 + 10e-6)
+    assert jump == pytest.approx(1.08 * 2 / 22, rel=0.01)
 
 def test_deck_on_schematic(tmp_path):
     """benches/hold.sp at tt, 1.2 V, 25 C, iss 10n on the schematic: the post reads its files and both states hold."""

@@ -217,11 +217,15 @@ def test_committed_pictures_name_their_generator():
 
 def test_adder_traces_in_their_own_sense(tmp_path):
     """Each trace ends at its own adder's held swing, so a swapped output or sense shows."""
-    held = {("hi", "s"): 0.21, ("hi", "co"): 0.22, ("lo", "s"): 0.23, ("lo", "co"): 0.24}
+    held = {("hi", "s"): 0.21, ("hi", "co"): 0.22, ("lo", "s"): 0.23, ("lo", "co"): 0.24,
+            ("hio", "co"): 0.17, ("los", "s"): 0.18}
     plot = render_hold.read_plot("stscl_fa", hold_folder(tmp_path, held))
     ends = {trace.label: round(float(trace.swing[-1]), 6) for trace in plot.traces}
-    assert ends == {"S of A B CI = 1 1 1": 210.0, "CO of A B CI = 1 1 1": 220.0,
-                    "S of A B CI = 0 0 0": 230.0, "CO of A B CI = 0 0 0": 240.0}
+    assert len(ends) == 12
+    assert {label: ends[label] for label in ("S, 111", "CO, 111", "S, 000", "CO, 000", "CO, 111, opposite load",
+                                             "S, 000, same load", "S, 111, same load")} == {
+        "S, 111": 210.0, "CO, 111": 220.0, "S, 000": 230.0, "CO, 000": 240.0, "CO, 111, opposite load": 170.0,
+        "S, 000, same load": 180.0, "S, 111, same load": 250.0}
     assert plot.marks[0][0] == pytest.approx(test_hold.EVAL * 1e6)
 
 

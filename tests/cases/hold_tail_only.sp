@@ -3,10 +3,11 @@ hold_tail_only: full adder hold with its main loads left joined to VDD
 * hold_tail_only.sp                hold bench with the load switches held on
 * ----------------------------------------------------------------------------
 
-* hold_wave.txt columns: time, ck, ckb, then s, s_n, co, co_n of xhi (held
-* high, inputs 111 then 000), then s, s_n, co, co_n of xlo (held low, inputs
-* 000 then 111), then the input levels up and dn, then the bias lines vbn,
-* vbp and vbpl, then the supply currents ihi and ilo of xhi and xlo
+* hold_wave.txt columns: time, ck, ckb, then s, s_n, co, co_n of each adder
+* under test in the order xhi, xlo, xhio, xloo, xhis, xlos, then the input
+* levels up and dn, then the bias lines vbn, vbp and vbpl, then the supply
+* currents ihi and ilo of xhi and xlo. The adders named hi evaluate inputs
+* 111 and then see 000; those named lo evaluate 000 and then see 111.
 * nfit_sweep.txt columns: gate voltage, drain current of the slope device
 
 * The adder evaluates until teval, when the clock stops in hold, and the
@@ -41,12 +42,30 @@ xbias  iref vswref vbp vbpl vbn vbn0 ck ckb vdd vss stscl_bias
 vup    up     0      pwl(0 {vdd}     {tflip} {vdd}     {tflip+tslope} {vdd-0.3})
 vdn    dn     0      pwl(0 {vdd-0.3} {tflip} {vdd-0.3} {tflip+tslope} {vdd})
 
-* adders under test, one for each held polarity, each on its own supply
-* Their CKB pins stay low, so the main loads stay joined to VDD through the
-* hold while CK opens the tail and output switches as in the hold bench.
+* adders under test with nothing on their outputs, one for each held
+* polarity, each on its own supply
+* The CKB pins of all six adders under test stay low, so their main loads stay
+* joined to VDD through the hold while CK opens the tail and output switches
+* as in the hold bench. Each load adder takes its clocks from the pins of the
+* adder that it loads, so the loads on the opposite phase never evaluate here.
 vjoin  join   0      0
 xhi    up dn up dn up dn shi shi_n cohi cohi_n vbp vbpl vbn vbn0 ck join vddhi vss stscl_fa
 xlo    dn up dn up dn up slo slo_n colo colo_n vbp vbpl vbn vbn0 ck join vddlo vss stscl_fa
+
+* adders under test loaded as the chain loads them: S drives A and CO drives
+* CI of a load adder, whose B is held at 1. The load of xhio and xloo runs on
+* the opposite phase and starts to evaluate at the hold edge; the load of xhis
+* and xlos runs on the same phase and stops with it.
+vbh    bh     0      {vdd}
+vbl    bl     0      {vdd-0.3}
+xhio   up dn up dn up dn shio shio_n cohio cohio_n vbp vbpl vbn vbn0 ck join vdd vss stscl_fa
+xloo   dn up dn up dn up sloo sloo_n coloo coloo_n vbp vbpl vbn vbn0 ck join vdd vss stscl_fa
+xhis   up dn up dn up dn shis shis_n cohis cohis_n vbp vbpl vbn vbn0 ck join vdd vss stscl_fa
+xlos   dn up dn up dn up slos slos_n colos colos_n vbp vbpl vbn vbn0 ck join vdd vss stscl_fa
+xlhio  shio shio_n bh bl cohio cohio_n lshio lshio_n lcohio lcohio_n vbp vbpl vbn vbn0 join ck vdd vss stscl_fa
+xlloo  sloo sloo_n bh bl coloo coloo_n lsloo lsloo_n lcoloo lcoloo_n vbp vbpl vbn vbn0 join ck vdd vss stscl_fa
+xlhis  shis shis_n bh bl cohis cohis_n lshis lshis_n lcohis lcohis_n vbp vbpl vbn vbn0 ck join vdd vss stscl_fa
+xllos  slos slos_n bh bl colos colos_n lslos lslos_n lcolos lcolos_n vbp vbpl vbn vbn0 ck join vdd vss stscl_fa
 
 * slope device
 xn     nd ng ns vdd vss stscl_nfit
@@ -67,7 +86,7 @@ set wr_vecnames
 tran $&tmax $&tstop 0 $&tmax
 let ihi = -i(vvddhi)
 let ilo = -i(vvddlo)
-wrdata hold_wave.txt v(ck) v(ckb) v(shi) v(shi_n) v(cohi) v(cohi_n) v(slo) v(slo_n) v(colo) v(colo_n) v(up) v(dn) v(vbn) v(vbp) v(vbpl) ihi ilo
+wrdata hold_wave.txt v(ck) v(ckb) v(shi) v(shi_n) v(cohi) v(cohi_n) v(slo) v(slo_n) v(colo) v(colo_n) v(shio) v(shio_n) v(cohio) v(cohio_n) v(sloo) v(sloo_n) v(coloo) v(coloo_n) v(shis) v(shis_n) v(cohis) v(cohis_n) v(slos) v(slos_n) v(colos) v(colos_n) v(up) v(dn) v(vbn) v(vbp) v(vbpl) ihi ilo
 
 * slope sweep
 dc vng 0 $&sweep_end 5m
