@@ -218,7 +218,7 @@ TABLES = {
              Column("Common-mode jump (mV)", "hold", "cm_jump_mv",     "{:+.1f}"),
              Column("Bias step (%)",         "hold", "bias_step_pct",  "{:.1f}")],
             per_iss=True,
-            subject="held swings, unloaded and loaded",
+            subject="held swings of unloaded and loaded adders",
             text=["Unloaded and loaded give the least held swing ratio of the hold run above, 100 us after",
                   "CK leaves its high level, over the two adders with nothing on their outputs and over the",
                   "four loaded ones. Least in hold is the least swing ratio of any of the twelve outputs at",
