@@ -216,30 +216,22 @@ the reason of the matching row of signoff/pending.
        held 0.96 times the bound. stscl_fa therefore carries NMOS output
        switches on CK between each tree and its outputs, which cut the tree
        and the tail from the outputs in hold, and the ISS/10 keeper is not
-       needed. On the extracted netlists fa_hold is 1.47 at ss and 10 nA.
+       needed. On the extracted netlists fa_hold is 1.44 at ss and 10 nA on
+       the loaded hold bench (R5).
    * - 5
      - The starved output inverter of the converter moves the crowbar current
        into the register's D input.
-<<<<<<< HEAD
      - fixed
      - stscl_s2c now regenerates on an internal node W, the output of a
        small feedback inverter, and drives Z from W through a separate
        output inverter, so the register's D pin sees a snapped edge. On the
        extracted cell with one sg13g2_dfrbp_1 D pin on Z, the converter
-       bench measured Z transitions (20 to 80%) of 0.19 to 0.30 ns at tt and
-       0.36 to 0.62 ns at ss, at most 0.25 of the D pin's max_transition of
-       2.51 ns, and the register's own current apart from the converter's
-       (3.1 nA at tt and 10 nA). The Liberty files lib/stscl_s2c_tt.lib and
+       bench (``make views``, the measured table of the stscl_s2c datasheet)
+       measured Z transitions (20 to 80%) of 0.20 to 0.34 ns at tt and 0.42
+       to 0.69 ns at ss, at most 0.277 of the D pin's max_transition in the
+       kit's Liberty file of the corner, and the register's own current
+       apart from the converter's (3.2 nA at tt and 10 nA). The Liberty files lib/stscl_s2c_tt.lib and
        lib/stscl_s2c_ss.lib carry the converter's arcs into four D pins.
-=======
-     - holds for the plan; drawn, not characterised
-     - stscl_s2c follows the starved stage with bypass devices on Z, so Y
-       snaps once Z starts to follow. A schematic run with a real
-       sg13g2_dfrbp_1 D pin on Z gave Z edges of 3.4 to 4.6 ns (10 to 90%)
-       at 10 nA and 0.7 to 1.0 ns at 100 nA, at tt and ss. Z's transition and
-       the combined converter and register current are still to be measured
-       on the extracted cell with the Liberty file; the rule stands in the
-       reason of library:view:s2c_liberty.
 
 3. Third review
 ---------------
