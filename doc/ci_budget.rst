@@ -3,97 +3,128 @@ CI budget
 
 CI must end within 60 minutes on a machine of 2 cores. This document records
 the time of every step of ``.ci/run`` and of every bench, so that each later
-cell can see what it adds.
+cell can see what it adds. Every time below was measured on the 8-core
+machine of this project, which other runs shared; the runs on 2 cores were
+pinned to two of its cores by ``taskset -c 0,1``.
 
 1. Whole run
 ------------
 
-The following table gives the time of ``.ci/run`` on a fresh clone of main
-with an empty HOME, pinned to two cores of the 8-core machine by ``taskset -c
-0,1``. The first row is the run with stscl_bias, stscl_nfit and stscl_buf;
-the second adds stscl_keep, stscl_fa, their four benches and the two faults.
+The first two rows are the earlier runs of ``.ci/run`` on a fresh clone of
+main with an empty HOME: the first three cells (stscl_bias, stscl_nfit and
+stscl_buf), and then stscl_keep, stscl_fa, their four benches and the two
+faults. The rows of 2026-12-21 follow.
 
-================================================  =====  =======
-run                                               cores  seconds
-================================================  =====  =======
-first three cells                                 2      62
-with stscl_keep, stscl_fa and the faults          2      578
-================================================  =====  =======
+* The run at commit 39ee60a is ``CI=true HOME=$(mktemp -d) taskset -c 0,1
+  bash .ci/run`` on a fresh clone, timed by ``/usr/bin/time``. It holds the
+  Liberty of stscl_s2c, the coupling benches and the hold bench with two
+  adders.
+* The run at commit a878922 adds the loaded hold bench (six held adders and
+  four load adders). Its three steps were timed apart on a fresh clone with an
+  empty HOME and ``CI=true``: ``taskset -c 0,1 make all``, ``make pytest`` and
+  ``make signoff``, which are the commands that ``make`` and ``make test``
+  run in ``.ci/run``.
+* The same commit ran ``CI=true HOME=$(mktemp -d) bash .ci/run`` on a fresh
+  clone on all 8 cores, timed by ``/usr/bin/time``. pytest runs its tests one
+  after another, so it took 617 s there against 662 s on 2 cores, and the
+  sign-off checks took 401 s (spec), 117 s (faults), 65 s (logic) and 39 s
+  (arcs).
+
+=========================================  ==========  =====  =======
+run                                        date        cores  seconds
+=========================================  ==========  =====  =======
+first three cells                          earlier     2      62
+with stscl_keep, stscl_fa and the faults   earlier     2      578
+commit 39ee60a, ``.ci/run``                2026-12-21  2      1,754
+commit a878922, three steps                2026-12-21  2      2,224
+commit a878922, ``.ci/run``                2026-12-21  8      1,354
+=========================================  ==========  =====  =======
+
+The run at a878922 on 2 cores ends 23 minutes inside the limit of 60.
 
 2. Steps of the 2-core run
 --------------------------
 
-Each sign-off check's time is the one that ``signoff run`` printed in the
-second 2-core run above. pytest then held 516 tests; the ngspice tests of the
-nn fit, swing, timing, keeper, adder and hold benches take most of its time.
-pip and ``make all`` were timed apart on two cores after the first run.
+The steps of the run at commit a878922 on 2 cores. ``make all`` installs the
+packages, builds the GDS and LEF, extracts the cells and characterises the
+Liberty of stscl_s2c at tt and ss. pytest then held 942
+tests. Each sign-off check's time is the one that ``signoff run`` printed;
+the checks overlap, so their sum (1,558 s) is more than the step's 1,330 s.
 
 =========================================  =======
 step                                       seconds
 =========================================  =======
-pip install (packages present)             1.3
-make all (first three cells)               3.5
-pytest                                     123
-signoff: lock, lef, rebuilt, original      0
-signoff: lvs                               4
-signoff: pex                               4
-signoff: drc (7 cells)                     17
-signoff: logic (5 cells, tt and ss)        53
-signoff: spec (every bench, 30 samples)    401
-signoff: faults (2)                        42
+make all, with the Liberty of stscl_s2c     232
+pytest                                     662
+signoff run, whole                         1,330
+signoff: lock, original, lef, rebuilt      0
+signoff: liberty                           1
+signoff: lvs                               6
+signoff: pex                               6
+signoff: drc (8 cells)                     40
+signoff: arcs (stscl_s2c, tt and ss)       78
+signoff: logic (5 cells, tt and ss)        99
+signoff: spec (every bench, 30 samples)    958
+signoff: faults (2)                        370
 =========================================  =======
+
+Of the benches that the spec check runs, the delay bench is the largest,
+then the mismatch samples of the adder and the hold bench (section 3). The
+fault keeper_cut runs the hold bench again on the cut keeper (387 s on one
+core).
 
 3. Benches
 ----------
 
 The following table gives the wall time of each bench for all its runs on one
-core (``signoff sim signoff/stscl.toml BENCH -j 1``, with ``--at
-iss=10n,100n`` where the bench takes ISS and ``--samples 0`` where it has a
-mismatch row), on the extracted netlists. The mismatch row of the adder was
-timed apart, at tt and 10 nA with 30 samples.
+core, ``taskset -c 7 signoff sim signoff/stscl.toml BENCH -j 1`` on the
+extracted netlists on 2026-12-21, with ``--at iss=10n,100n`` where the
+column says so. The fa run holds the 30 fixed mismatch samples at each ISS of
+row mc_fa_swing. The delay bench was timed twice: at the points of its rows,
+as ``signoff run`` runs it (it adds runs at the second supply), and at both
+ISS values. The chain study is not run by CI; its figure is the wall time
+of its schematic run at 4 runs at a time (``signoff sim signoff/stscl.toml
+chain4 --schematic --at iss=10n,100n --at vsw=0.30,0.36 -j 4``), with the
+processor time beside it.
 
-============  =====  =======  ==============================================
-bench         runs   seconds  in CI
-============  =====  =======  ==============================================
-nfit          2      2.5      yes, row nfit_slope
-bias          4      18.1     yes, rows bias_tail to bias_startup
-buf           4      7.7      yes, row buf_swing
-keep          4      15.7     yes, row keep_hold
-fa            4      16.0     yes, row fa_swing
-fa, mismatch  30     155.7    yes, row mc_fa_swing
-hold          4      41.8     yes, row fa_hold
-delay         6      563.2    yes, rows fa_decade, fa_model and fa_supply
-buf_timing    4      73.3     no: no row uses it; ``make datasheets``
-============  =====  =======  ==============================================
+==============  ==================  =======  ========================================
+bench           runs                seconds  in CI
+==============  ==================  =======  ========================================
+nfit            2                   3.8      yes, row nfit_slope
+bias            4, --at             29.5     yes, rows bias_tail to bias_startup
+buf             4, --at             12.5     yes, row buf_swing
+keep            4, --at             30.4     yes, row keep_hold
+fa              4 and 60 samples,   573.2    yes, rows fa_swing and mc_fa_swing
+                --at
+hold            4, --at             387.1    yes, row fa_hold, and the fault keeper_cut
+delay           rows' points        1,129.6  yes, rows fa_decade, fa_model, fa_supply
+delay           4, --at             773.5    no; ``make datasheets``
+coupling        2                   2.4      yes, row fa_coupling
+coupling_buf    2                   2.3      no; ``make datasheets``
+coupling_keep   2                   2.2      no; ``make datasheets``
+buf_timing      4, --at             110.0    no; ``make datasheets``
+s2c             4, --at             596.8    no; ``make datasheets``
+chain4          8, schematic        488      no; 1,903 s of processor time
+==============  ==================  =======  ========================================
 
-The delay bench is the largest, because each run simulates three copies of
-the extracted adder with its bias cell over three half-periods of 15 us at
-10 nA. It runs in parallel with the others on two cores, and the whole
-specification check took 401 s there.
+The hold bench with its four load adders takes 387 s against 82 s with two
+adders (the same command at commit 39ee60a). ``make views``, which runs every
+bench of the datasheets on all cores, took 760 s by ``time make views`` at
+commit d009373 on 8 cores, while other runs shared the machine. The delay bench simulates three
+copies of the extracted adder with its bias cell over three half-periods of
+15 us at 10 nA at each of its points.
 
 4. Liberty of stscl_s2c
 -----------------------
 
 ``make all`` characterises stscl_s2c at tt and ss and writes its Verilog
 timing. Each corner runs 23 ngspice decks of one thread each, for 20 grid
-points, two driving edges and one operating point, with ``LIBJOBS`` decks at a
-time. The following table gives the times of ``taskset -c 0,1 make`` with the
-default ``LIBJOBS=2``, after ``rm -rf build/lib build/verilog build/liberty``,
-on the shared 8-core machine, and the sign-off checks that judge the result
-in ``signoff run signoff/stscl.toml --only liberty,arcs,rebuilt -v``, which
-was not pinned.
-
-=========================================  =======
-step                                       seconds
-=========================================  =======
-make, Liberty at tt                        98
-make, Liberty at ss                        98
-make, both corners and the Verilog         198
-signoff: liberty                           1
-signoff: arcs                              22
-=========================================  =======
+points, two driving edges and one operating point, with ``LIBJOBS`` decks at
+a time (default 2). In the 2-core run at commit a878922 the characteriser
+printed 111 s for tt and 97 s for ss, inside the 232 s of ``make all``. The
+sign-off checks that judge the result, liberty and arcs, took 1 s and 78 s
+(section 2).
 
 The build test (tests/test_build.py) runs ``make all`` in a copy of the
-project, so pytest characterises both corners once more. Its two tests took
-239 s in ``python3 -m pytest -q tests/test_build.py``, not pinned, and the
-tests of the characteriser (tests/test_liberty.py) took 11 to 16 s.
+project, so pytest characterises both corners once more; that is inside the
+pytest time of section 2.

@@ -45,11 +45,14 @@ is missing, as after `make clean`. A failed install stops make.
 `.ci/run` checks that the tools are on the machine and calls `make` and
 `make test`.
 
-The time of `make test` is recorded in the CI budget. Its section 1 gives 578 s
-for the whole CI run on 2 cores, measured before the Liberty of stscl_s2c was
-added. Its section 4 adds 198 s for the Liberty characterisation in `make` on
-2 cores and 239 s for the build test, which repeats it, not pinned to any
-cores. The CI budget gives no time on 8 cores yet.
+The CI budget records the time of every step (its sections 1 and 2, runs of
+2026-12-21 on a fresh clone with an empty HOME). On 2 cores, `make` took
+232 s, most of it the Liberty characterisation of stscl_s2c, and `make test`
+took 1,992 s: 662 s of pytest and 1,330 s of `signoff run`, 37 minutes in
+all. On 8 cores the whole `.ci/run` took 1,354 s, 23 minutes, of which pytest,
+which runs its tests one after another, took 617 s. `make views` re-runs
+every bench through `make datasheets`; `time make views` took 760 s on 8
+cores on 2026-12-21, while other runs shared the machine.
 
 Each datasheet shows a picture of its cell's layout, drawn with the kit's
 layer properties, and the datasheets of stscl_fa and stscl_keep show the held
