@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
-CELLS   := stscl_nfit stscl_buf stscl_bias stscl_keep stscl_fa stscl_s2c
+CELLS   := stscl_nfit stscl_buf stscl_bias stscl_keep stscl_fa stscl_s2c fa_slice stscl_add8
 ARRAYS  := stscl_buf_stack2 stscl_buf_row2
 CONFIG  := signoff/stscl.toml
 STAMP   := build/requirements.stamp
@@ -15,7 +15,8 @@ SOURCES := $(wildcard pcells/*.py)
 export OMP_NUM_THREADS = 1
 
 TABLED  := stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa stscl_s2c
-LAYOUTS := $(TABLED:%=build/doc/%_layout.png)
+PICTURED := $(TABLED) fa_slice stscl_add8
+LAYOUTS := $(PICTURED:%=build/doc/%_layout.png)
 HOLDS   := stscl_fa stscl_keep
 
 # ngspice runs at a time in each Liberty corner
@@ -32,6 +33,9 @@ all: $(GDS) $(LEF) build/doc/template.rst $(LIBS) build/verilog/stscl_s2c.v $(CL
 
 build/gds/%.gds: $(SOURCES) | $(STAMP)
 	$(PYTHON) pcells/build.py $* -o build/gds
+
+build/gds/stscl_add8.gds: $(SOURCES) flow/assemble_add8.py | $(STAMP)
+	$(PYTHON) flow/assemble_add8.py -o $@
 
 .SECONDEXPANSION:
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v flow/write_lef.py pcells/template.py | $(STAMP)
@@ -104,7 +108,7 @@ views: all datasheets
 	cp $(LEF) lef/
 	cp build/doc/template.rst doc/template.rst
 	for cell in $(TABLED); do cp build/doc/$${cell}_table.rst cells/$$cell/measured.rst; done
-	for cell in $(TABLED); do cp build/doc/$${cell}_layout.png cells/$$cell/ || exit 1; done
+	for cell in $(PICTURED); do cp build/doc/$${cell}_layout.png cells/$$cell/ || exit 1; done
 	for cell in $(HOLDS); do cp build/doc/$${cell}_hold.png cells/$$cell/ || exit 1; done
 	cp $(LIBS) lib/
 	cp build/verilog/stscl_s2c.v cells/stscl_s2c/stscl_s2c.v

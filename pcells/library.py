@@ -17,7 +17,7 @@ import params    # noqa: E402
 import template  # noqa: E402
 
 LIBRARY = "cedar_slice"
-CELLS = tuple(template.CELLS)
+CELLS = tuple(cell for cell, entry in template.CELLS.items() if "generator" not in entry)
 ARRAYS = tuple(template.ARRAYS)
 
 

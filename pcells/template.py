@@ -82,7 +82,9 @@ TAP_RULES = (
 
 # Width in columns of GRID_X, height in bit pitches, whether the six tracks
 # run through, and each data pin as (column, centre y).  stscl_nfit is a
-# test device, never abutted.
+# test device, never abutted. The slice's tracks are the adder's, moved right
+# by its spine columns, and its two clocks cross once; the macro is drawn by
+# its generator in flow/, not by a PCell.
 CELLS = {
     "stscl_nfit": {
         "columns": 12,
@@ -118,11 +120,38 @@ CELLS = {
         "tracks": True,
         "pins": {"A": (9, 3.92), "A_N": (10, 4.76), "Z": (11, 5.60)},
     },
+    "fa_slice": {
+        "columns": 246,
+        "rows": 1,
+        "tracks": True,
+        "track_offset": 2,
+        "crossed": ("CK", "CKB"),
+        "pins": {"A": (11, 3.50), "A_N": (12, 4.34), "B": (13, 3.92), "B_N": (14, 4.76),
+                 "CI": (97, 0.42), "CI_N": (98, 0.42),
+                 "CO": (97, 9.66), "CO_N": (98, 9.66),
+                 "Z": (185, 5.60)},
+    },
     "stscl_bias": {
         "columns": 149,
         "rows": 2,
         "tracks": True,
         "pins": {"IREF": (9, 8.40), "VSWREF": (10, 8.82)},
+    },
+    "stscl_add8": {
+        "columns": 249,
+        "rows": 10,
+        "tracks": False,
+        "generator": "flow/assemble_add8.py",
+        "pins": {"A0": (248, 7.68), "A_N0": (247, 7.2), "B0": (246, 6.72), "B_N0": (245, 6.24), "Z0": (244, 5.76),
+                 "A1": (248, 17.76), "A_N1": (247, 17.28), "B1": (246, 16.8), "B_N1": (245, 16.32), "Z1": (244, 15.84),
+                 "A2": (248, 27.84), "A_N2": (247, 27.36), "B2": (246, 26.88), "B_N2": (245, 26.4), "Z2": (244, 25.92),
+                 "A3": (248, 37.92), "A_N3": (247, 37.44), "B3": (246, 36.96), "B_N3": (245, 36.48), "Z3": (244, 36.0),
+                 "A4": (248, 48.0), "A_N4": (247, 47.52), "B4": (246, 47.04), "B_N4": (245, 46.56), "Z4": (244, 46.08),
+                 "A5": (248, 58.08), "A_N5": (247, 57.6), "B5": (246, 57.12), "B_N5": (245, 56.64), "Z5": (244, 56.16),
+                 "A6": (248, 68.16), "A_N6": (247, 67.68), "B6": (246, 67.2), "B_N6": (245, 66.72), "Z6": (244, 66.24),
+                 "A7": (248, 78.24), "A_N7": (247, 77.76), "B7": (246, 77.28), "B_N7": (245, 76.8), "Z7": (244, 76.32),
+                 "CI": (97, 0.42), "CI_N": (98, 0.42), "CK": (8, 0.42), "CKB": (9, 0.42),
+                 "CO": (97, 100.38), "CO_N": (98, 100.38), "IREF": (109, 100.38), "VSWREF": (110, 100.38)},
     },
 }
 
@@ -150,8 +179,8 @@ def cell_height(cell):
     return round(CELLS[cell]["rows"] * CELL_HEIGHT, 3)
 
 
-def track_x(name):
-    return column_x(dict(TRACKS)[name])
+def track_x(name, offset=0):
+    return column_x(dict(TRACKS)[name] + offset)
 
 
 def strap_box(name, width, height=CELL_HEIGHT):
@@ -176,7 +205,7 @@ def rail_y(name):
     return dict(RAILS)[name]
 
 
-def track_box(name, height=CELL_HEIGHT):
-    x = track_x(name)
+def track_box(name, height=CELL_HEIGHT, offset=0):
+    x = track_x(name, offset)
     return (round(x - TRACK_WIDTH / 2, 3), 0.0,
             round(x + TRACK_WIDTH / 2, 3), height)

@@ -56,9 +56,13 @@ def test_data_pins_sit_at_their_template_boxes(built, cell):
 def test_tracks_run_the_full_height(built, cell):
     layout, top = built[cell]
     found = labelled_pins(layout, top)
+    entry = template.CELLS[cell]
     for track, _ in template.TRACKS:
-        if template.CELLS[cell]["tracks"]:
-            assert found.get(track) == [draw.box(*template.track_box(track, template.cell_height(cell)))]
+        if track in entry.get("crossed", ()):
+            continue
+        if entry["tracks"]:
+            box = template.track_box(track, template.cell_height(cell), entry.get("track_offset", 0))
+            assert found.get(track) == [draw.box(*box)]
         else:
             assert track not in found
 

@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# assemble_add8.py                 the 8-bit macro from slices and bias
+# ----------------------------------------------------------------------------
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "pcells"))
+
+import klayout.db as db                     # noqa: E402
+
+import fa_slice                             # noqa: E402
+import kit                                  # noqa: E402
+import stscl_bias                           # noqa: E402
+import template                             # noqa: E402
+from draw import M2_WIDTH, M3_WIDTH, Canvas, um     # noqa: E402
+
+NAME  = "stscl_add8"
+BITS  = 8
+END   = 0.15
+
+# ---------------------------------------------------------------- placing ---
+
+# The bias cell sits over bit 7, right of CO's column, so that CI of bit 0
+# keeps the bottom edge and CO of bit 7 a free column to the top edge. Its
+# lines reach the slices' tracks by Metal3 over its own area.
+BIAS_X        = 48.0
+BIAS_Y        = BITS * template.CELL_HEIGHT
+BIAS_NETS     = ("VBP", "VBPL", "VBN", "VBN0", "VSS")
+BIAS_RUN_Y    = (1.44, 1.92, 2.40, 2.88, 3.36)     # above BIAS_Y, one per net
+
+# ------------------------------------------------------------------ stubs ---
+
+# Each operand leaves its adder on its own Metal3 channel track, turns up a
+# free column at the adder's right end and runs to its macro pin at a Metal3
+# track of the routing grid; Z continues the converter's own Metal3 run.
+#          pin    adder track y   turn column (slice)   grid y   pin column
+STUBS = (
+    ("B_N",  4.76,  147,  6.24,  245),
+    ("B",    3.92,  146,  6.72,  246),
+    ("A_N",  4.34,  144,  7.20,  247),
+    ("A",    3.50,  142,  7.68,  248),
+)
+Z_RUN_Y     = 5.60
+Z_GRID_Y    = 5.76
+Z_COLUMN    = 244
+PIN_LENGTH  = template.PIN_LENGTH
+
+
+def column_x(c):
+    return template.column_x(c)
+
+
+# ------------------------------------------------------------------ cells ---
+
+def bias_leaf(layout):
+    """stscl_bias without its clock tracks, which carry nothing in the macro."""
+    leaf = layout.create_cell("stscl_add8_bias")
+    stscl_bias.draw(layout, leaf)
+    canvas = Canvas(layout, leaf)
+    for name in template.CLOCK_TRACKS:
+        fa_slice.remove_track(canvas, name, height=template.cell_height("stscl_bias"))
+    return leaf
+
+
+def slice_leaf(layout):
+    leaf = layout.create_cell("fa_slice")
+    fa_slice.draw(layout, leaf)
+    return leaf
+
+
+# ------------------------------------------------------------------ wiring ---
+
+def metal3_right_end(layout, cell, y):
+    """Right end of the Metal3 in a cell, its children included, centred at y."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["Metal3"])))
+    ends = [p.bbox().right for p in region.merged().each() if abs(p.bbox().center().y - um(y)) <= 1]
+    if not ends:
+        raise ValueError(f"{cell.name}: no Metal3 at y = {y}")
+    return max(ends) * template.DBU
+
+
+def stubs(canvas, layout, slice_cell, bit):
+    """Operand and Z stubs of one bit, from the slice's Metal3 to the right edge."""
+    y0 = bit * template.CELL_HEIGHT
+    half2, half3 = M2_WIDTH / 2, M3_WIDTH / 2
+    fa = fa_slice.leaf_x("stscl_fa")
+    fa_cell = layout.cell("fa_slice_fa")
+    for pin, track_y, turn, grid_y, pin_column in STUBS:
+        start = fa + metal3_right_end(layout, fa_cell, track_y)
+        turn_x, pin_x = column_x(turn), column_x(pin_column)
+        canvas.rect("Metal3", start - END, y0 + track_y - half3, turn_x + END, y0 + track_y + half3)
+        canvas.via2(turn_x, y0 + track_y)
+        canvas.rect("Metal2", turn_x - half2, y0 + track_y - END, turn_x + half2, y0 + grid_y + END)
+        canvas.via2(turn_x, y0 + grid_y)
+        canvas.rect("Metal3", turn_x - END, y0 + grid_y - half3, pin_x + END, y0 + grid_y + half3)
+        canvas.via2(pin_x, y0 + grid_y)
+        canvas.label("Metal2", f"{pin}{bit}", pin_x - half2, y0 + grid_y - PIN_LENGTH / 2,
+                     pin_x + half2, y0 + grid_y + PIN_LENGTH / 2)
+
+    start = metal3_right_end(layout, slice_cell, Z_RUN_Y)
+    pin_x = column_x(Z_COLUMN)
+    canvas.rect("Metal3", start - END, y0 + Z_RUN_Y - half3, pin_x + END, y0 + Z_RUN_Y + half3)
+    canvas.via2(pin_x, y0 + Z_RUN_Y)
+    canvas.label("Metal2", f"Z{bit}", pin_x - half2, y0 + Z_GRID_Y - PIN_LENGTH / 2,
+                 pin_x + half2, y0 + Z_GRID_Y + PIN_LENGTH / 2)
+
+
+def bias_lines(canvas):
+    """Each bias line and VSS from the top slice's track to the bias cell's."""
+    fa = fa_slice.leaf_x("stscl_fa")
+    half2, half3 = M2_WIDTH / 2, M3_WIDTH / 2
+    for net, rise in zip(BIAS_NETS, BIAS_RUN_Y):
+        y = BIAS_Y + rise
+        slice_x = fa + template.track_x(net)
+        bias_x = BIAS_X + template.track_x(net)
+        canvas.rect("Metal2", slice_x - half2, BIAS_Y, slice_x + half2, y + END)
+        canvas.via2(slice_x, y)
+        canvas.rect("Metal3", slice_x - END, y - half3, bias_x + END, y + half3)
+        canvas.via2(bias_x, y)
+
+
+def supplies(canvas, width, height):
+    """VDD spine up to the bias cell's strap; VSS spine joined to its lower strap."""
+    inset, strap = template.STRAP_INSET, template.STRAP_WIDTH
+    vdd_x0, vdd_x1 = inset, inset + strap
+    top_strap = template.strap_box("VDD", 1.0, template.cell_height("stscl_bias"))
+    y0, y1 = BIAS_Y + top_strap[1], BIAS_Y + top_strap[3]
+    canvas.label("Metal1", "VDD", vdd_x0, 0, vdd_x1, y1)
+    canvas.rect("Metal1", vdd_x0, y0, BIAS_X, y1)
+
+    vss_x1 = template.cell_width("fa_slice") - inset
+    low_strap = template.strap_box("VSS", 1.0)
+    canvas.label("Metal1", "VSS", vss_x1 - strap, 0, vss_x1, BIAS_Y)
+    canvas.rect("Metal1", vss_x1 - strap, BIAS_Y - inset, vss_x1, BIAS_Y + low_strap[3])
+
+
+def edge_pins(canvas, width, height):
+    """Carry, clock and reference pins on the bottom and top edges."""
+    fa = fa_slice.leaf_x("stscl_fa")
+    half = M2_WIDTH / 2
+    for pin in ("CI", "CI_N"):
+        x0, y0, x1, y1 = template.pin_box("stscl_fa", pin)
+        canvas.label("Metal2", pin, fa + x0, y0, fa + x1, y1)
+    for pin in ("CK", "CKB"):
+        x = fa + template.track_x(pin)
+        canvas.label("Metal2", pin, x - half, 0, x + half, PIN_LENGTH)
+
+    # CO of bit 7 and the bias references climb their free columns to the top edge
+    for pin, x, start in (
+            ("CO", fa + sum(template.pin_box("stscl_fa", "CO")[::2]) / 2, BIAS_Y),
+            ("CO_N", fa + sum(template.pin_box("stscl_fa", "CO_N")[::2]) / 2, BIAS_Y),
+            ("IREF", BIAS_X + sum(template.pin_box("stscl_bias", "IREF")[::2]) / 2,
+             BIAS_Y + template.pin_box("stscl_bias", "IREF")[3]),
+            ("VSWREF", BIAS_X + sum(template.pin_box("stscl_bias", "VSWREF")[::2]) / 2,
+             BIAS_Y + template.pin_box("stscl_bias", "VSWREF")[3])):
+        canvas.rect("Metal2", x - half, start, x + half, height)
+        canvas.label("Metal2", pin, x - half, height - PIN_LENGTH, x + half, height)
+
+
+# ---------------------------------------------------------------- assemble ---
+
+def assemble():
+    kit.load_kit()
+    layout = db.Layout()
+    layout.dbu = template.DBU
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(NAME)
+    canvas = Canvas(layout, top)
+    width = template.cell_width(NAME)
+    height = template.cell_height(NAME)
+    canvas.rect("prBoundary", 0, 0, width, height)
+
+    slice_cell = slice_leaf(layout)
+    for bit in range(BITS):
+        top.insert(db.CellInstArray(slice_cell.cell_index(), db.Trans(0, um(bit * template.CELL_HEIGHT))))
+        stubs(canvas, layout, slice_cell, bit)
+    bias = bias_leaf(layout)
+    top.insert(db.CellInstArray(bias.cell_index(), db.Trans(um(BIAS_X), um(BIAS_Y))))
+
+    bias_lines(canvas)
+    supplies(canvas, width, height)
+    edge_pins(canvas, width, height)
+    return layout, top
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the GDS of stscl_add8")
+    parser.add_argument("-o", "--out", default="build/gds/stscl_add8.gds")
+    args = parser.parse_args(argv)
+    layout, _ = assemble()
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(args.out)
+    print(f"assemble_add8.py: {NAME} -> {args.out}")
+
+
+if __name__ == "__main__":
+    main()
