@@ -28,15 +28,18 @@ the test or run that covers each one.
      - Abutted slices put a 0.44 um VDD strap 0.18 um from the next slice's VSS
        strap, and M1.e asks 0.22 um.
      - Straps inset 0.11 um, giving 0.22 um.
-     - The array stscl_buf_stack2 (two stscl_buf stacked without flipping)
-       passes the kit's DRC in ``signoff run``. The chain itself is not built
-       yet.
+     - stscl_add8, eight fa_slice stacked without flipping under one
+       stscl_bias, passes the kit's DRC in ``signoff run``, and so does the
+       array stscl_buf_stack2 (two stscl_buf stacked without flipping).
    * - R2
      - high
      - Spines in every leaf cell short VDD to VSS when two cells abut.
      - Leaf cells carry straps only; fa_slice alone draws the spines.
-     - The array stscl_buf_row2 (two stscl_buf side by side, with its own CDL)
-       passes DRC and LVS in ``signoff run``. fa_slice is not built yet.
+     - fa_slice (stscl_fa, stscl_buf and stscl_s2c side by side, with the
+       VDD spine on its left edge and the VSS spine on its right) passes DRC
+       and LVS in ``signoff run``, with no net joined by the level above, and
+       so does stscl_add8. The array stscl_buf_row2 (two stscl_buf side by
+       side, with its own CDL) passes both too.
    * - R3
      - high
      - Stacked slices put every bit's data pins in one Metal2 column.
@@ -129,7 +132,12 @@ the test or run that covers each one.
      - medium
      - No static clock state holds every bit of stscl_add8 in evaluation.
      - Clocked vector sequence with a latch model per bit.
-     - Not built yet: stscl_add8.
+     - The logic check of stscl_add8 in ``signoff run`` drives skewed
+       operands by a clocked sequence of vectors, one per clock phase
+       (flow/add8_vectors.py), and compares Z0 to Z7, CO and CO_N at tt and
+       ss with cells/stscl_add8/stscl_add8.v, a chain of latches with bit i
+       transparent while its own clock is high. The phases before every bit
+       has evaluated once are not judged.
    * - R10
      - high
      - Operands applied to all bits at once mix words in the pipeline.

@@ -22,6 +22,8 @@ WORDS = (
     (0xFF, 0xFF, 1),          # every bit generates
     (0x0F, 0xF1, 0),          # generated in bit 0, carried to the end
     (0xA5, 0x3C, 1),
+    (0x00, 0x00, 1),
+    (0x80, 0x80, 0),          # generated in bit 7 alone
 )
 
 

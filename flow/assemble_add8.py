@@ -33,16 +33,18 @@ BIAS_RUN_Y    = (1.44, 1.92, 2.40, 2.88, 3.36)     # above BIAS_Y, one per net
 
 # ------------------------------------------------------------------ stubs ---
 
-# Each operand leaves its adder on its own Metal3 channel track, turns up a
-# free column at the adder's right end and runs to its macro pin at a Metal3
-# track of the routing grid; Z continues the converter's own Metal3 run.
-#          pin    adder track y   turn column (slice)   grid y   pin column
+# Each operand leaves its adder on its own Metal3 channel track, turns up the
+# first free Metal2 column right of the adder's tracks and runs to its macro
+# pin at a Metal3 track of the routing grid; Z continues the converter's own
+# Metal3 run.
+#          pin    adder track y   grid y   pin column
 STUBS = (
-    ("B_N",  4.76,  147,  6.24,  245),
-    ("B",    3.92,  146,  6.72,  246),
-    ("A_N",  4.34,  144,  7.20,  247),
-    ("A",    3.50,  142,  7.68,  248),
+    ("A",    3.50,  7.68,  248),
+    ("A_N",  4.34,  7.20,  247),
+    ("B",    3.92,  6.72,  246),
+    ("B_N",  4.76,  6.24,  245),
 )
+CLEAR = 0.21                  # M2.b and M3.b
 Z_RUN_Y     = 5.60
 Z_GRID_Y    = 5.76
 Z_COLUMN    = 244
@@ -82,15 +84,54 @@ def metal3_right_end(layout, cell, y):
     return max(ends) * template.DBU
 
 
-def stubs(canvas, layout, slice_cell, bit):
+def metal(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).merged()
+
+
+def clear_of(region, x0, y0, x1, y1):
+    """Whether a wire from (x0, y0) to (x1, y1), 0.2 um wide, keeps CLEAR from the region."""
+    reach = 0.10 + CLEAR
+    probe = db.Box(um(min(x0, x1) - reach), um(min(y0, y1) - reach), um(max(x0, x1) + reach), um(max(y0, y1) + reach))
+    return (region & db.Region(probe)).is_empty()
+
+
+def turn_columns(layout, slice_cell):
+    """A free Metal2 column for each operand's turn, right of every operand track's end.
+
+    The columns are searched from the right end of the operand tracks, and
+    the Metal3 run from each column to the slice's right edge must be free as
+    well. The slice's own shapes are the obstacles, so a change of a leaf
+    moves the turns rather than shorting them.
+    """
+    fa = fa_slice.leaf_x("stscl_fa")
+    fa_cell = layout.cell("fa_slice_fa")
+    metal2, metal3 = metal(layout, slice_cell, "Metal2"), metal(layout, slice_cell, "Metal3")
+    width = template.cell_width("fa_slice")
+    ends = {pin: fa + metal3_right_end(layout, fa_cell, track_y) for pin, track_y, _, _ in STUBS}
+    c = int(max(ends.values()) / template.GRID_X) + 1
+    chosen = {}
+    for pin, track_y, grid_y, _ in STUBS:
+        while True:
+            x = column_x(c)
+            if x > width - 2 * template.GRID_X:
+                raise ValueError(f"no free column for the turn of {pin}")
+            if (clear_of(metal2, x, track_y - END, x, grid_y + END)
+                    and clear_of(metal3, x, grid_y, width, grid_y)
+                    and all(abs(x - other) > template.GRID_X / 2 for other in chosen.values())):
+                chosen[pin] = x
+                c += 1
+                break
+            c += 1
+    return ends, chosen
+
+
+def stubs(canvas, layout, slice_cell, bit, ends, turns):
     """Operand and Z stubs of one bit, from the slice's Metal3 to the right edge."""
     y0 = bit * template.CELL_HEIGHT
     half2, half3 = M2_WIDTH / 2, M3_WIDTH / 2
-    fa = fa_slice.leaf_x("stscl_fa")
-    fa_cell = layout.cell("fa_slice_fa")
-    for pin, track_y, turn, grid_y, pin_column in STUBS:
-        start = fa + metal3_right_end(layout, fa_cell, track_y)
-        turn_x, pin_x = column_x(turn), column_x(pin_column)
+    for pin, track_y, grid_y, pin_column in STUBS:
+        start = ends[pin]
+        turn_x, pin_x = turns[pin], column_x(pin_column)
         canvas.rect("Metal3", start - END, y0 + track_y - half3, turn_x + END, y0 + track_y + half3)
         canvas.via2(turn_x, y0 + track_y)
         canvas.rect("Metal2", turn_x - half2, y0 + track_y - END, turn_x + half2, y0 + grid_y + END)
@@ -174,9 +215,10 @@ def assemble():
     canvas.rect("prBoundary", 0, 0, width, height)
 
     slice_cell = slice_leaf(layout)
+    ends, turns = turn_columns(layout, slice_cell)
     for bit in range(BITS):
         top.insert(db.CellInstArray(slice_cell.cell_index(), db.Trans(0, um(bit * template.CELL_HEIGHT))))
-        stubs(canvas, layout, slice_cell, bit)
+        stubs(canvas, layout, slice_cell, bit, ends, turns)
     bias = bias_leaf(layout)
     top.insert(db.CellInstArray(bias.cell_index(), db.Trans(um(BIAS_X), um(BIAS_Y))))
 

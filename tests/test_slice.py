@@ -184,3 +184,11 @@ def test_configuration_holds_the_printed_vectors():
     (cell,) = [c for c in config["cell"] if c["name"] == "stscl_add8"]
     printed = "\n".join(add8_vectors.toml_lines(add8_vectors.phases()))
     assert cell["vectors"] == tomllib.loads(printed)["vectors"]
+
+
+def test_vectors_show_every_output_at_both_levels_when_judged():
+    seen = latch_chain(add8_vectors.phases())
+    judged = [(sums, carry) for flag, sums, carry in seen if flag]
+    for bit in range(8):
+        assert {sums[bit] for sums, _ in judged} == {0, 1}, bit
+    assert {carry for _, carry in judged} == {0, 1}
