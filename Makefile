@@ -24,7 +24,7 @@ LIBS    := build/lib/stscl_s2c_tt.lib build/lib/stscl_s2c_ss.lib
 S2C_NET := build/extracted/stscl_s2c.spice build/extracted/stscl_bias.spice build/extracted/stscl_buf.spice
 CLOCKED := build/extracted/stscl_fa.spice build/extracted/stscl_keep.spice
 
-.PHONY: all views datasheets test pytest signoff extract clean
+.PHONY: all views datasheets test pytest pincheck signoff extract clean
 
 # ---------------------------------------------------------------- build ---
 
@@ -111,10 +111,14 @@ views: all datasheets
 
 # ----------------------------------------------------------------- test ---
 
-test: pytest signoff
+test: pytest pincheck signoff
 
 pytest: all | $(STAMP)
 	$(PYTHON) -m pytest -q tests
+
+# the committed LEFs against the template table
+pincheck:
+	$(PYTHON) flow/pin_check.py
 
 signoff: all
 	signoff run $(CONFIG)

@@ -54,12 +54,13 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upp
     width = canvas.frame(name, width=width)
     height = template.cell_height(name)
     reserved = {c for _, c in template.TRACKS}
-    reserved |= {c for c, _ in template.CELLS[name]["pins"].values()}
+    reserved |= {template.pin_place(name, pin)[0] for pin in template.CELLS[name]["pins"]}
     pmos_y = height - geometry.pmos_top
     rows = Rows(canvas, width, height, geometry.nmos_y, pmos_y, geometry.channel, reserved=reserved,
                 rails={net: template.rail_y(net) for net in rails})
     low, high = geometry.channel
-    for pin, (c, y) in template.CELLS[name]["pins"].items():
+    for pin in template.CELLS[name]["pins"]:
+        c, y = template.pin_place(name, pin)
         if low <= y <= high:
             rows.fix(pin, y)
 
@@ -113,7 +114,8 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upp
     # edge reaches its net's track by a Metal2 stub in its own column.
     extra = {track: [c] for track, c in template.TRACKS if track in rows.stubs}
     low, high = geometry.channel
-    for pin, (c, y) in template.CELLS[name]["pins"].items():
+    for pin in template.CELLS[name]["pins"]:
+        c, y = template.pin_place(name, pin)
         if low <= y <= high:
             if pin in upper:
                 canvas.label("Metal2", pin, *template.pin_box(name, pin))

@@ -81,8 +81,15 @@ TAP_RULES = (
 # ----------------------------------------------------------------- cells ---
 
 # Width in columns of GRID_X, height in bit pitches, whether the six tracks
-# run through, and each data pin as (column, centre y).  stscl_nfit is a
-# test device, never abutted.
+# run through, and each data pin as (column, centre y) or (column, centre y,
+# access).  stscl_nfit is a test device, never abutted.
+#
+# A pin's access is one of ACCESS.  A pin without its own takes "bottom" or
+# "top" when its template box touches that edge, and otherwise the cell's
+# "access", by default "metal2".  A cell may shift its tracks right by
+# "track_offset" columns.  "crossed" names two tracks that swap columns at
+# each of the cell's "crossings" (1 by default), so that after an odd number
+# each of them leaves the top edge in the other's column.
 CELLS = {
     "stscl_nfit": {
         "columns": 12,
@@ -135,6 +142,18 @@ ARRAYS = {
 }
 
 
+# ----------------------------------------------------------- pin access ---
+
+# How the neighbour or the router reaches a data pin: a free Metal2 column to
+# both edges, the bottom or top edge by abutment, or a Metal3 track from the
+# right edge of a macro.
+ACCESS = ("metal2", "bottom", "top", "metal3_right")
+
+# Metal3 tracks of OpenROAD on ihp-sg13g2 (make_tracks), on which the macro's
+# edge pins lie.
+METAL3_PITCH  = 0.48
+METAL3_OFFSET = 0.0
+
 # ---------------------------------------------------------------- access ---
 
 def column_x(column):
@@ -164,9 +183,30 @@ def strap_box(name, width, height=CELL_HEIGHT):
     raise KeyError(name)
 
 
+def pin_place(cell, pin):
+    """(column, centre y) of a data pin."""
+    place = CELLS[cell]["pins"][pin]
+    if len(place) not in (2, 3):
+        raise ValueError(f"pin {pin} of {cell} is {place!r}")
+    return place[0], place[1]
+
+
+def pin_access(cell, pin):
+    """Access kind of a data pin, one of ACCESS."""
+    column, y = pin_place(cell, pin)
+    place = CELLS[cell]["pins"][pin]
+    if len(place) == 3:
+        return place[2]
+    if round(y - PIN_LENGTH / 2, 3) <= 0:
+        return "bottom"
+    if round(y + PIN_LENGTH / 2, 3) >= cell_height(cell):
+        return "top"
+    return CELLS[cell].get("access", "metal2")
+
+
 def pin_box(cell, pin):
     """(x0, y0, x1, y1) of a data pin on Metal2."""
-    column, y = CELLS[cell]["pins"][pin]
+    column, y = pin_place(cell, pin)
     x = column_x(column)
     return (round(x - PIN_WIDTH / 2, 3), round(y - PIN_LENGTH / 2, 3),
             round(x + PIN_WIDTH / 2, 3), round(y + PIN_LENGTH / 2, 3))
