@@ -41,7 +41,17 @@ the test or run that covers each one.
      - high
      - Stacked slices put every bit's data pins in one Metal2 column.
      - Macro data pins at the right edge with Metal3 stubs.
-     - Not built yet: the pin check and stscl_add8 come with the chain.
+     - Partly built. The pin check (``make pincheck``, run by ``make test``)
+       reads every committed LEF and the template table. The macro's data
+       pins take the access kind metal3_right, which asks for a y on
+       OpenROAD's Metal3 tracks (0.48 um pitch at offset 0) and Metal3 free
+       from the pin to the macro's right edge, and carry pins touch the
+       bottom or top edge. tests/test_pin_check.py runs the check on
+       synthetic LEFs of stscl_add8 and fa_slice. A macro pin 0.005 um off
+       the Metal3 grid, a Metal3 obstruction to the right of a pin and a
+       Metal3 rail 0.005 um inside the free band each fail there, and the
+       clean synthetic macro passes. stscl_add8 is not built yet, so the
+       check has not run on its LEF.
    * - R4
      - high
      - Switching the tail gates draws charge from VBN.
