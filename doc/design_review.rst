@@ -160,8 +160,14 @@ the test or run that covers each one.
      - high
      - A pin moved one track stays on grid and passes every other check.
      - Template table read by the pin check; pin_shift fault.
-     - Not built yet: the pin check. The table exists in pcells/template.py
-       and the LEF writer reads it.
+     - Met. The pin check (``make pincheck``, run by ``make test``) compares
+       the size, the tracks and every data pin of each committed LEF with
+       the template table in pcells/template.py. The fault pin_shift moves
+       A_N of stscl_buf one track to the right in the PCell and in the
+       committed LEF alike, so the LEF still equals the rebuilt one.
+       ``signoff run signoff/stscl.toml --only faults`` caught it: make
+       pincheck exited with an error and printed that A_N lies in column 15
+       where the template gives column 14.
    * - R14
      - medium
      - ``make`` wrote the LEF over the committed copy before the rebuilt check.
