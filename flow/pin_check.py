@@ -38,6 +38,8 @@ def to_dbu(text, where):
         value = Decimal(text) * SCALE
     except InvalidOperation:
         raise CheckError(f"{where}: '{text}' is no number") from None
+    if not value.is_finite():
+        raise CheckError(f"{where}: '{text}' is no number")
     if value != value.to_integral_value():
         raise CheckError(f"{where}: {text} is finer than 0.001 um")
     return int(value)

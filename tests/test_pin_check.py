@@ -509,10 +509,11 @@ def test_rule_table_without_a_rule_fails(tmp_path):
         pin_check.read_rules(path)
 
 
-def test_garbled_rule_value_fails(tmp_path):
+@pytest.mark.parametrize("value", ["O.21", "inf"])
+def test_garbled_rule_value_fails(tmp_path, value):
     path = tmp_path / "main_rules.md"
-    path.write_text("|M2.b |5.17. M2.b Min. Metal2 space |O.21 |\n")
-    with pytest.raises(pin_check.CheckError, match="'O.21' is no number"):
+    path.write_text(f"|M2.b |5.17. M2.b Min. Metal2 space |{value} |\n")
+    with pytest.raises(pin_check.CheckError, match=f"'{value}' is no number"):
         pin_check.read_rules(path)
 
 
