@@ -45,6 +45,7 @@ STUBS = (
     ("B_N",  4.76,  6.24,  245),
 )
 CLEAR = 0.21                  # M2.b and M3.b
+STUB_PIN = 0.50               # Metal3 pin shape left of a macro pin
 Z_RUN_Y     = 5.60
 Z_GRID_Y    = 5.76
 Z_COLUMN    = 244
@@ -125,6 +126,11 @@ def turn_columns(layout, slice_cell):
     return ends, chosen
 
 
+def stub_end(canvas, name, x, y):
+    """The Metal3 over a macro pin, labelled as part of it, so that no obstruction lies on its track."""
+    canvas.label("Metal3", name, x - M2_WIDTH / 2 - STUB_PIN, y - M3_WIDTH / 2, x + END, y + M3_WIDTH / 2)
+
+
 def stubs(canvas, layout, slice_cell, bit, ends, turns):
     """Operand and Z stubs of one bit, from the slice's Metal3 to the right edge."""
     y0 = bit * template.CELL_HEIGHT
@@ -138,6 +144,7 @@ def stubs(canvas, layout, slice_cell, bit, ends, turns):
         canvas.via2(turn_x, y0 + grid_y)
         canvas.rect("Metal3", turn_x - END, y0 + grid_y - half3, pin_x + END, y0 + grid_y + half3)
         canvas.via2(pin_x, y0 + grid_y)
+        stub_end(canvas, f"{pin}{bit}", pin_x, y0 + grid_y)
         canvas.label("Metal2", f"{pin}{bit}", pin_x - half2, y0 + grid_y - PIN_LENGTH / 2,
                      pin_x + half2, y0 + grid_y + PIN_LENGTH / 2)
 
@@ -145,6 +152,7 @@ def stubs(canvas, layout, slice_cell, bit, ends, turns):
     pin_x = column_x(Z_COLUMN)
     canvas.rect("Metal3", start - END, y0 + Z_RUN_Y - half3, pin_x + END, y0 + Z_RUN_Y + half3)
     canvas.via2(pin_x, y0 + Z_RUN_Y)
+    stub_end(canvas, f"Z{bit}", pin_x, y0 + Z_RUN_Y)
     canvas.label("Metal2", f"Z{bit}", pin_x - half2, y0 + Z_GRID_Y - PIN_LENGTH / 2,
                  pin_x + half2, y0 + Z_GRID_Y + PIN_LENGTH / 2)
 

@@ -81,10 +81,20 @@ TAP_RULES = (
 # ----------------------------------------------------------------- cells ---
 
 # Width in columns of GRID_X, height in bit pitches, whether the six tracks
-# run through, and each data pin as (column, centre y).  stscl_nfit is a
-# test device, never abutted. The slice's tracks are the adder's, moved right
-# by its spine columns, and its two clocks cross once; the macro is drawn by
-# its generator in flow/, not by a PCell.
+# run through, and each data pin as (column, centre y) or (column, centre y,
+# access).  stscl_nfit is a test device, never abutted.
+#
+# A pin's access is one of ACCESS.  A pin without its own takes "bottom" or
+# "top" when its template box touches that edge, and otherwise the cell's
+# "access", by default "metal2".  A cell may shift its tracks right by
+# "track_offset" columns.  "crossed" names two tracks that swap columns at
+# each of the cell's "crossings" (1 by default), so that after an odd number
+# each of them leaves the top edge in the other's column.
+#
+# The slice's tracks are the adder's, moved right by its spine columns, and
+# its two clocks cross once. The macro is drawn by its generator in flow/,
+# not by a PCell, and its operand and sum pins are reached on Metal3 from its
+# right edge.
 CELLS = {
     "stscl_nfit": {
         "columns": 12,
@@ -142,6 +152,7 @@ CELLS = {
         "rows": 10,
         "tracks": False,
         "generator": "flow/assemble_add8.py",
+        "access": "metal3_right",
         "pins": {"A0": (248, 7.68), "A_N0": (247, 7.2), "B0": (246, 6.72), "B_N0": (245, 6.24), "Z0": (244, 5.76),
                  "A1": (248, 17.76), "A_N1": (247, 17.28), "B1": (246, 16.8), "B_N1": (245, 16.32), "Z1": (244, 15.84),
                  "A2": (248, 27.84), "A_N2": (247, 27.36), "B2": (246, 26.88), "B_N2": (245, 26.4), "Z2": (244, 25.92),
@@ -163,6 +174,18 @@ ARRAYS = {
     "stscl_buf_row2":   ("stscl_buf", 1, 2),
 }
 
+
+# ----------------------------------------------------------- pin access ---
+
+# How the neighbour or the router reaches a data pin: a free Metal2 column to
+# both edges, the bottom or top edge by abutment, or a Metal3 track from the
+# right edge of a macro.
+ACCESS = ("metal2", "bottom", "top", "metal3_right")
+
+# Metal3 tracks of OpenROAD on ihp-sg13g2 (make_tracks), on which the macro's
+# edge pins lie.
+METAL3_PITCH  = 0.48
+METAL3_OFFSET = 0.0
 
 # ---------------------------------------------------------------- access ---
 
@@ -193,9 +216,30 @@ def strap_box(name, width, height=CELL_HEIGHT):
     raise KeyError(name)
 
 
+def pin_place(cell, pin):
+    """(column, centre y) of a data pin."""
+    place = CELLS[cell]["pins"][pin]
+    if len(place) not in (2, 3):
+        raise ValueError(f"pin {pin} of {cell} is {place!r}")
+    return place[0], place[1]
+
+
+def pin_access(cell, pin):
+    """Access kind of a data pin, one of ACCESS."""
+    column, y = pin_place(cell, pin)
+    place = CELLS[cell]["pins"][pin]
+    if len(place) == 3:
+        return place[2]
+    if round(y - PIN_LENGTH / 2, 3) <= 0:
+        return "bottom"
+    if round(y + PIN_LENGTH / 2, 3) >= cell_height(cell):
+        return "top"
+    return CELLS[cell].get("access", "metal2")
+
+
 def pin_box(cell, pin):
     """(x0, y0, x1, y1) of a data pin on Metal2."""
-    column, y = CELLS[cell]["pins"][pin]
+    column, y = pin_place(cell, pin)
     x = column_x(column)
     return (round(x - PIN_WIDTH / 2, 3), round(y - PIN_LENGTH / 2, 3),
             round(x + PIN_WIDTH / 2, 3), round(y + PIN_LENGTH / 2, 3))
