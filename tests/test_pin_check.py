@@ -527,7 +527,8 @@ def test_command_fails_with_a_broken_lef(tmp_path):
     assert done.returncode == 1
     assert re.search(r"^stscl_buf\s+FAIL\s+pin A_N: x centre 7.200 um is "
                      r"column 15", done.stdout, flags=re.M)
-    assert done.stdout.splitlines()[-1] == "pin check: FAIL, 1 of 6 cells"
+    cells = len(pin_check.load_template().CELLS)
+    assert done.stdout.splitlines()[-1] == f"pin check: FAIL, 1 of {cells} cells"
 
 
 def test_command_fails_without_the_kit(tmp_path):
