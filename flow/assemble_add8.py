@@ -18,38 +18,38 @@ import template                             # noqa: E402
 from draw import M2_WIDTH, M3_WIDTH, Canvas, um     # noqa: E402
 
 NAME  = "stscl_add8"
-BITS  = 8
+BITS  = template.BITS
 END   = 0.15
+ENTRY = template.CELLS[NAME]
 
 # ---------------------------------------------------------------- placing ---
 
-# The bias cell sits over bit 7, right of CO's column, so that CI of bit 0
-# keeps the bottom edge and CO of bit 7 a free column to the top edge. Its
-# lines reach the slices' tracks by Metal3 over its own area.
-BIAS_X        = 48.0
+# The bias cell sits over the top bit, right of CO's column, so that CI of
+# bit 0 keeps the bottom edge and CO of bit 7 a free column to the top edge.
+# Its lines reach the slices' tracks by Metal3 over its own area.
+BIAS_X        = template.column_x(ENTRY["bias_column"])
 BIAS_Y        = BITS * template.CELL_HEIGHT
 BIAS_NETS     = ("VBP", "VBPL", "VBN", "VBN0", "VSS")
 BIAS_RUN_Y    = (1.44, 1.92, 2.40, 2.88, 3.36)     # above BIAS_Y, one per net
 
 # ------------------------------------------------------------------ stubs ---
 
-# Each operand leaves its adder on its own Metal3 channel track, turns up the
-# first free Metal2 column right of the adder's tracks and runs to its macro
-# pin at a Metal3 track of the routing grid; Z continues the converter's own
-# Metal3 run.
-#          pin    adder track y   grid y   pin column
-STUBS = (
-    ("A",    3.50,  7.68,  248),
-    ("A_N",  4.34,  7.20,  247),
-    ("B",    3.92,  6.72,  246),
-    ("B_N",  4.76,  6.24,  245),
-)
-CLEAR = 0.21                  # M2.b and M3.b
-STUB_PIN = 0.50               # Metal3 pin shape left of a macro pin
-Z_RUN_Y     = 5.60
-Z_GRID_Y    = 5.76
-Z_COLUMN    = 244
+# Each operand leaves its adder on its own Metal3 channel track, the one of
+# its adder pin, turns up the first free Metal2 column right of the adder's
+# tracks and runs to its macro pin at a Metal3 track of the routing grid; Z
+# continues the converter's own Metal3 run.
+OPERANDS    = ("A", "A_N", "B", "B_N")
+Z_RUN_Y     = template.CELLS["stscl_s2c"]["pins"]["Z"][1]
+CLEAR       = 0.21            # M2.b and M3.b
+STUB_PIN    = 0.50            # Metal3 pin shape left of a macro pin
 PIN_LENGTH  = template.PIN_LENGTH
+
+
+def stub(pin):
+    """(adder track y, grid y, pin column) of an operand or Z, for bit 0."""
+    column, grid_y = ENTRY["pins"][f"{pin}0"]
+    track_y = Z_RUN_Y if pin == "Z" else template.CELLS["stscl_fa"]["pins"][pin][1]
+    return track_y, grid_y, column
 
 
 def column_x(c):
@@ -108,10 +108,11 @@ def turn_columns(layout, slice_cell):
     fa_cell = layout.cell("fa_slice_fa")
     metal2, metal3 = metal(layout, slice_cell, "Metal2"), metal(layout, slice_cell, "Metal3")
     width = template.cell_width("fa_slice")
-    ends = {pin: fa + metal3_right_end(layout, fa_cell, track_y) for pin, track_y, _, _ in STUBS}
+    ends = {pin: fa + metal3_right_end(layout, fa_cell, stub(pin)[0]) for pin in OPERANDS}
     c = int(max(ends.values()) / template.GRID_X) + 1
     chosen = {}
-    for pin, track_y, grid_y, _ in STUBS:
+    for pin in OPERANDS:
+        track_y, grid_y, _ = stub(pin)
         while True:
             x = column_x(c)
             if x > width - 2 * template.GRID_X:
@@ -135,7 +136,8 @@ def stubs(canvas, layout, slice_cell, bit, ends, turns):
     """Operand and Z stubs of one bit, from the slice's Metal3 to the right edge."""
     y0 = bit * template.CELL_HEIGHT
     half2, half3 = M2_WIDTH / 2, M3_WIDTH / 2
-    for pin, track_y, grid_y, pin_column in STUBS:
+    for pin in OPERANDS:
+        track_y, grid_y, pin_column = stub(pin)
         start = ends[pin]
         turn_x, pin_x = turns[pin], column_x(pin_column)
         canvas.rect("Metal3", start - END, y0 + track_y - half3, turn_x + END, y0 + track_y + half3)
@@ -148,13 +150,14 @@ def stubs(canvas, layout, slice_cell, bit, ends, turns):
         canvas.label("Metal2", f"{pin}{bit}", pin_x - half2, y0 + grid_y - PIN_LENGTH / 2,
                      pin_x + half2, y0 + grid_y + PIN_LENGTH / 2)
 
+    _, z_grid_y, z_column = stub("Z")
     start = metal3_right_end(layout, slice_cell, Z_RUN_Y)
-    pin_x = column_x(Z_COLUMN)
+    pin_x = column_x(z_column)
     canvas.rect("Metal3", start - END, y0 + Z_RUN_Y - half3, pin_x + END, y0 + Z_RUN_Y + half3)
     canvas.via2(pin_x, y0 + Z_RUN_Y)
     stub_end(canvas, f"Z{bit}", pin_x, y0 + Z_RUN_Y)
-    canvas.label("Metal2", f"Z{bit}", pin_x - half2, y0 + Z_GRID_Y - PIN_LENGTH / 2,
-                 pin_x + half2, y0 + Z_GRID_Y + PIN_LENGTH / 2)
+    canvas.label("Metal2", f"Z{bit}", pin_x - half2, y0 + z_grid_y - PIN_LENGTH / 2,
+                 pin_x + half2, y0 + z_grid_y + PIN_LENGTH / 2)
 
 
 def bias_lines(canvas):

@@ -22,7 +22,6 @@ LEAVES = (
     ("fa_slice_buf", stscl_buf, "stscl_buf"),
     ("fa_slice_s2c", stscl_s2c, "stscl_s2c"),
 )
-SPINE_COLUMNS = 2
 UNUSED_TRACKS = ("CK", "CKB", "VBN0", "VBPL")
 JOINED_RAILS  = ("VBN", "VBP")
 
@@ -47,12 +46,7 @@ OUTPUT_RUNS = (("Y", 4.65), ("Y_N", 4.20))
 
 def leaf_x(cell):
     """Left edge of a leaf in the slice."""
-    x = SPINE_COLUMNS * template.GRID_X
-    for _, _, name in LEAVES:
-        if name == cell:
-            return round(x, 3)
-        x += template.cell_width(name)
-    raise KeyError(cell)
+    return template.column_x(template.leaf_column(cell))
 
 
 def leaf_pin(cell, pin):
@@ -183,7 +177,7 @@ def spines(canvas, width):
     """VDD spine on the left edge, VSS on the right, each joined to its straps."""
     height = template.CELL_HEIGHT
     inset, strap = template.STRAP_INSET, template.STRAP_WIDTH
-    inner = SPINE_COLUMNS * template.GRID_X
+    inner = template.SPINE_COLUMNS * template.GRID_X
     for net, x0, x1 in (("VDD", inset, inset + strap), ("VSS", width - inset - strap, width - inset)):
         canvas.label("Metal1", net, x0, 0, x1, height)
         s0, s1, s2, s3 = template.strap_box(net, width)

@@ -130,41 +130,83 @@ CELLS = {
         "tracks": True,
         "pins": {"A": (9, 3.92), "A_N": (10, 4.76), "Z": (11, 5.60)},
     },
-    "fa_slice": {
-        "columns": 246,
-        "rows": 1,
-        "tracks": True,
-        "track_offset": 2,
-        "crossed": ("CK", "CKB"),
-        "pins": {"A": (11, 3.50), "A_N": (12, 4.34), "B": (13, 3.92), "B_N": (14, 4.76),
-                 "CI": (97, 0.42), "CI_N": (98, 0.42),
-                 "CO": (97, 9.66), "CO_N": (98, 9.66),
-                 "Z": (185, 5.60)},
-    },
     "stscl_bias": {
         "columns": 149,
         "rows": 2,
         "tracks": True,
         "pins": {"IREF": (9, 8.40), "VSWREF": (10, 8.82)},
     },
-    "stscl_add8": {
-        "columns": 249,
-        "rows": 10,
+}
+
+
+# ---------------------------------------------------------- slice, macro ---
+
+# The slice and the macro follow from their leaves. The slice holds a spine
+# column pair at each edge around its leaves; the macro stacks BITS slices and
+# sets the bias cell over the top bit, right of the carry columns. Its
+# operand and sum pins lie in the last columns, each on the Metal3 track of
+# its stub, at a height above the bottom of its bit's row.
+SPINE_COLUMNS = 2
+SLICE_LEAVES  = ("stscl_fa", "stscl_buf", "stscl_s2c")
+BITS          = 8
+MACRO_PINS    = (("Z", 5.76), ("B_N", 6.24), ("B", 6.72), ("A_N", 7.20), ("A", 7.68))
+
+
+def leaf_column(leaf):
+    """Left column of a leaf in the slice."""
+    column = SPINE_COLUMNS
+    for name in SLICE_LEAVES:
+        if name == leaf:
+            return column
+        column += CELLS[name]["columns"]
+    raise KeyError(leaf)
+
+
+def slice_entry():
+    fa, s2c = leaf_column("stscl_fa"), leaf_column("stscl_s2c")
+    pins = {pin: (fa + column, y) for pin, (column, y) in CELLS["stscl_fa"]["pins"].items()
+            if pin not in ("S", "S_N")}
+    column, y = CELLS["stscl_s2c"]["pins"]["Z"]
+    pins["Z"] = (s2c + column, y)
+    return {
+        "columns": s2c + CELLS["stscl_s2c"]["columns"] + SPINE_COLUMNS,
+        "rows": 1,
+        "tracks": True,
+        "track_offset": fa,
+        "crossed": ("CK", "CKB"),
+        "pins": pins,
+    }
+
+
+def macro_entry(slice_cell):
+    bias_column = max(slice_cell["pins"]["CI_N"][0], slice_cell["pins"]["CO_N"][0]) + 2
+    columns = max(slice_cell["columns"], bias_column + CELLS["stscl_bias"]["columns"])
+    top = round((BITS + CELLS["stscl_bias"]["rows"]) * CELL_HEIGHT, 3)
+    pins = {}
+    for bit in range(BITS):
+        for index, (pin, y) in enumerate(MACRO_PINS):
+            pins[f"{pin}{bit}"] = (columns - len(MACRO_PINS) + index, round(bit * CELL_HEIGHT + y, 3))
+    for pin in ("CI", "CI_N"):
+        pins[pin] = slice_cell["pins"][pin]
+    for pin in ("CK", "CKB"):
+        pins[pin] = (dict(TRACKS)[pin] + slice_cell["track_offset"], round(PIN_LENGTH / 2, 3))
+    for pin in ("CO", "CO_N"):
+        pins[pin] = (slice_cell["pins"][pin][0], round(top - PIN_LENGTH / 2, 3))
+    for pin, (column, _) in CELLS["stscl_bias"]["pins"].items():
+        pins[pin] = (bias_column + column, round(top - PIN_LENGTH / 2, 3))
+    return {
+        "columns": columns,
+        "rows": BITS + CELLS["stscl_bias"]["rows"],
         "tracks": False,
         "generator": "flow/assemble_add8.py",
         "access": "metal3_right",
-        "pins": {"A0": (248, 7.68), "A_N0": (247, 7.2), "B0": (246, 6.72), "B_N0": (245, 6.24), "Z0": (244, 5.76),
-                 "A1": (248, 17.76), "A_N1": (247, 17.28), "B1": (246, 16.8), "B_N1": (245, 16.32), "Z1": (244, 15.84),
-                 "A2": (248, 27.84), "A_N2": (247, 27.36), "B2": (246, 26.88), "B_N2": (245, 26.4), "Z2": (244, 25.92),
-                 "A3": (248, 37.92), "A_N3": (247, 37.44), "B3": (246, 36.96), "B_N3": (245, 36.48), "Z3": (244, 36.0),
-                 "A4": (248, 48.0), "A_N4": (247, 47.52), "B4": (246, 47.04), "B_N4": (245, 46.56), "Z4": (244, 46.08),
-                 "A5": (248, 58.08), "A_N5": (247, 57.6), "B5": (246, 57.12), "B_N5": (245, 56.64), "Z5": (244, 56.16),
-                 "A6": (248, 68.16), "A_N6": (247, 67.68), "B6": (246, 67.2), "B_N6": (245, 66.72), "Z6": (244, 66.24),
-                 "A7": (248, 78.24), "A_N7": (247, 77.76), "B7": (246, 77.28), "B_N7": (245, 76.8), "Z7": (244, 76.32),
-                 "CI": (97, 0.42), "CI_N": (98, 0.42), "CK": (8, 0.42), "CKB": (9, 0.42),
-                 "CO": (97, 100.38), "CO_N": (98, 100.38), "IREF": (109, 100.38), "VSWREF": (110, 100.38)},
-    },
-}
+        "bias_column": bias_column,
+        "pins": pins,
+    }
+
+
+CELLS["fa_slice"] = slice_entry()
+CELLS["stscl_add8"] = macro_entry(CELLS["fa_slice"])
 
 
 # Arrays of one cell, drawn only to prove abutment: (cell, rows, columns).
