@@ -44,7 +44,7 @@ the test or run that covers each one.
      - high
      - Stacked slices put every bit's data pins in one Metal2 column.
      - Macro data pins at the right edge with Metal3 stubs.
-     - Partly built. The pin check (``make pincheck``, run by ``make test``)
+     - Met. The pin check (``make pincheck``, run by ``make test``)
        reads every committed LEF and the template table. The macro's data
        pins take the access kind metal3_right, which asks for a y on
        OpenROAD's Metal3 tracks (0.48 um pitch at offset 0) and Metal3 free
@@ -53,8 +53,12 @@ the test or run that covers each one.
        synthetic LEFs of stscl_add8 and fa_slice. A macro pin 0.005 um off
        the Metal3 grid, a Metal3 obstruction to the right of a pin and a
        Metal3 rail 0.005 um inside the free band each fail there, and the
-       clean synthetic macro passes. stscl_add8 is not built yet, so the
-       check has not run on its LEF.
+       clean synthetic macro passes. On the committed LEF of stscl_add8 the
+       check passes its 48 pins: the forty operand and sum pins of the eight
+       bits in the five columns next to the right edge, each stub's last
+       Metal3 labelled as part of its pin, CI, CI_N, CK and CKB on the bottom
+       edge, and CO, CO_N, IREF and VSWREF on the top edge. It passes the 16
+       pins and shifted, crossed tracks of fa_slice too.
    * - R4
      - high
      - Switching the tail gates draws charge from VBN.
