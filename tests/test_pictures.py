@@ -325,7 +325,7 @@ def test_time_axis_spans_the_run_exactly():
 def test_views_copies_the_pictures_beside_the_datasheets():
     plan = subprocess.run(["make", "-n", "-B", "views"], cwd=ROOT, capture_output=True, text=True)
     assert plan.returncode == 0, plan.stderr
-    assert "for cell in stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa stscl_s2c; " \
+    assert "for cell in stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa stscl_s2c fa_slice stscl_add8; " \
            "do cp build/doc/${cell}_layout.png cells/$cell/ || exit 1; done" in plan.stdout
     assert "for cell in stscl_fa stscl_keep; do cp build/doc/${cell}_hold.png cells/$cell/ || exit 1; done" \
            in plan.stdout
@@ -334,7 +334,8 @@ def test_views_copies_the_pictures_beside_the_datasheets():
 def test_datasheets_draws_every_picture_and_writes_no_view():
     plan = subprocess.run(["make", "-n", "-B", "datasheets"], cwd=ROOT, capture_output=True, text=True)
     assert plan.returncode == 0, plan.stderr
-    for cell in ("stscl_bias", "stscl_nfit", "stscl_buf", "stscl_keep", "stscl_fa", "stscl_s2c"):
+    for cell in ("stscl_bias", "stscl_nfit", "stscl_buf", "stscl_keep", "stscl_fa", "stscl_s2c", "fa_slice",
+                 "stscl_add8"):
         assert f"doc/render_layout.py build/gds/{cell}.gds -o build/doc/{cell}_layout.png" in plan.stdout
     assert "render_hold.py stscl_fa build/datasheet/cells/spec/hold/tt_iss_10n" in plan.stdout
     assert "render_hold.py stscl_keep build/datasheet/cells/spec/keep/tt_iss_10n" in plan.stdout
@@ -344,7 +345,8 @@ def test_datasheets_draws_every_picture_and_writes_no_view():
 
 
 def test_datasheets_show_their_pictures():
-    for cell in ("stscl_bias", "stscl_nfit", "stscl_buf", "stscl_keep", "stscl_fa", "stscl_s2c"):
+    for cell in ("stscl_bias", "stscl_nfit", "stscl_buf", "stscl_keep", "stscl_fa", "stscl_s2c", "fa_slice",
+                 "stscl_add8"):
         text = (ROOT / "cells" / cell / "datasheet.rst").read_text()
         assert f".. image:: {cell}_layout.png" in text, cell
     for cell in ("stscl_fa", "stscl_keep"):
