@@ -128,3 +128,34 @@ sign-off checks that judge the result, liberty and arcs, took 1 s and 78 s
 The build test (tests/test_build.py) runs ``make all`` in a copy of the
 project, so pytest characterises both corners once more; that is inside the
 pytest time of section 2.
+
+5. Bit slice, macro and pin check
+---------------------------------
+
+fa_slice and stscl_add8 add layout, logic and pin checks but no bench of
+``signoff run``. The following times were measured on 2026-12-21 on the
+8-core machine, which other runs shared. The assembly, the LEF and the pin
+check were timed by ``/usr/bin/time`` on one core. The drc time of the macro
+alone is that of ``signoff run`` on a configuration that lists only
+stscl_add8, with ``-j 1``. The lvs and logic times are read from the
+timestamps of the tool logs of ``signoff run signoff/stscl.toml --only
+lock,drc,lvs,pex,lef,original,logic,rebuilt -j 4``, which ran every cell at
+once.
+
+=============================================  =======
+step on stscl_add8                             seconds
+=============================================  =======
+assembly, ``flow/assemble_add8.py``            1.4
+LEF, ``flow/write_lef.py``                     1.4
+pin check of every LEF, ``make pincheck``      1.8
+drc, the macro alone on one core               38
+lvs, extraction and netgen                     15
+logic at tt, 23 phases of 1 us                 254
+logic at ss, 23 phases of 1 us                 220
+=============================================  =======
+
+The logic check of fa_slice runs at ISS = 100 nA with steps of 1 us, 96
+steps at each corner. At 10 nA with steps of 6 us it took about 230 s for
+each corner, so the check was moved to 100 nA. The logic of the macro is the
+largest new item. Its two corners run in parallel with the other checks, so
+on 2 cores they add about four minutes to ``signoff run``.

@@ -52,10 +52,6 @@ def stub(pin):
     return track_y, grid_y, column
 
 
-def column_x(c):
-    return template.column_x(c)
-
-
 # ------------------------------------------------------------------ cells ---
 
 def bias_leaf(layout):
@@ -114,7 +110,7 @@ def turn_columns(layout, slice_cell):
     for pin in OPERANDS:
         track_y, grid_y, _ = stub(pin)
         while True:
-            x = column_x(c)
+            x = template.column_x(c)
             if x > width - 2 * template.GRID_X:
                 raise ValueError(f"no free column for the turn of {pin}")
             if (clear_of(metal2, x, track_y - END, x, grid_y + END)
@@ -139,7 +135,7 @@ def stubs(canvas, layout, slice_cell, bit, ends, turns):
     for pin in OPERANDS:
         track_y, grid_y, pin_column = stub(pin)
         start = ends[pin]
-        turn_x, pin_x = turns[pin], column_x(pin_column)
+        turn_x, pin_x = turns[pin], template.column_x(pin_column)
         canvas.rect("Metal3", start - END, y0 + track_y - half3, turn_x + END, y0 + track_y + half3)
         canvas.via2(turn_x, y0 + track_y)
         canvas.rect("Metal2", turn_x - half2, y0 + track_y - END, turn_x + half2, y0 + grid_y + END)
@@ -152,7 +148,7 @@ def stubs(canvas, layout, slice_cell, bit, ends, turns):
 
     _, z_grid_y, z_column = stub("Z")
     start = metal3_right_end(layout, slice_cell, Z_RUN_Y)
-    pin_x = column_x(z_column)
+    pin_x = template.column_x(z_column)
     canvas.rect("Metal3", start - END, y0 + Z_RUN_Y - half3, pin_x + END, y0 + Z_RUN_Y + half3)
     canvas.via2(pin_x, y0 + Z_RUN_Y)
     stub_end(canvas, f"Z{bit}", pin_x, y0 + Z_RUN_Y)
@@ -174,7 +170,7 @@ def bias_lines(canvas):
         canvas.via2(bias_x, y)
 
 
-def supplies(canvas, width, height):
+def supplies(canvas):
     """VDD spine up to the bias cell's strap; VSS spine joined to its lower strap."""
     inset, strap = template.STRAP_INSET, template.STRAP_WIDTH
     vdd_x0, vdd_x1 = inset, inset + strap
@@ -188,8 +184,13 @@ def supplies(canvas, width, height):
     canvas.label("Metal1", "VSS", vss_x1 - strap, 0, vss_x1, BIAS_Y)
     canvas.rect("Metal1", vss_x1 - strap, BIAS_Y - inset, vss_x1, BIAS_Y + low_strap[3])
 
+    # a bias cell that ends short of the spine reaches it along its own strap
+    bias_right = BIAS_X + template.cell_width("stscl_bias")
+    if bias_right < vss_x1:
+        canvas.rect("Metal1", bias_right - strap, BIAS_Y + low_strap[1], vss_x1, BIAS_Y + low_strap[3])
 
-def edge_pins(canvas, width, height):
+
+def edge_pins(canvas, height):
     """Carry, clock and reference pins on the bottom and top edges."""
     fa = fa_slice.leaf_x("stscl_fa")
     half = M2_WIDTH / 2
@@ -234,8 +235,8 @@ def assemble():
     top.insert(db.CellInstArray(bias.cell_index(), db.Trans(um(BIAS_X), um(BIAS_Y))))
 
     bias_lines(canvas)
-    supplies(canvas, width, height)
-    edge_pins(canvas, width, height)
+    supplies(canvas)
+    edge_pins(canvas, height)
     return layout, top
 
 
