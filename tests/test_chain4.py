@@ -54,9 +54,10 @@ def carry_in(time, period=PERIOD):
 def wave_table(swing=0.2, dips=None, period=PERIOD, periods=PERIODS, pulse_shift=0.0, wrong=None, residual=0.0):
     """chain_wave.txt: every output settles at once to swing in its logic sense.
 
-    dips maps (chain, output, stage, bit) to (evaluated, held) swings of that
-    output whenever it evaluates to bit. wrong names one (chain, output,
-    stage) whose first counted evaluation ends in the wrong sense.
+    dips maps (output, stage, bit) to (evaluated, held) swings of that output
+    whenever it evaluates to bit. wrong names one (output, stage) whose first
+    counted evaluation ends in the wrong sense. residual is the difference
+    left on each output pair while the equaliser joins it.
     """
     dips = dips or {}
     time = np.arange(0, periods * period + STEP / 2, STEP)
@@ -65,42 +66,40 @@ def wave_table(swing=0.2, dips=None, period=PERIOD, periods=PERIODS, pulse_shift
     columns = {"ck": ck, "ckb": VDD - ck,
                "ci0": VDD - 0.3 * (1 - bits), "ci0_n": VDD - 0.3 * bits}
     half = period / 2
-    for prefix in ("e", "p"):
-        for stage in range(chain4.STAGES):
-            # stage k evaluates in phase k of each period counted from CK's rise
-            first = half + stage * half
-            value = {"co": np.zeros(time.shape), "s": np.zeros(time.shape)}
-            for output in ("co", "s"):
-                difference = np.zeros(time.shape)
-                for number in range(periods + 1):
-                    start = first + number * period
-                    end = start + half
-                    source = start - stage * half
-                    bit = int(carry_in(np.array([source + half / 2]), period)[0])
-                    if output == "s":
-                        bit = 1 - bit
-                    evaluated, held = dips.get((prefix, output, stage, bit), (swing, swing))
-                    sign = 1 if bit else -1
-                    if wrong == (prefix, output, stage) and number == 1:
-                        sign = -sign
-                    during = (time >= start) & (time < end)
-                    after = (time >= end) & (time < end + half)
-                    difference[during] = sign * evaluated
-                    if prefix == "e":
-                        joined = (time >= start) & (time < start + TEQ + 2 * STEP)
-                        difference[joined] = residual
-                    difference[after] = sign * np.interp(time[after], [end, end + half / 2, end + half],
-                                                         [evaluated, held, evaluated])
-                value[output] = difference
-            carry, total = value["co"], value["s"]
-            columns[f"{prefix}c{stage + 1}"] = VDD - np.clip(-carry, 0, None)
-            columns[f"{prefix}c{stage + 1}_n"] = VDD - np.clip(carry, 0, None)
-            columns[f"{prefix}s{stage}"] = VDD - np.clip(-total, 0, None)
-            columns[f"{prefix}s{stage}_n"] = VDD - np.clip(total, 0, None)
+    for stage in range(chain4.STAGES):
+        # stage k evaluates in phase k of each period counted from CK's rise
+        first = half + stage * half
+        value = {"co": np.zeros(time.shape), "s": np.zeros(time.shape)}
+        for output in ("co", "s"):
+            difference = np.zeros(time.shape)
+            for number in range(periods + 1):
+                start = first + number * period
+                end = start + half
+                source = start - stage * half
+                bit = int(carry_in(np.array([source + half / 2]), period)[0])
+                if output == "s":
+                    bit = 1 - bit
+                evaluated, held = dips.get((output, stage, bit), (swing, swing))
+                sign = 1 if bit else -1
+                if wrong == (output, stage) and number == 1:
+                    sign = -sign
+                during = (time >= start) & (time < end)
+                after = (time >= end) & (time < end + half)
+                difference[during] = sign * evaluated
+                joined = (time >= start) & (time < start + TEQ + 2 * STEP)
+                difference[joined] = residual
+                difference[after] = sign * np.interp(time[after], [end, end + half / 2, end + half],
+                                                     [evaluated, held, evaluated])
+            value[output] = difference
+        carry, total = value["co"], value["s"]
+        columns[f"c{stage + 1}"] = VDD - np.clip(-carry, 0, None)
+        columns[f"c{stage + 1}_n"] = VDD - np.clip(carry, 0, None)
+        columns[f"s{stage}"] = VDD - np.clip(-total, 0, None)
+        columns[f"s{stage}_n"] = VDD - np.clip(total, 0, None)
 
     # stage 1 evaluates while CK is low, from the start of each period
     phase = np.mod(time - pulse_shift, period)
-    columns["xe1.eqn"] = np.where(phase < TEQ, 0.0, VDD)
+    columns[chain4.PULSE_NET] = np.where(phase < TEQ, 0.0, VDD)
     return np.column_stack([time] + [columns[name[2:-1]] for name in chain4.WAVE_NAMES[1:]])
 
 
@@ -142,15 +141,14 @@ def figures(output):
 def results(folder):
     table = chain4.read_wave(folder / chain4.WAVE_FILE, chain4.WAVE_NAMES,
                              chain4.analysis_rows(folder / chain4.LOG_FILE, chain4.ANALYSES)[chain4.WAVE_FILE])
-    found = chain4.windows(table, VDD)
-    return {chain: chain4.swings(table, found, prefix, chain) for chain, prefix in chain4.CHAINS.items()}
+    return chain4.swings(table, chain4.windows(table, VDD))
 
 
 # ------------------------------------------------------------------ bound ---
 
 @pytest.mark.parametrize("share, passes", [(0.99, False), (1.01, True)])
 def test_swing_just_under_and_over_the_bound(tmp_path, share, passes):
-    dip = {("e", "co", 2, 1): (share * BOUND, share * BOUND)}
+    dip = {("co", 2, 1): (share * BOUND, share * BOUND)}
     result = run_script(write_run(tmp_path, swing=0.25, dips=dip))
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
@@ -163,7 +161,7 @@ def test_swing_just_under_and_over_the_bound(tmp_path, share, passes):
 
 @pytest.mark.parametrize("high, low", [(0.16, 0.19), (0.19, 0.16)])
 def test_unequal_polarities_in_both_orders(tmp_path, high, low):
-    dips = {("e", "s", 1, 1): (high, high), ("e", "s", 1, 0): (low, low)}
+    dips = {("s", 1, 1): (high, high), ("s", 1, 0): (low, low)}
     found = figures(run_script(write_run(tmp_path, swing=0.25, dips=dips)).stdout)
     assert found["eval_ratio_high"] == pytest.approx(high / BOUND, rel=1e-3)
     assert found["eval_ratio_low"] == pytest.approx(low / BOUND, rel=1e-3)
@@ -172,32 +170,29 @@ def test_unequal_polarities_in_both_orders(tmp_path, high, low):
 
 @pytest.mark.parametrize("evaluated, held", [(0.20, 0.15), (0.15, 0.20)])
 def test_held_and_evaluated_least_are_taken_apart(tmp_path, evaluated, held):
-    dips = {("p", "co", 3, 0): (evaluated, held)}
+    dips = {("co", 3, 0): (evaluated, held)}
     found = figures(run_script(write_run(tmp_path, swing=0.25, dips=dips)).stdout)
-    assert found["plain_eval_ratio_low"] == pytest.approx(evaluated / BOUND, rel=1e-3)
-    assert found["plain_hold_ratio_low"] == pytest.approx(min(evaluated, held) / BOUND, rel=1e-3)
-    assert found["plain_eval_ratio_high"] == pytest.approx(0.25 / BOUND, rel=1e-3)
+    assert found["eval_ratio_low"] == pytest.approx(evaluated / BOUND, rel=1e-3)
+    assert found["hold_ratio_low"] == pytest.approx(min(evaluated, held) / BOUND, rel=1e-3)
+    assert found["eval_ratio_high"] == pytest.approx(0.25 / BOUND, rel=1e-3)
 
 
-def test_the_equalised_chain_is_read_apart_from_the_plain_one(tmp_path):
-    dips = {("e", "co", 0, 1): (0.12, 0.12), ("p", "co", 0, 1): (0.18, 0.18)}
+@pytest.mark.parametrize("sum_swing, carry_swing", [(0.12, 0.18), (0.18, 0.12)])
+def test_the_least_of_sum_and_carry_is_taken(tmp_path, sum_swing, carry_swing):
+    dips = {("s", 0, 1): (sum_swing, sum_swing), ("co", 2, 1): (carry_swing, carry_swing)}
     found = figures(run_script(write_run(tmp_path, swing=0.25, dips=dips)).stdout)
-    assert found["eval_ratio"] == pytest.approx(0.12 / BOUND, rel=1e-3)
-    assert found["plain_eval_ratio"] == pytest.approx(0.18 / BOUND, rel=1e-3)
+    assert found["eval_ratio"] == pytest.approx(min(sum_swing, carry_swing) / BOUND, rel=1e-3)
 
 
 def test_a_wrong_value_is_counted_as_an_error(tmp_path):
-    found = figures(run_script(write_run(tmp_path, wrong=("p", "s", 2))).stdout)
-    assert found["plain_errors"] == 1
-    assert found["errors"] == 0
+    assert figures(run_script(write_run(tmp_path)).stdout)["errors"] == 0
+    assert figures(run_script(write_run(tmp_path / "wrong", wrong=("s", 2))).stdout)["errors"] == 1
 
 
 def test_every_stage_and_output_is_read(tmp_path):
-    found = results(write_run(tmp_path))
-    for chain in chain4.CHAINS:
-        seen = {(one.output, one.stage, one.bit) for one in found[chain]}
-        assert seen == {(output, stage, bit) for output in ("co", "s")
-                        for stage in range(chain4.STAGES) for bit in (0, 1)}
+    seen = {(one.output, one.stage, one.bit) for one in results(write_run(tmp_path))}
+    assert seen == {(output, stage, bit) for output in ("co", "s")
+                    for stage in range(chain4.STAGES) for bit in (0, 1)}
 
 
 # ------------------------------------------------------------------ period ---
