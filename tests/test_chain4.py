@@ -12,6 +12,8 @@ import pytest
 
 from characterise import chain4, nfit
 from characterise.nfit import MeasurementError
+from characterise.swing_load import run_ngspice
+from characterise.timing import crossings
 from test_nfit import exponential_sweep, write_sweep, write_table
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -28,12 +30,18 @@ EDGE     = 100e-12
 TEQ      = 0.4e-9
 COLUMNS  = {name[2:-1]: index for index, name in enumerate(chain4.WAVE_NAMES)}
 
-# The delay bench's carry delay of the schematic adder at tt and 10 nA, from
-#   signoff sim signoff/stscl.toml delay --schematic --corner tt
-# and the chain study's td from
-#   signoff sim signoff/stscl.toml chain4 --schematic --at iss=10n,100n
+# The delay bench's carry delay and the chain study's td of the extracted
+# adder with its equaliser at tt and 10 nA, from the runs that the file names
 # (each line copied from the run's printed figures).
 REAL     = ROOT / "tests" / "cases" / "chain4_td.txt"
+
+# The chain study's equaliser pulse width at tt and 10 nA on the extracted
+# cells, from
+#   signoff sim signoff/stscl.toml chain4 --at iss=10n,100n -j 3
+# (the line copied from the run's printed figures).
+PULSE_RUN   = ROOT / "tests" / "cases" / "chain4_teq.txt"
+EXTRACTED   = ROOT / "build" / "extracted" / "stscl_fa.spice"
+PULSE_MATCH = 0.15                 # of the study's pulse width
 
 
 # ---------------------------------------------------------------- helpers ---
@@ -276,3 +284,43 @@ def test_study_td_against_the_delay_bench():
     rows = dict(line.split(" = ") for line in REAL.read_text().splitlines() if " = " in line)
     study, bench = float(rows["chain4.td_ns"]), float(rows["delay.carry_delay_ns"])
     assert study == pytest.approx(bench, rel=0.1)
+
+
+def lone_adder_deck(netlist):
+    """The extracted adder alone at tt, its biases ideal, CK rising once after 5 ns."""
+    high, low = 1.2, 0.9
+    levels = {"A": high, "A_N": low, "B": low, "B_N": high, "CI": high, "CI_N": low,
+              "VBP": 0.93, "VBPL": 1.1, "VBN": 0.3, "VBN0": 0.2, "VDD": 1.2, "VSS": 0}
+    sources = [f"v{net.lower()} {net.lower()} 0 {value:g}" for net, value in levels.items()]
+    return "\n".join([
+        "lone_adder: equaliser pulse of one extracted stscl_fa at tt",
+        ".lib cornerMOSlv.lib mos_tt",
+        ".temp 25",
+        f".include {netlist}",
+        *sources,
+        "vck ck 0 pwl(0 0 5n 0 5.1n 1.2)",
+        "vckb ckb 0 pwl(0 1.2 5n 1.2 5.1n 0)",
+        "x1 a a_n b b_n ci ci_n s s_n co co_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_fa",
+        ".control",
+        "tran 2p 20n 0 2p",
+        "set wr_singlescale",
+        "wrdata lone_pulse.txt v(x1.eqn)",
+        ".endc",
+        ".end",
+        ""])
+
+
+def test_pulse_width_against_a_lone_adder(tmp_path):
+    """The study's teq agrees with the pulse of one extracted adder whose CK rises once."""
+    if not EXTRACTED.is_file():
+        raise AssertionError(f"{EXTRACTED} is missing: run make, or signoff extract signoff/stscl.toml stscl_fa")
+    rows = dict(line.split(" = ") for line in PULSE_RUN.read_text().splitlines() if " = " in line)
+    study = float(rows["chain4.teq_ns"]) * 1e-9
+
+    run_ngspice(lone_adder_deck(EXTRACTED), tmp_path, "lone_adder.sp")
+    time, pulse = np.loadtxt(tmp_path / "lone_pulse.txt", unpack=True)
+    edges = crossings(time, pulse - 0.6)
+    assert [rising for _, rising in edges] == [False, True], f"EQN crosses VDD/2 at {edges}"
+    width = edges[1][0] - edges[0][0]
+    assert abs(width - study) <= PULSE_MATCH * study, \
+        f"the lone adder gives {width * 1e9:.4f} ns, the study {study * 1e9:.4f} ns"
