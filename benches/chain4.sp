@@ -1,24 +1,27 @@
 chain4: carry chain of four clocked full adders at a data period of 3*td
 * ----------------------------------------------------------------------------
-* chain4.sp                        four-adder carry chain of equalised adders
+* chain4.sp                        four-adder carry chain, equalised or not
 * ----------------------------------------------------------------------------
 
 * td_wave.txt columns: time, ci, ci_n, co, co_n of the adder held in
 * evaluation
 * chain_wave.txt columns: time, ck, ckb, ci0, ci0_n, then co, co_n of
-* stages 0 to 3, s, s_n of stages 0 to 3 and the equaliser pulse EQN inside
-* stage 1
+* stages 0 to 3 of the equalised chain, s, s_n of its stages 0 to 3, the
+* equaliser pulse of its stage 1, then co, co_n and s, s_n of stages 0 to 3
+* of the chain without equalisers
 * nfit_sweep.txt columns: gate voltage, drain current of the slope device
 
 * The bench runs in two steps, because ngspice fixes a source's period when
 * it reads the deck. The first transient measures td on an adder held in
 * evaluation and loaded by a second one; the clock and carry sources of the
-* chain are then set to a data period of 3*td and the chain runs. The
+* chains are then set to a data period of 3*td and the chains run. The
 * half-period of the first step is about eight carry delays of the extracted
 * adder, so each edge starts from a settled swing.
 .param iss     = 10n
 .param vsw     = 0.30
 .param vswkeep = 0.30
+.param weq     = 0.6u
+.param leq     = 2u
 .param tdhalf  = {6u*10n/iss}
 .param tdmax   = {tdhalf/2000}
 .param tdstop  = {3*tdhalf}
@@ -53,7 +56,7 @@ xtdrv   tp tpn tci tcin vbp vbpl vbn vbn0 hi vss vdd vss stscl_buf
 xtdut   hi lo lo hi tci tcin ts tsn tco tcon vbp vbpl vbn vbn0 hi vss vdd vss stscl_fa
 xtload  hi lo lo hi tco tcon tzs tzsn tzc tzcn vbp vbpl vbn vbn0 hi vss vdd vss stscl_fa
 
-* ----------------------------------------------------------- chain, step two ---
+* ---------------------------------------------------------- chains, step two ---
 
 * Held still during the first step and set by the control block before the
 * second.
@@ -62,18 +65,43 @@ vckb    ckb     0       pulse({vdd} {vdd} 0 1n 1n 1u 2u)
 vci     ci0     0       pulse({lo} {lo} 0 1n 1n 1u 2u)
 vcin    ci0_n   0       pulse({vdd} {vdd} 0 1n 1n 1u 2u)
 
+* One adder with its equaliser: the pulse net EQN is low from the rise of
+* CKE until the slow inverter has switched, and one pmos joins each output
+* pair while it is low.
+.subckt fa_eq A A_N B B_N CI CI_N S S_N CO CO_N VBP VBPL VBN VBN0 CKE CKH VDD VSS
+xfa     A A_N B B_N CI CI_N S S_N CO CO_N VBP VBPL VBN VBN0 CKE CKH VDD VSS stscl_fa
+XID     EQD     CKE     VDD     VDD     sg13_lv_pmos w=150n l={leq} ng=1 m=1
+XIS     EQD     CKE     VSS     VSS     sg13_lv_nmos w=150n l={leq} ng=1 m=1
+XNP1    EQN     CKE     VDD     VDD     sg13_lv_pmos w=150n l=130n  ng=1 m=1
+XNP2    EQN     EQD     VDD     VDD     sg13_lv_pmos w=150n l=130n  ng=1 m=1
+XNN1    EQN     CKE     EQM     VSS     sg13_lv_nmos w=150n l=130n  ng=1 m=1
+XNN2    EQM     EQD     VSS     VSS     sg13_lv_nmos w=150n l=130n  ng=1 m=1
+XES     S       EQN     S_N     VDD     sg13_lv_pmos w={weq} l=130n ng=1 m=1
+XEC     CO      EQN     CO_N    VDD     sg13_lv_pmos w={weq} l=130n ng=1 m=1
+.ends
+
 * A and B are held at 1 and 0, so each carry follows its carry input. Stages
 * 0 and 2 evaluate while CK is high, stages 1 and 3 while CKB is high. Each
 * sum drives a buffer, as in the bit slice, and the last carry a fifth adder.
-xs0     hi lo lo hi ci0 ci0_n s0 s0_n c1 c1_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_fa
-xs1     hi lo lo hi c1 c1_n s1 s1_n c2 c2_n vbp vbpl vbn vbn0 ckb ck vdd vss stscl_fa
-xs2     hi lo lo hi c2 c2_n s2 s2_n c3 c3_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_fa
-xs3     hi lo lo hi c3 c3_n s3 s3_n c4 c4_n vbp vbpl vbn vbn0 ckb ck vdd vss stscl_fa
-xload   hi lo lo hi c4 c4_n zs zs_n zc zc_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_fa
-xb0     s0 s0_n b0 b0_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_buf
-xb1     s1 s1_n b1 b1_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_buf
-xb2     s2 s2_n b2 b2_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_buf
-xb3     s3 s3_n b3 b3_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_buf
+xe0     hi lo lo hi ci0 ci0_n es0 es0_n ec1 ec1_n vbp vbpl vbn vbn0 ck ckb vdd vss fa_eq
+xe1     hi lo lo hi ec1 ec1_n es1 es1_n ec2 ec2_n vbp vbpl vbn vbn0 ckb ck vdd vss fa_eq
+xe2     hi lo lo hi ec2 ec2_n es2 es2_n ec3 ec3_n vbp vbpl vbn vbn0 ck ckb vdd vss fa_eq
+xe3     hi lo lo hi ec3 ec3_n es3 es3_n ec4 ec4_n vbp vbpl vbn vbn0 ckb ck vdd vss fa_eq
+xeload  hi lo lo hi ec4 ec4_n ezs ezs_n ezc ezc_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_fa
+xeb0    es0 es0_n eb0 eb0_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_buf
+xeb1    es1 es1_n eb1 eb1_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_buf
+xeb2    es2 es2_n eb2 eb2_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_buf
+xeb3    es3 es3_n eb3 eb3_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_buf
+
+xp0     hi lo lo hi ci0 ci0_n ps0 ps0_n pc1 pc1_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_fa
+xp1     hi lo lo hi pc1 pc1_n ps1 ps1_n pc2 pc2_n vbp vbpl vbn vbn0 ckb ck vdd vss stscl_fa
+xp2     hi lo lo hi pc2 pc2_n ps2 ps2_n pc3 pc3_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_fa
+xp3     hi lo lo hi pc3 pc3_n ps3 ps3_n pc4 pc4_n vbp vbpl vbn vbn0 ckb ck vdd vss stscl_fa
+xpload  hi lo lo hi pc4 pc4_n pzs pzs_n pzc pzc_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_fa
+xpb0    ps0 ps0_n pb0 pb0_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_buf
+xpb1    ps1 ps1_n pb1 pb1_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_buf
+xpb2    ps2 ps2_n pb2 pb2_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_buf
+xpb3    ps3 ps3_n pb3 pb3_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_buf
 
 * -------------------------------------------------------------- slope device ---
 
@@ -121,7 +149,7 @@ alter @vcin[pulse] = [ $&vddc $&loc $&ciat $&edge $&edge $&ciw $&cip ]
 let tstep = period / 400
 let tstop = 8 * period
 tran $&tstep $&tstop 0 $&tstep
-wrdata chain_wave.txt v(ck) v(ckb) v(ci0) v(ci0_n) v(c1) v(c1_n) v(c2) v(c2_n) v(c3) v(c3_n) v(c4) v(c4_n) v(s0) v(s0_n) v(s1) v(s1_n) v(s2) v(s2_n) v(s3) v(s3_n) v(xs1.eqn)
+wrdata chain_wave.txt v(ck) v(ckb) v(ci0) v(ci0_n) v(ec1) v(ec1_n) v(ec2) v(ec2_n) v(ec3) v(ec3_n) v(ec4) v(ec4_n) v(es0) v(es0_n) v(es1) v(es1_n) v(es2) v(es2_n) v(es3) v(es3_n) v(xe1.eqn) v(pc1) v(pc1_n) v(pc2) v(pc2_n) v(pc3) v(pc3_n) v(pc4) v(pc4_n) v(ps0) v(ps0_n) v(ps1) v(ps1_n) v(ps2) v(ps2_n) v(ps3) v(ps3_n)
 
 * slope sweep
 dc vng 0 $&sweep_end 5m

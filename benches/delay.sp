@@ -18,14 +18,12 @@ delay: carry and sum delay and supply current of the clocked STSCL full adder he
 
 * In each setup CI rises at start, falls one half-period later and rises
 * again after another, with A high and B low, so CO follows CI and S
-* follows CI inverted. The half-period is about 17 carry delays of the
-* extracted adder at iss, so each output settles fully. The d setup, at ten
-* times the current, takes a fifth of it and not a tenth, because at ss and
-* 1 uA its carry took longer than 17 delays to settle. Every time scales
-* with 10n/iss, and the step limit is about a sixteenth of the carry delay
-* of the d setup.
+* follows CI inverted. The half-period is about 30 carry delays of the
+* extracted adder at iss, so each output settles fully, and the d setup
+* runs ten times faster. Every time scales with 10n/iss, and the step
+* limit is about a sixteenth of the carry delay of the d setup.
 .param half   = {15u*10n/iss}
-.param halfd  = {half/5}
+.param halfd  = {half/10}
 .param start  = {half/4}
 .param startd = {halfd/4}
 .param edge   = {half/1000}

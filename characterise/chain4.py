@@ -23,12 +23,14 @@ from characterise.timing import agree, crossings, deck_figures                  
 TD_FILE       = "td_wave.txt"
 TD_NAMES      = ("time", "v(tci)", "v(tcin)", "v(tco)", "v(tcon)")
 WAVE_FILE     = "chain_wave.txt"
+CHAINS        = {"equalised": "e", "plain": "p"}
 STAGES        = 4
-PULSE_NET     = "xs1.eqn"
 WAVE_NAMES    = (("time", "v(ck)", "v(ckb)", "v(ci0)", "v(ci0_n)")
-                 + tuple(f"v(c{k}{n})" for k in range(1, STAGES + 1) for n in ("", "_n"))
-                 + tuple(f"v(s{k}{n})" for k in range(STAGES) for n in ("", "_n"))
-                 + (f"v({PULSE_NET})",))
+                 + tuple(f"v(ec{k}{n})" for k in range(1, STAGES + 1) for n in ("", "_n"))
+                 + tuple(f"v(es{k}{n})" for k in range(STAGES) for n in ("", "_n"))
+                 + ("v(xe1.eqn)",)
+                 + tuple(f"v(pc{k}{n})" for k in range(1, STAGES + 1) for n in ("", "_n"))
+                 + tuple(f"v(ps{k}{n})" for k in range(STAGES) for n in ("", "_n")))
 ANALYSES      = (TD_FILE, WAVE_FILE, SWEEP_FILE)
 DECK_FIGURES  = ("td_ns", "period_ns")
 
@@ -47,7 +49,7 @@ FIRST_WINDOW  = 1
 # the clock edge that ends it, clear of the edge itself.
 END_MARGIN    = 0.01
 
-# The stage whose equaliser pulse is written.
+# The stage whose equaliser pulse is written, and its carry output.
 PULSE_STAGE   = 1
 
 
@@ -62,6 +64,7 @@ class Window:
 
 @dataclass
 class Swing:
+    chain:     str
     output:    str                 # "co" or "s"
     stage:     int
     bit:       int                 # logic value of the true output
@@ -187,14 +190,14 @@ def sensed(true, complement, bit):
     return true - complement if bit else complement - true
 
 
-def swings(table, found):
+def swings(table, found, prefix, chain):
     """The evaluated and held swing of every carry and sum output in each window."""
     time = table[:, 0]
     result = []
     for window in found:
         phase = window.end - window.start
-        for output, net, bit in (("co", f"c{window.stage + 1}", window.bit),
-                                 ("s", f"s{window.stage}", 1 - window.bit)):
+        for output, net, bit in (("co", f"{prefix}c{window.stage + 1}", window.bit),
+                                 ("s", f"{prefix}s{window.stage}", 1 - window.bit)):
             difference = sensed(column(table, net), column(table, net + "_n"), bit)
             evaluated = float(np.interp(window.end - END_MARGIN * phase, time, difference))
             inside = (time >= window.end) & (time <= window.hold_end)
@@ -202,7 +205,7 @@ def swings(table, found):
                 raise MeasurementError(f"no sample lies in the hold of stage {window.stage} "
                                        f"from {window.end * 1e6:.4f} us")
             held = float(difference[inside].min())
-            result.append(Swing(output, window.stage, bit, window.start, evaluated, held))
+            result.append(Swing(chain, output, window.stage, bit, window.start, evaluated, held))
     return result
 
 
@@ -223,7 +226,7 @@ def errors(found):
 def pulses(table, vdd):
     """(start, end) of every low pulse of the written equaliser net."""
     time = table[:, 0]
-    edges = crossings(time, column(table, PULSE_NET) - vdd / 2)
+    edges = crossings(time, column(table, "xe1.eqn") - vdd / 2)
     found = []
     for (moment, rising), (after, again) in zip(edges, edges[1:]):
         if not rising and again:
@@ -249,7 +252,7 @@ def check_pulses(found, window_list):
 def joined(table, found):
     """The largest difference of stage 1's carry outputs as its pulses end, in volts."""
     time = table[:, 0]
-    difference = column(table, f"c{PULSE_STAGE + 1}") - column(table, f"c{PULSE_STAGE + 1}_n")
+    difference = column(table, "ec2") - column(table, "ec2_n")
     return max(abs(float(np.interp(end, time, difference))) for _, end in found)
 
 
@@ -272,7 +275,7 @@ def main():
         period = data_period(rises)
         ratio = check_period(period, td)
         found = windows(table, vdd)
-        result = swings(table, found)
+        results = {chain: swings(table, found, prefix, chain) for chain, prefix in CHAINS.items()}
         equaliser = pulses(table, vdd)
         check_pulses(equaliser, found)
         join = joined(table, equaliser)
@@ -283,22 +286,26 @@ def main():
 
     ratio_of = lambda swing: swing_ratio(swing, fit.nn, temp)
     print(f"td {td * 1e9:.4f} ns, data period {period * 1e9:.4f} ns")
-    print(f"{len(found)} evaluations")
-    for attribute in ("evaluated", "held"):
-        for bit in (1, 0):
-            one = least(result, attribute, bit)
-            print(f"least {attribute} swing at {bit}: {getattr(one, attribute) * 1e3:.2f} mV, {one.name}")
+    print(f"{len(found)} evaluations in each chain")
+    for chain, found_swings in results.items():
+        for attribute in ("evaluated", "held"):
+            for bit in (1, 0):
+                one = least(found_swings, attribute, bit)
+                print(f"{chain} chain, least {attribute} swing at {bit}: {getattr(one, attribute) * 1e3:.2f} mV, "
+                      f"{one.name}")
     print(f"td_ns = {td * 1e9:.4f}")
     print(f"period_ratio = {ratio:.4f}")
     print(f"nn = {fit.nn:.4f}")
     print(f"teq_ns = {width * 1e9:.4f}")
     print(f"join_mV = {join * 1e3:.3f}")
-    print(f"errors = {errors(result)}")
-    for attribute, figure in (("evaluated", "eval_ratio"), ("held", "hold_ratio")):
-        print(f"{figure} = {ratio_of(getattr(least(result, attribute), attribute)):.4f}")
-        for bit, sense in ((1, "high"), (0, "low")):
-            swing = getattr(least(result, attribute, bit), attribute)
-            print(f"{figure}_{sense} = {ratio_of(swing):.4f}")
+    for chain, found_swings in results.items():
+        tag = "" if chain == "equalised" else "plain_"
+        print(f"{tag}errors = {errors(found_swings)}")
+        for attribute, figure in (("evaluated", "eval_ratio"), ("held", "hold_ratio")):
+            print(f"{tag}{figure} = {ratio_of(getattr(least(found_swings, attribute), attribute)):.4f}")
+            for bit, sense in ((1, "high"), (0, "low")):
+                swing = getattr(least(found_swings, attribute, bit), attribute)
+                print(f"{tag}{figure}_{sense} = {ratio_of(swing):.4f}")
     return 0
 
 

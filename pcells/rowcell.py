@@ -36,8 +36,7 @@ class Geometry:
     gap:      float = 0.60
 
 
-def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upper=(), rails=(), quiet=(),
-         width=None):
+def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upper=(), rails=(), width=None):
     """Draw a cell of one NMOS row and one PMOS row of wells, and route it.
 
     wells lists (net, devices) or (net, devices, x) from left to right, x
@@ -48,8 +47,6 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upp
     first VDD well, for gates tied to VDD. Nets in upper run on Metal3.
     Nets in rails run on the template's Metal3 rails instead of the channel,
     with the supply rails of the template drawn as shields beside them.
-    Nets in quiet, clocks made inside the cell, keep a track from every net
-    of the cell's data pins.
     width overrides the template's width, for a cell drawn with other
     device sizes. Returns the Rows object, for the caller's checks.
     """
@@ -60,9 +57,7 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upp
     reserved |= {template.pin_place(name, pin)[0] for pin in template.CELLS[name]["pins"]}
     pmos_y = height - geometry.pmos_top
     rows = Rows(canvas, width, height, geometry.nmos_y, pmos_y, geometry.channel, reserved=reserved,
-                rails={net: template.rail_y(net) for net in rails},
-                quiet=quiet, loud=template.CELLS[name]["pins"])
-    rows.loud_pins = {c for c, _ in template.CELLS[name]["pins"].values()}
+                rails={net: template.rail_y(net) for net in rails})
     low, high = geometry.channel
     for pin in template.CELLS[name]["pins"]:
         c, y = template.pin_place(name, pin)
@@ -72,7 +67,7 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upp
     # NMOS row
     x = geometry.first_x
     for device in nmos:
-        x = rows.place(device, max(x, device.start or x)) + geometry.gap
+        x = rows.place(device, x) + geometry.gap
 
     # PMOS row, one well after another
     top = height - template.STRAP_INSET - template.STRAP_WIDTH - 0.05
@@ -94,14 +89,14 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upp
                     canvas.wire("Metal1", [(x, tap_y), (x, height - 0.33)])
                     last_tap = x
                     x += TAP_CLEAR
-                x = rows.place(device, max(x, device.start or x)) + geometry.gap
+                x = rows.place(device, x) + geometry.gap
             right = x - geometry.gap + WELL_MARGIN
             if vdd_tie:
                 rows.tie(rows.vdd, right - 1.0, top=True)
                 vdd_tie = False
         else:
             for device in devices:
-                end = rows.place(device, max(x, device.start or x))
+                end = rows.place(device, x)
                 x = end + geometry.gap
             owner = [d for d in devices if d.d == net]
             if not owner:
@@ -133,8 +128,6 @@ def draw(layout, cell, name, nmos, wells, geometry: Geometry, vdd_tie=False, upp
     rows.route(extra, upper)
     if rails:
         shields(rows, rails)
-    if quiet:
-        rows.guard()
 
     drawn = max(drawn, rows.width_used())
     if drawn > width - template.WELL_EDGE_KEEPOUT:

@@ -43,9 +43,6 @@ class Device:
     l:     float
     ng:    int = 1
     ports: dict = field(default_factory=dict)   # terminal -> (column, y)
-    gate_left: bool = False   # gate contact before the first strip instead of after the last
-    start: float = None       # least left edge, um, where the row would place it earlier
-    gate_gap: float = CONTACT_GAP   # strip edge to the gate contact centre, um
 
 
 def column(x):
@@ -56,7 +53,7 @@ class Rows:
     """Places devices left to right in two rows and routes the channel."""
 
     def __init__(self, canvas: Canvas, width, height, nmos_y, pmos_y,
-                 channel, supplies=("VDD", "VSS"), reserved=(), rails=None, quiet=(), loud=()):
+                 channel, supplies=("VDD", "VSS"), reserved=(), rails=None):
         self.canvas = canvas
         self.width = width
         self.height = height
@@ -66,12 +63,6 @@ class Rows:
         self.vdd, self.vss = supplies
         self.reserved = set(reserved)
         self.rails = dict(rails or {})      # net -> rail y, for nets kept out of the channel
-        self.quiet = set(quiet)     # clock nets made in the cell, kept away from every loud net
-        self.loud = set(loud)       # data and carry nets
-        self.long = set()           # columns of stubs that reach across the channel
-        self.loud_pins = set()      # columns of the loud nets' pins
-        self.placed = {}            # net -> track y, once routed
-        self.upper_nets = set()     # nets on Metal3 tracks, once routing starts
         self.used = {1: set(), -1: set()}   # stub columns from below and from above
         self.owner = {}             # (column, side) -> net of the stub there
         self.under = set()          # (a, b): net a must run under net b in the channel
@@ -94,12 +85,9 @@ class Rows:
         """Draw one device with its Activ starting at or right of x.
 
         Its stub columns lie within the device's own span; where they are
-        taken, the device moves right by one column and tries again. A
-        device with its gate on the left starts its Activ that much later.
+        taken, the device moves right by one column and tries again.
         Returns the right edge of what was drawn.
         """
-        if device.gate_left:
-            x += device.gate_gap + POLY_PAD / 2
         canvas = self.canvas
         up = 1 if device.kind == "nmos" else -1
         edge = self.nmos_y if up == 1 else self.pmos_y
@@ -133,11 +121,11 @@ class Rows:
         gates = sorted(placed.gates(), key=lambda b: b[0])
         sources, drains = strips[0::2], strips[1::2]
 
-        # gate bus on the supply side, contact beyond the last strip or before the first
+        # gate bus on the supply side, contact beyond the last strip
         low, high = GATE_BUS
         bus_a, bus_b = (edge - high, edge - low) if up == 1 else (edge + low, edge + high)
         contact_x = columns["g"] * template.GRID_X
-        canvas.rect("GatPoly", min(gates[0][0], contact_x), bus_a, max(gates[-1][2], contact_x), bus_b)
+        canvas.rect("GatPoly", gates[0][0], bus_a, contact_x, bus_b)
         for gate in gates:
             y0, y1 = (bus_a, gate[1] + 0.01) if up == 1 else (gate[3] - 0.01, bus_b)
             canvas.rect("GatPoly", gate[0], y0, gate[2], y1)
@@ -164,20 +152,14 @@ class Rows:
         that the other side has not taken are preferred.
         """
         pending = set()
-        mine = {}
         free = lambda c, net: (c not in self.used[side] and c not in self.reserved
-                               and self.shareable(c, side, net, pending)
-                               and not (self.crosses(net, side) and c in self.used[-side])
-                               and not self.beside_stub(c, net, side, mine))
+                               and self.shareable(c, side, net, pending))
         chosen = {}
-        if device.gate_left:
-            gate = math.floor((strips[0][0] - device.gate_gap) / template.GRID_X + 1e-6)
-        else:
-            gate = math.ceil((strips[-1][1] + device.gate_gap) / template.GRID_X - 1e-6)
+        last = strips[-1][1]
+        gate = math.ceil((last + CONTACT_GAP) / template.GRID_X - 1e-6)
         if not free(gate, device.g):
             return None
         chosen["g"] = gate
-        mine[gate] = device.g
         nets = {"g": device.g}
         pending |= self.relation(gate, side, device.g)
         for terminal, net, group in (("s", device.s, strips[0::2]), ("d", device.d, strips[1::2])):
@@ -191,48 +173,11 @@ class Rows:
                 return None
             options.sort(key=lambda c: (c in self.used[-side], c))
             chosen[terminal] = options[0]
-            mine[options[0]] = net
             nets[terminal] = net
             pending |= self.relation(options[0], side, net)
         for terminal, c in chosen.items():
             self.claim(c, side, nets[terminal])
-            if self.crosses(nets[terminal], side):
-                self.claim(c, -side, nets[terminal])
-            if self.crosses(nets[terminal], side) or nets[terminal] in self.quiet and side == 1:
-                self.long.add(c)
         return chosen
-
-    def beside_stub(self, c, net, side, mine=None):
-        """Whether a stub of net in column c would run beside a stub that it must keep away from.
-
-        Stubs from the two rows meet only where one of them is long: one that
-        crosses the channel to a rail, or one of a quiet net from the NMOS
-        row, whose track lies at the top of the channel. A quiet or long stub
-        keeps the columns on either side free of loud stubs where they can
-        meet, and a loud stub keeps away from such stubs.
-        """
-        long = net in self.quiet and side == 1 or self.crosses(net, side)
-        owner = lambda column, s: (mine or {}).get(column) if s == side and column in (mine or {}) \
-            else self.owner.get((column, s))
-        for other in (c - 1, c + 1):
-            if net in self.quiet or long:
-                sides = (1, -1) if long or other in self.long else (side,)
-                if other in self.loud_pins or any(owner(other, s) in self.loud for s in sides):
-                    return True
-            elif net in self.loud:
-                if other in self.long or owner(other, side) in self.quiet:
-                    return True
-        return False
-
-    def crosses(self, net, side):
-        """Whether a stub of net from this side runs to a rail beyond the other row.
-
-        Such a stub crosses the channel, so its column is taken on both sides.
-        """
-        if net not in self.rails:
-            return False
-        middle = (self.channel[0] + self.channel[1]) / 2
-        return (self.rails[net] < middle) != (side == 1)
 
     def relation(self, c, side, net):
         """{(lower, upper)} that a stub of net on this side in column c asks of the channel."""
@@ -344,7 +289,6 @@ class Rows:
         canvas = self.canvas
         extra = extra or {}
         upper = set(upper)
-        self.upper_nets = upper
         spans, below = {}, {}
         for net, points in self.stubs.items():
             columns = [c for c, _ in points] + list(extra.get(net, ()))
@@ -379,16 +323,6 @@ class Rows:
                 raise ValueError(f"{net} is fixed off the track grid at {y}")
             index[net] = t
             ends[net in upper][t].append(spans[net])
-        # Quiet nets take the highest tracks that they can have, so that the
-        # other nets keep to the tracks below them.
-        for net in sorted((n for n in spans if n in self.quiet and n not in index), key=lambda n: (spans[n][0], n)):
-            for t in reversed(range(count)):
-                left, right = spans[net]
-                if (all(right < a - 1 or left > b + 1 for a, b in ends[net in upper][t])
-                        and not self.beside_loud(net, t, index, spans)):
-                    index[net] = t
-                    ends[net in upper][t].append((left, right))
-                    break
         order = sorted((n for n in spans if n not in index and n not in self.rails), key=lambda n: (spans[n][0], n))
         for t in range(count):
             for net in order:
@@ -397,8 +331,6 @@ class Rows:
                 if any(a not in index or index[a] > t - 2 for a in below.get(net, ())):
                     continue
                 if self.beside_complement(net, t, index, spans, upper):
-                    continue
-                if self.beside_loud(net, t, index, spans):
                     continue
                 left, right = spans[net]
                 if all(right < a - 1 or left > b + 1 for a, b in ends[net in upper][t]):
@@ -419,7 +351,6 @@ class Rows:
                 a, b = broken[0]
                 raise ValueError(f"{a} must run two tracks under {b}")
         placed = {net: lowest + t * TRACK_PITCH for net, t in index.items()}
-        self.placed = placed
 
         half = VIA1_PAD / 2
         for net, y in placed.items():
@@ -494,51 +425,6 @@ class Rows:
             canvas.via1(x, strap_y, m2=False)
         return ties
 
-    def guard(self, reach=2):
-        """A supply stripe on Metal2 in the free part of each column near a quiet or long stub.
-
-        The extraction couples facing Metal2 edges several micrometres apart,
-        so a quiet stub with empty columns beside it still sees the next loud
-        stub beyond them. A stripe tied to a strap takes that coupling
-        instead: from the VSS strap up to the other row's stub, or from the
-        VDD strap down to it. Returns the columns guarded.
-        """
-        near = set(self.long) | {c for (c, _), net in self.owner.items() if net in self.quiet}
-        extent = {}
-        for net, points in self.stubs.items():
-            target = self.rails.get(net, self.placed.get(net))
-            for c, y in points:
-                low, high = sorted((y, target))
-                extent.setdefault(c, []).append((low - STUB_END, high + STUB_END))
-        strap = template.STRAP_INSET + template.STRAP_WIDTH / 2
-        top = self.height - strap
-        clear = 0.35
-        guarded = []
-        for d in sorted({d for c in near for d in range(c - reach, c + reach + 1)}):
-            if d <= 0 or d in self.reserved or d * template.GRID_X >= self.width - template.GRID_X:
-                continue
-            below, above = d in self.used[1], d in self.used[-1]
-            if below and above:
-                continue
-            x = d * template.GRID_X
-            spans = extent.get(d, [])
-            if not below:
-                end = min([a for a, _ in spans], default=top) - clear
-                if end - strap < STUB_MIN:
-                    continue
-                self.canvas.rect("Metal2", x - M2_WIDTH / 2, strap - VIA1_PAD / 2, x + M2_WIDTH / 2, end)
-                self.canvas.via1(x, strap, m2=False)
-            else:
-                start = max([b for _, b in spans], default=strap) + clear
-                if top - start < STUB_MIN:
-                    continue
-                self.canvas.rect("Metal2", x - M2_WIDTH / 2, start, x + M2_WIDTH / 2, top + VIA1_PAD / 2)
-                self.canvas.via1(x, top, m2=False)
-            self.used[1].add(d)
-            self.used[-1].add(d)
-            guarded.append(d)
-        return guarded
-
     def free_column(self, start, side, step):
         """The first column from start, in the given direction, that no stub of this side takes."""
         c = start
@@ -558,7 +444,7 @@ class Rows:
             for a in lows:
                 above.setdefault(a, set()).add(b)
         weight = lambda n: -(len(below.get(n, ())) + len(above.get(n, ())))
-        order = sorted(nets, key=lambda n: (n not in self.quiet, weight(n), spans[n][0], n))
+        order = sorted(nets, key=lambda n: (weight(n), spans[n][0], n))
         index = dict(fixed)
         tries = [0]
 
@@ -573,14 +459,13 @@ class Rows:
                 return False
             if any(b in index and t > index[b] - 2 for b in above.get(net, ())):
                 return False
-            return not (self.beside_complement(net, t, index, spans, upper)
-                        or self.beside_loud(net, t, index, spans))
+            return not self.beside_complement(net, t, index, spans, upper)
 
         def place(position):
             if position == len(order):
                 return True
             net = order[position]
-            for t in (reversed(range(count)) if net in self.quiet else range(count)):
+            for t in range(count):
                 tries[0] += 1
                 if tries[0] > limit:
                     return False
@@ -605,29 +490,6 @@ class Rows:
                 if lowest - clear < y < highest + clear:
                     raise ValueError(f"{net}: a terminal pad at {y:.3f} lies within {clear:.2f} um "
                                      f"of the channel from {lowest} to {highest}")
-
-    def beside_loud(self, net, t, index, spans):
-        """Whether a quiet net would run over or near a loud one.
-
-        A clock edge that couples into a held output stays there, so a quiet
-        net keeps two tracks on either side on its own layer, and its own
-        track on the other layer, free of loud nets wherever their spans meet.
-        """
-        if net in self.quiet:
-            others = self.loud
-        elif net in self.loud:
-            others = self.quiet
-        else:
-            return False
-        left, right = spans[net]
-        for other in others:
-            reach = 0 if (other in self.upper_nets) != (net in self.upper_nets) else 2
-            if other not in index or abs(index[other] - t) > reach:
-                continue
-            a, b = spans[other]
-            if not (right < a - 1 or left > b + 1):
-                return True
-        return False
 
     @staticmethod
     def beside_complement(net, t, index, spans, upper):

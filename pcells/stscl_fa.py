@@ -53,27 +53,6 @@ CARRY = [
     Device("KCQ",   "nmos", "CO_N", "CO",   "KCC",  "VSS",  0.5,  0.13),
     Device("KCQN",  "nmos", "CO",   "CO_N", "KCC",  "VSS",  0.5,  0.13),
 ]
-# The NMOS of the equaliser's pulse NAND and slow inverter sit between the
-# keepers. The inverter is drawn with its drain on the left, away from the
-# carry pins.
-PULSE = [
-    Device("MENN2", "nmos", "EQM",  "EQD",  "VSS",  "VSS",  0.15, 0.13),
-    Device("MENN1", "nmos", "EQN",  "CK",   "EQM",  "VSS",  0.15, 0.13),
-    Device("MEDN",  "nmos", "VSS",  "CK",   "EQD",  "VSS",  0.15, 2.0,  gate_left=True),
-]
-# EQN must end before the carry pins' columns, where the carry nets begin, so
-# the equalisers and the NAND share one VDD well placed just left of them.
-# The CK gates of the PMOS cross the channel in columns that the NMOS row
-# leaves free. Each equaliser is drawn as four fingers of 0.15 um, because
-# at ss and 125 C a single finger of 0.6 um leaks about 100 pA between held
-# outputs, as much as the keeper's tail at ISS = 10 nA.
-EQUALISER = [
-    Device("MES",   "pmos", "S",    "EQN",  "S_N",  "VDD",  0.6,  0.13, 4, start=35.5),
-    Device("MENP2", "pmos", "EQN",  "EQD",  "VDD",  "VDD",  0.15, 0.13),
-    Device("MENP1", "pmos", "EQN",  "CK",   "VDD",  "VDD",  0.15, 0.13),
-    Device("MEC",   "pmos", "CO",   "EQN",  "CO_N", "VDD",  0.6,  0.13, 4, gate_left=True, start=44.3),
-    Device("MEDP",  "pmos", "EQD",  "CK",   "VDD",  "VDD",  0.15, 2.0),
-]
 # Each tree's supply switches and output wells sit over that tree.
 SUM_WELLS = [
     ("VDD",  [Device("MSH",  "pmos", "SP",   "CKB",  "VDD", "VDD",  0.15, 0.13),
@@ -91,14 +70,13 @@ CARRY_WELLS = [
     ("CO_N", [Device("MCLN", "pmos", "CO_N", "VBP",  "CPN", "CO_N", 0.3,  0.7),
               Device("KCLN", "pmos", "CO_N", "VBPL", "VDD", "CO_N", 0.15, 2.0)]),
 ]
-SUM_X   = 10.0                # left edge of the sum tree's wells
+SUM_X   = 24.0                # left edge of the sum tree's wells
+CARRY_X = 44.0                # left edge of the carry tree's wells
 
 # The inputs span the cell on Metal3 tracks of the channel. The clocks and
-# the biases run on the template's rails, away from every data net, and
-# EQN, the clock made in the cell, keeps away from them in the channel.
+# the biases run on the template's rails, away from every data net.
 UPPER = ("A", "A_N", "B", "B_N", "CI", "CI_N")
 RAILS = ("CK", "CKB", "VBN", "VBN0", "VBP", "VBPL")
-QUIET = ("EQN",)
 
 # ------------------------------------------------------------- geometry ---
 
@@ -136,10 +114,9 @@ def draw(layout, cell, **given):
     values = {**DEFAULTS, **given}
     size = lambda devices: [sized(device, values) for device in devices]
     wells = ([("VDD", size(SUM_WELLS[0][1]), SUM_X)] + [(net, size(devices)) for net, devices in SUM_WELLS[1:]]
-             + [("VDD", size(EQUALISER + CARRY_WELLS[0][1]))]
-             + [(net, size(devices)) for net, devices in CARRY_WELLS[1:]])
+             + [("VDD", size(CARRY_WELLS[0][1]), CARRY_X)] + [(net, size(devices)) for net, devices in CARRY_WELLS[1:]])
     # The carry tree is drawn mirrored, so that both trees' outputs, keepers
     # and wells meet in the middle of the cell.
-    nmos = size(SUM + PULSE + CARRY[::-1])
+    nmos = size(SUM + CARRY[::-1])
     return rowcell.draw_sized(layout, cell, NAME, DEFAULTS, values, lambda width: rowcell.draw(
-        layout, cell, NAME, nmos, wells, GEOMETRY, upper=UPPER, rails=RAILS, quiet=QUIET, width=width))
+        layout, cell, NAME, nmos, wells, GEOMETRY, upper=UPPER, rails=RAILS, width=width))

@@ -12,8 +12,6 @@ import pytest
 
 from characterise import chain4, nfit
 from characterise.nfit import MeasurementError
-from characterise.swing_load import run_ngspice
-from characterise.timing import crossings
 from test_nfit import exponential_sweep, write_sweep, write_table
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -30,18 +28,12 @@ EDGE     = 100e-12
 TEQ      = 0.4e-9
 COLUMNS  = {name[2:-1]: index for index, name in enumerate(chain4.WAVE_NAMES)}
 
-# The delay bench's carry delay and the chain study's td of the extracted
-# adder with its equaliser at tt and 10 nA, from the runs that the file names
+# The delay bench's carry delay of the schematic adder at tt and 10 nA, from
+#   signoff sim signoff/stscl.toml delay --schematic --corner tt
+# and the chain study's td from
+#   signoff sim signoff/stscl.toml chain4 --schematic --at iss=10n,100n
 # (each line copied from the run's printed figures).
 REAL     = ROOT / "tests" / "cases" / "chain4_td.txt"
-
-# The chain study's equaliser pulse width at tt and 10 nA on the extracted
-# cells, from
-#   signoff sim signoff/stscl.toml chain4 --at iss=10n,100n -j 3
-# (the line copied from the run's printed figures).
-PULSE_RUN   = ROOT / "tests" / "cases" / "chain4_teq.txt"
-EXTRACTED   = ROOT / "build" / "extracted" / "stscl_fa.spice"
-PULSE_MATCH = 0.15                 # of the study's pulse width
 
 
 # ---------------------------------------------------------------- helpers ---
@@ -62,10 +54,9 @@ def carry_in(time, period=PERIOD):
 def wave_table(swing=0.2, dips=None, period=PERIOD, periods=PERIODS, pulse_shift=0.0, wrong=None, residual=0.0):
     """chain_wave.txt: every output settles at once to swing in its logic sense.
 
-    dips maps (output, stage, bit) to (evaluated, held) swings of that output
-    whenever it evaluates to bit. wrong names one (output, stage) whose first
-    counted evaluation ends in the wrong sense. residual is the difference
-    left on each output pair while the equaliser joins it.
+    dips maps (chain, output, stage, bit) to (evaluated, held) swings of that
+    output whenever it evaluates to bit. wrong names one (chain, output,
+    stage) whose first counted evaluation ends in the wrong sense.
     """
     dips = dips or {}
     time = np.arange(0, periods * period + STEP / 2, STEP)
@@ -74,40 +65,42 @@ def wave_table(swing=0.2, dips=None, period=PERIOD, periods=PERIODS, pulse_shift
     columns = {"ck": ck, "ckb": VDD - ck,
                "ci0": VDD - 0.3 * (1 - bits), "ci0_n": VDD - 0.3 * bits}
     half = period / 2
-    for stage in range(chain4.STAGES):
-        # stage k evaluates in phase k of each period counted from CK's rise
-        first = half + stage * half
-        value = {"co": np.zeros(time.shape), "s": np.zeros(time.shape)}
-        for output in ("co", "s"):
-            difference = np.zeros(time.shape)
-            for number in range(periods + 1):
-                start = first + number * period
-                end = start + half
-                source = start - stage * half
-                bit = int(carry_in(np.array([source + half / 2]), period)[0])
-                if output == "s":
-                    bit = 1 - bit
-                evaluated, held = dips.get((output, stage, bit), (swing, swing))
-                sign = 1 if bit else -1
-                if wrong == (output, stage) and number == 1:
-                    sign = -sign
-                during = (time >= start) & (time < end)
-                after = (time >= end) & (time < end + half)
-                difference[during] = sign * evaluated
-                joined = (time >= start) & (time < start + TEQ + 2 * STEP)
-                difference[joined] = residual
-                difference[after] = sign * np.interp(time[after], [end, end + half / 2, end + half],
-                                                     [evaluated, held, evaluated])
-            value[output] = difference
-        carry, total = value["co"], value["s"]
-        columns[f"c{stage + 1}"] = VDD - np.clip(-carry, 0, None)
-        columns[f"c{stage + 1}_n"] = VDD - np.clip(carry, 0, None)
-        columns[f"s{stage}"] = VDD - np.clip(-total, 0, None)
-        columns[f"s{stage}_n"] = VDD - np.clip(total, 0, None)
+    for prefix in ("e", "p"):
+        for stage in range(chain4.STAGES):
+            # stage k evaluates in phase k of each period counted from CK's rise
+            first = half + stage * half
+            value = {"co": np.zeros(time.shape), "s": np.zeros(time.shape)}
+            for output in ("co", "s"):
+                difference = np.zeros(time.shape)
+                for number in range(periods + 1):
+                    start = first + number * period
+                    end = start + half
+                    source = start - stage * half
+                    bit = int(carry_in(np.array([source + half / 2]), period)[0])
+                    if output == "s":
+                        bit = 1 - bit
+                    evaluated, held = dips.get((prefix, output, stage, bit), (swing, swing))
+                    sign = 1 if bit else -1
+                    if wrong == (prefix, output, stage) and number == 1:
+                        sign = -sign
+                    during = (time >= start) & (time < end)
+                    after = (time >= end) & (time < end + half)
+                    difference[during] = sign * evaluated
+                    if prefix == "e":
+                        joined = (time >= start) & (time < start + TEQ + 2 * STEP)
+                        difference[joined] = residual
+                    difference[after] = sign * np.interp(time[after], [end, end + half / 2, end + half],
+                                                         [evaluated, held, evaluated])
+                value[output] = difference
+            carry, total = value["co"], value["s"]
+            columns[f"{prefix}c{stage + 1}"] = VDD - np.clip(-carry, 0, None)
+            columns[f"{prefix}c{stage + 1}_n"] = VDD - np.clip(carry, 0, None)
+            columns[f"{prefix}s{stage}"] = VDD - np.clip(-total, 0, None)
+            columns[f"{prefix}s{stage}_n"] = VDD - np.clip(total, 0, None)
 
     # stage 1 evaluates while CK is low, from the start of each period
     phase = np.mod(time - pulse_shift, period)
-    columns[chain4.PULSE_NET] = np.where(phase < TEQ, 0.0, VDD)
+    columns["xe1.eqn"] = np.where(phase < TEQ, 0.0, VDD)
     return np.column_stack([time] + [columns[name[2:-1]] for name in chain4.WAVE_NAMES[1:]])
 
 
@@ -149,14 +142,15 @@ def figures(output):
 def results(folder):
     table = chain4.read_wave(folder / chain4.WAVE_FILE, chain4.WAVE_NAMES,
                              chain4.analysis_rows(folder / chain4.LOG_FILE, chain4.ANALYSES)[chain4.WAVE_FILE])
-    return chain4.swings(table, chain4.windows(table, VDD))
+    found = chain4.windows(table, VDD)
+    return {chain: chain4.swings(table, found, prefix, chain) for chain, prefix in chain4.CHAINS.items()}
 
 
 # ------------------------------------------------------------------ bound ---
 
 @pytest.mark.parametrize("share, passes", [(0.99, False), (1.01, True)])
 def test_swing_just_under_and_over_the_bound(tmp_path, share, passes):
-    dip = {("co", 2, 1): (share * BOUND, share * BOUND)}
+    dip = {("e", "co", 2, 1): (share * BOUND, share * BOUND)}
     result = run_script(write_run(tmp_path, swing=0.25, dips=dip))
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
@@ -169,7 +163,7 @@ def test_swing_just_under_and_over_the_bound(tmp_path, share, passes):
 
 @pytest.mark.parametrize("high, low", [(0.16, 0.19), (0.19, 0.16)])
 def test_unequal_polarities_in_both_orders(tmp_path, high, low):
-    dips = {("s", 1, 1): (high, high), ("s", 1, 0): (low, low)}
+    dips = {("e", "s", 1, 1): (high, high), ("e", "s", 1, 0): (low, low)}
     found = figures(run_script(write_run(tmp_path, swing=0.25, dips=dips)).stdout)
     assert found["eval_ratio_high"] == pytest.approx(high / BOUND, rel=1e-3)
     assert found["eval_ratio_low"] == pytest.approx(low / BOUND, rel=1e-3)
@@ -178,29 +172,32 @@ def test_unequal_polarities_in_both_orders(tmp_path, high, low):
 
 @pytest.mark.parametrize("evaluated, held", [(0.20, 0.15), (0.15, 0.20)])
 def test_held_and_evaluated_least_are_taken_apart(tmp_path, evaluated, held):
-    dips = {("co", 3, 0): (evaluated, held)}
+    dips = {("p", "co", 3, 0): (evaluated, held)}
     found = figures(run_script(write_run(tmp_path, swing=0.25, dips=dips)).stdout)
-    assert found["eval_ratio_low"] == pytest.approx(evaluated / BOUND, rel=1e-3)
-    assert found["hold_ratio_low"] == pytest.approx(min(evaluated, held) / BOUND, rel=1e-3)
-    assert found["eval_ratio_high"] == pytest.approx(0.25 / BOUND, rel=1e-3)
+    assert found["plain_eval_ratio_low"] == pytest.approx(evaluated / BOUND, rel=1e-3)
+    assert found["plain_hold_ratio_low"] == pytest.approx(min(evaluated, held) / BOUND, rel=1e-3)
+    assert found["plain_eval_ratio_high"] == pytest.approx(0.25 / BOUND, rel=1e-3)
 
 
-@pytest.mark.parametrize("sum_swing, carry_swing", [(0.12, 0.18), (0.18, 0.12)])
-def test_the_least_of_sum_and_carry_is_taken(tmp_path, sum_swing, carry_swing):
-    dips = {("s", 0, 1): (sum_swing, sum_swing), ("co", 2, 1): (carry_swing, carry_swing)}
+def test_the_equalised_chain_is_read_apart_from_the_plain_one(tmp_path):
+    dips = {("e", "co", 0, 1): (0.12, 0.12), ("p", "co", 0, 1): (0.18, 0.18)}
     found = figures(run_script(write_run(tmp_path, swing=0.25, dips=dips)).stdout)
-    assert found["eval_ratio"] == pytest.approx(min(sum_swing, carry_swing) / BOUND, rel=1e-3)
+    assert found["eval_ratio"] == pytest.approx(0.12 / BOUND, rel=1e-3)
+    assert found["plain_eval_ratio"] == pytest.approx(0.18 / BOUND, rel=1e-3)
 
 
 def test_a_wrong_value_is_counted_as_an_error(tmp_path):
-    assert figures(run_script(write_run(tmp_path)).stdout)["errors"] == 0
-    assert figures(run_script(write_run(tmp_path / "wrong", wrong=("s", 2))).stdout)["errors"] == 1
+    found = figures(run_script(write_run(tmp_path, wrong=("p", "s", 2))).stdout)
+    assert found["plain_errors"] == 1
+    assert found["errors"] == 0
 
 
 def test_every_stage_and_output_is_read(tmp_path):
-    seen = {(one.output, one.stage, one.bit) for one in results(write_run(tmp_path))}
-    assert seen == {(output, stage, bit) for output in ("co", "s")
-                    for stage in range(chain4.STAGES) for bit in (0, 1)}
+    found = results(write_run(tmp_path))
+    for chain in chain4.CHAINS:
+        seen = {(one.output, one.stage, one.bit) for one in found[chain]}
+        assert seen == {(output, stage, bit) for output in ("co", "s")
+                        for stage in range(chain4.STAGES) for bit in (0, 1)}
 
 
 # ------------------------------------------------------------------ period ---
@@ -284,43 +281,3 @@ def test_study_td_against_the_delay_bench():
     rows = dict(line.split(" = ") for line in REAL.read_text().splitlines() if " = " in line)
     study, bench = float(rows["chain4.td_ns"]), float(rows["delay.carry_delay_ns"])
     assert study == pytest.approx(bench, rel=0.1)
-
-
-def lone_adder_deck(netlist):
-    """The extracted adder alone at tt, its biases ideal, CK rising once after 5 ns."""
-    high, low = 1.2, 0.9
-    levels = {"A": high, "A_N": low, "B": low, "B_N": high, "CI": high, "CI_N": low,
-              "VBP": 0.93, "VBPL": 1.1, "VBN": 0.3, "VBN0": 0.2, "VDD": 1.2, "VSS": 0}
-    sources = [f"v{net.lower()} {net.lower()} 0 {value:g}" for net, value in levels.items()]
-    return "\n".join([
-        "lone_adder: equaliser pulse of one extracted stscl_fa at tt",
-        ".lib cornerMOSlv.lib mos_tt",
-        ".temp 25",
-        f".include {netlist}",
-        *sources,
-        "vck ck 0 pwl(0 0 5n 0 5.1n 1.2)",
-        "vckb ckb 0 pwl(0 1.2 5n 1.2 5.1n 0)",
-        "x1 a a_n b b_n ci ci_n s s_n co co_n vbp vbpl vbn vbn0 ck ckb vdd vss stscl_fa",
-        ".control",
-        "tran 2p 20n 0 2p",
-        "set wr_singlescale",
-        "wrdata lone_pulse.txt v(x1.eqn)",
-        ".endc",
-        ".end",
-        ""])
-
-
-def test_pulse_width_against_a_lone_adder(tmp_path):
-    """The study's teq agrees with the pulse of one extracted adder whose CK rises once."""
-    if not EXTRACTED.is_file():
-        raise AssertionError(f"{EXTRACTED} is missing: run make, or signoff extract signoff/stscl.toml stscl_fa")
-    rows = dict(line.split(" = ") for line in PULSE_RUN.read_text().splitlines() if " = " in line)
-    study = float(rows["chain4.teq_ns"]) * 1e-9
-
-    run_ngspice(lone_adder_deck(EXTRACTED), tmp_path, "lone_adder.sp")
-    time, pulse = np.loadtxt(tmp_path / "lone_pulse.txt", unpack=True)
-    edges = crossings(time, pulse - 0.6)
-    assert [rising for _, rising in edges] == [False, True], f"EQN crosses VDD/2 at {edges}"
-    width = edges[1][0] - edges[0][0]
-    assert abs(width - study) <= PULSE_MATCH * study, \
-        f"the lone adder gives {width * 1e9:.4f} ns, the study {study * 1e9:.4f} ns"

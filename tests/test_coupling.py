@@ -235,7 +235,7 @@ def ac_deck(path, data, clock):
     nets = sorted({node for words in capacitors for node in words[1:3]})
     sources = []
     for net in nets:
-        if coupling.net_name(net) == clock:
+        if net == clock:
             sources.append(f"vhold_{net} {net} 0 dc 0 ac 1")
         else:
             sources.append(f"vhold_{net} {net} 0 0")

@@ -76,24 +76,4 @@ MCHN  CPN   CKB   VDD   VDD   sg13_lv_pmos m=1 w=150n l=130n ng=1
 
 * carry keeper
 XKC   CO    CO_N  VBP   VBPL  VBN   VBN0  CK    CKB   VDD   VSS   stscl_keep
-
-* -------------------------------------------------------------- equaliser ---
-
-* slow inverter
-* Its long devices set the width of the EQN pulse, teq.
-MEDP  EQD   CK    VDD   VDD   sg13_lv_pmos m=1 w=150n l=2u   ng=1
-MEDN  EQD   CK    VSS   VSS   sg13_lv_nmos m=1 w=150n l=2u   ng=1
-
-* pulse NAND
-* EQN is low from the rise of CK until EQD has fallen, and stays high
-* through the fall of CK, so no equaliser gate moves as the hold starts.
-MENP1 EQN   CK    VDD   VDD   sg13_lv_pmos m=1 w=150n l=130n ng=1
-MENP2 EQN   EQD   VDD   VDD   sg13_lv_pmos m=1 w=150n l=130n ng=1
-MENN1 EQN   CK    EQM   VSS   sg13_lv_nmos m=1 w=150n l=130n ng=1
-MENN2 EQM   EQD   VSS   VSS   sg13_lv_nmos m=1 w=150n l=130n ng=1
-
-* output equalisers
-* Four fingers of 0.15 um leak less between held outputs than one of 0.6 um.
-MES   S     EQN   S_N   VDD   sg13_lv_pmos m=1 w=600n l=130n ng=4
-MEC   CO    EQN   CO_N  VDD   sg13_lv_pmos m=1 w=600n l=130n ng=4
 .ENDS
