@@ -14,8 +14,8 @@ SOURCES := $(wildcard pcells/*.py)
 
 export OMP_NUM_THREADS = 1
 
-TABLED  := stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa stscl_s2c
-PICTURED := $(TABLED) fa_slice stscl_add8
+TABLED  := stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa stscl_s2c fa_slice
+PICTURED := $(TABLED) stscl_add8
 LAYOUTS := $(PICTURED:%=build/doc/%_layout.png)
 HOLDS   := stscl_fa stscl_keep
 
@@ -87,6 +87,7 @@ datasheets: all $(LAYOUTS) | $(STAMP)
 	signoff sim $(CONFIG) keep fa hold --at iss=10n,100n --samples 0 --out build/datasheet/cells
 	signoff sim $(CONFIG) delay --out build/datasheet/delay
 	signoff sim $(CONFIG) s2c --at iss=10n,100n --out build/datasheet/s2c
+	signoff sim $(CONFIG) slice --at iss=10n,100n --out build/datasheet/slice
 	signoff sim $(CONFIG) coupling coupling_buf coupling_keep --out build/datasheet/coupling
 	@mkdir -p build/doc
 	$(PYTHON) characterise/datasheet.py stscl_nfit build/datasheet/nfit -o build/doc/stscl_nfit_table.rst
@@ -95,6 +96,7 @@ datasheets: all $(LAYOUTS) | $(STAMP)
 	$(PYTHON) characterise/datasheet.py stscl_keep build/datasheet/cells build/datasheet/coupling -o build/doc/stscl_keep_table.rst
 	$(PYTHON) characterise/datasheet.py stscl_fa build/datasheet/cells build/datasheet/delay build/datasheet/coupling -o build/doc/stscl_fa_table.rst
 	$(PYTHON) characterise/datasheet.py stscl_s2c build/datasheet/s2c -o build/doc/stscl_s2c_table.rst
+	$(PYTHON) characterise/datasheet.py fa_slice build/datasheet/slice -o build/doc/fa_slice_table.rst
 	$(PYTHON) doc/render_hold.py stscl_fa build/datasheet/cells/spec/hold/tt_iss_10n -o build/doc/stscl_fa_hold.png
 	$(PYTHON) doc/render_hold.py stscl_keep build/datasheet/cells/spec/keep/tt_iss_10n -o build/doc/stscl_keep_hold.png
 

@@ -104,6 +104,7 @@ coupling_buf    2                   2.3      no; ``make datasheets``
 coupling_keep   2                   2.2      no; ``make datasheets``
 buf_timing      4, --at             110.0    no; ``make datasheets``
 s2c             4, --at             596.8    no; ``make datasheets``
+slice           4, --at             1,539.1  no; ``make datasheets``
 chain4          8, schematic        488      no; 1,903 s of processor time
 ==============  ==================  =======  ========================================
 
@@ -112,7 +113,11 @@ adders (the same command at commit 39ee60a). ``make views``, which runs every
 bench of the datasheets on all cores, took 760 s by ``time make views`` at
 commit d009373 on 8 cores, while other runs shared the machine. The delay bench simulates three
 copies of the extracted adder with its bias cell over three half-periods of
-15 us at 10 nA at each of its points.
+15 us at 10 nA at each of its points. The slice bench simulates two extracted
+fa_slice with their driver, bias cell and register over three half-periods of
+15 us at 10 nA with 16,000 steps each. It was timed on 2026-12-21 by ``taskset
+-c 4 signoff sim signoff/stscl.toml slice --at iss=10n,100n -j 1``, about 385 s
+for each of its four runs.
 
 4. Liberty of stscl_s2c
 -----------------------

@@ -99,6 +99,31 @@ def s2c_folder(tmp_path):
     return folder
 
 
+# Figures of one slice run as its post script prints them, for tt at 10 nA;
+# the other points scale them as S2C_POINTS gives.
+SLICE_POST = {"co_swing_mV": 295.65, "co_swing_ratio": 2.0328, "co_delay_ns": 961.87, "sum_delay_ns": 907.34,
+              "z_delay_ns": 2065.4, "supply_nA": 61.574, "nn": 1.4152, "carry_rate_MHz": 0.24509,
+              "sum_rate_MHz": 0.27412, "rate_MHz": 0.24509}
+
+
+def slice_folder(tmp_path):
+    """A signoff sim folder of bench slice at both corners and both tail currents."""
+    folder = tmp_path / "stscl.sim.slice"
+    (folder / "spec" / "slice").mkdir(parents=True)
+    (folder / ".signoff").write_text("")
+    for (corner, iss), scale in S2C_POINTS.items():
+        run = folder / "spec" / "slice" / f"{corner}_iss_{iss}"
+        run.mkdir()
+        vdd = "1.2 V, 25 C" if corner == "tt" else "1.08 V, 125 C"
+        (run / "run.sp").write_text(f"* run at {corner}, {vdd}\n.param iss={iss}\n.param iss    = 10n\n"
+                                    f".param iss={iss}\n")
+        (run / "cells.spice").write_text("* fa_slice, extracted by Magic\n.subckt fa_slice A A_N Z\n.ends\n")
+        (run / "post.log.cmd").write_text("cd /work/main && python3 characterise/slice.py\n")
+        (run / "run.log").write_text("No. of Data Rows : 26052\nNo. of Data Rows : 241\n")
+        (run / "post.log").write_text("".join(f"{name} = {value * scale:.6g}\n" for name, value in SLICE_POST.items()))
+    return folder
+
+
 def generate(*argv):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, argv)], cwd=ROOT, capture_output=True, text=True)
 
@@ -257,6 +282,40 @@ def test_converter_figure_missing(tmp_path):
     error = failure("stscl_s2c", folder, "--pending", pending_file(tmp_path))
     assert "gives no limit_n_ratio at 10 nA at ss" in error
     assert "no row library:measured:stscl_s2c:s2c.limit_n_ratio" in error
+
+
+def test_slice_table(tmp_path):
+    done = generate("fa_slice", slice_folder(tmp_path))
+    assert done.returncode == 0, done.stderr
+    rows = table_rows(done.stdout)
+    assert rows[0] == ["tt", "10", "295.6", "2.033", "961.9", "907.3", "2065", "61.57", "0.2451"]
+    assert rows[3] == ["ss", "100", "1182.6", "8.131", "3847", "3629", "8262", "246.3", "0.9804"]
+    assert [row[:2] for row in rows] == [["tt", "10"], ["tt", "100"], ["ss", "10"], ["ss", "100"]]
+    caption = [line for line in done.stdout.splitlines() if line.startswith(".. table::")]
+    assert len(caption) == 1
+    assert ("Bench slice gives CO swing, CO swing ratio, carry delay, sum delay, Z delay, supply current and "
+            "rate, on extracted netlists.") in caption[0]
+    assert "measured swings, delays, supply current and rate of fa_slice at each corner and tail current." in done.stdout
+    assert "Z does not enter the rate." in done.stdout
+
+
+def test_slice_figure_missing(tmp_path):
+    folder = slice_folder(tmp_path)
+    replace_in(folder / "spec/slice/ss_iss_10n/post.log", "z_delay_ns = 6196.2\n", "")
+    error = failure("fa_slice", folder, "--pending", pending_file(tmp_path))
+    assert "gives no z_delay_ns at 10 nA at ss" in error
+    assert "no row library:measured:fa_slice:slice.z_delay_ns" in error
+
+
+def test_slice_failed_post(tmp_path):
+    folder = slice_folder(tmp_path)
+    (folder / "spec/slice/tt_iss_100n/post.log").write_text("slice.py: Z crosses 0.6 V as follows, not once "
+                                                            "falling: none\n")
+    assert "the post script failed (slice.py: Z crosses" in failure("fa_slice", folder)
+
+
+def test_slice_bench_not_given(tmp_path):
+    assert "bench slice has no run here" in failure("fa_slice", s2c_folder(tmp_path))
 
 
 # The second table of each clocked cell, from its command bench.
@@ -516,7 +575,9 @@ PROMISED = {"stscl_bias": {"bias.supply_na"},
             "stscl_keep": {"keep.held_mv_q_high", "keep.held_mv_q_low", "keep.supply_na"},
             "stscl_buf":  {"buf.swing_mv", "buf_timing.supply_na", "buf_timing.delay_ns", "buf_timing.rate_mhz"},
             "stscl_fa":   {"fa.swing_mv", "hold.swing_ratio", "delay.supply_na", "hold.supply_na",
-                           "delay.carry_delay_ns", "delay.sum_delay_ns", "delay.rate_mhz"}}
+                           "delay.carry_delay_ns", "delay.sum_delay_ns", "delay.rate_mhz"},
+            "fa_slice":   {"slice.co_swing_ratio", "slice.co_delay_ns", "slice.z_delay_ns", "slice.supply_na",
+                           "slice.rate_mhz"}}
 
 
 def test_promised_figures_have_columns():

@@ -325,8 +325,10 @@ def test_time_axis_spans_the_run_exactly():
 def test_views_copies_the_pictures_beside_the_datasheets():
     plan = subprocess.run(["make", "-n", "-B", "views"], cwd=ROOT, capture_output=True, text=True)
     assert plan.returncode == 0, plan.stderr
-    assert "for cell in stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa stscl_s2c; " \
+    assert "for cell in stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa stscl_s2c fa_slice stscl_add8; " \
            "do cp build/doc/${cell}_layout.png cells/$cell/ || exit 1; done" in plan.stdout
+    assert "for cell in stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa stscl_s2c fa_slice; " \
+           "do cp build/doc/${cell}_table.rst cells/$cell/measured.rst; done" in plan.stdout
     assert "for cell in stscl_fa stscl_keep; do cp build/doc/${cell}_hold.png cells/$cell/ || exit 1; done" \
            in plan.stdout
 

@@ -15,10 +15,11 @@ cells/CELL/: stscl_bias, stscl_nfit, stscl_buf, stscl_keep, stscl_fa and
 stscl_s2c. The bit slice fa_slice (stscl_fa, stscl_buf on the sum and
 stscl_s2c, with crossed clocks and supply spines) and the 8-bit macro
 stscl_add8 (eight fa_slice and one stscl_bias, assembled by
-flow/assemble_add8.py) are drawn and pass the layout and logic checks, but no
-bench measures them yet, so their datasheets give no measured table. The chain
-benches, the later gates (stscl_and2, stscl_xor2, stscl_aoxor) and the
-non-pipelined reference chain are not built.
+flow/assemble_add8.py) are drawn and pass the layout and logic checks. The
+bench slice measures fa_slice held in evaluation, so its datasheet gives a
+measured table, but no bench measures stscl_add8 yet, so its datasheet gives
+none. The chain benches, the later gates (stscl_and2, stscl_xor2,
+stscl_aoxor) and the non-pipelined reference chain are not built.
 signoff/pending names every open item with its reason.
 
 Two arrays are built beside the cells. They are test structures that prove
