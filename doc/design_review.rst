@@ -291,7 +291,12 @@ from the first extracted cells, R20, are listed below with their status.
        set point of 0.36 V: 0.889 at the end of evaluation and 0.851 in hold
        with the minimum loads, and 0.947 and 0.909 with the loads of R17.
        The equaliser is therefore not added to stscl_fa and the fault that
-       drives it in hold is not planted.
+       drives it in hold is not planted. A trial that drew the equaliser
+       inside stscl_fa (section 7.1 of the stscl_fa datasheet) passed every
+       row of the adder and caught its fault eq_in_hold by fa_hold, but
+       fa_hold at ss and 10 nA fell from 1.441 to 1.097, and the held CO of
+       stscl_add8 fell to 0.92 of the bound a microsecond after the hold
+       edge at ss and 100 nA, so the trial was reverted.
    * - R16
      - high
      - Decoupling on VBN cannot make a step settle within td/10.
