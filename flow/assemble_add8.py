@@ -72,15 +72,6 @@ def slice_leaf(layout):
 
 # ------------------------------------------------------------------ wiring ---
 
-def metal3_right_end(layout, cell, y):
-    """Right end of the Metal3 in a cell, its children included, centred at y."""
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["Metal3"])))
-    ends = [p.bbox().right for p in region.merged().each() if abs(p.bbox().center().y - um(y)) <= 1]
-    if not ends:
-        raise ValueError(f"{cell.name}: no Metal3 at y = {y}")
-    return max(ends) * template.DBU
-
-
 def metal(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).merged()
 
@@ -104,7 +95,7 @@ def turn_columns(layout, slice_cell):
     fa_cell = layout.cell("fa_slice_fa")
     metal2, metal3 = metal(layout, slice_cell, "Metal2"), metal(layout, slice_cell, "Metal3")
     width = template.cell_width("fa_slice")
-    ends = {pin: fa + metal3_right_end(layout, fa_cell, stub(pin)[0]) for pin in OPERANDS}
+    ends = {pin: fa + fa_slice.metal3_ends(layout, fa_cell, stub(pin)[0]) for pin in OPERANDS}
     c = int(max(ends.values()) / template.GRID_X) + 1
     chosen = {}
     for pin in OPERANDS:
@@ -147,7 +138,7 @@ def stubs(canvas, layout, slice_cell, bit, ends, turns):
                      pin_x + half2, y0 + grid_y + PIN_LENGTH / 2)
 
     _, z_grid_y, z_column = stub("Z")
-    start = metal3_right_end(layout, slice_cell, Z_RUN_Y)
+    start = fa_slice.metal3_ends(layout, slice_cell, Z_RUN_Y)
     pin_x = template.column_x(z_column)
     canvas.rect("Metal3", start - END, y0 + Z_RUN_Y - half3, pin_x + END, y0 + Z_RUN_Y + half3)
     canvas.via2(pin_x, y0 + Z_RUN_Y)

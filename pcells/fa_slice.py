@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import klayout.db as db
 
+import kit
 import stscl_buf
 import stscl_fa
 import stscl_s2c
@@ -81,13 +82,13 @@ def remove_via2(canvas, x, y):
     shapes.erase(found[0])
 
 
-def metal3_ends(canvas, y):
-    """Right ends of the Metal3 rails centred at y."""
-    ends = [shape.bbox() for shape in canvas.cell.shapes(canvas.layers["Metal3"]).each()
-            if abs(shape.bbox().center().y - um(y)) <= 1]
+def metal3_ends(layout, cell, y):
+    """Right end of the Metal3 centred at y in a cell, its children included."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["Metal3"]))).merged()
+    ends = [p.bbox().right for p in region.each() if abs(p.bbox().center().y - um(y)) <= 1]
     if not ends:
-        raise ValueError(f"{canvas.cell.name}: no Metal3 rail at y = {y}")
-    return max(b.right for b in ends) * template.DBU
+        raise ValueError(f"{cell.name}: no Metal3 at y = {y}")
+    return max(ends) * template.DBU
 
 
 def cross_clocks(canvas):
@@ -122,7 +123,7 @@ def extend_rails(canvas, width):
     """The joined bias rails of a leaf, run on to its right edge."""
     for net in JOINED_RAILS:
         y = template.rail_y(net)
-        right = metal3_ends(canvas, y)
+        right = metal3_ends(canvas.layout, canvas.cell, y)
         canvas.rect("Metal3", right - END, y - template.RAIL_WIDTH / 2, width, y + template.RAIL_WIDTH / 2)
 
 
