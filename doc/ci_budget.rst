@@ -160,7 +160,9 @@ logic at ss, 23 phases of 1 us                 220
 =============================================  =======
 
 The logic check of fa_slice runs at ISS = 100 nA with steps of 1 us, 96
-steps at each corner. At 10 nA with steps of 6 us it took about 230 s for
-each corner, so the check was moved to 100 nA. The logic of the macro is the
-largest new item. Its two corners run in parallel with the other checks, so
-on 2 cores they add about four minutes to ``signoff run``.
+steps at each corner. At 10 nA with steps of 6 us the logic check, which it
+led, took 231 s, so the check was moved to 100 nA. The logic of the macro is
+the largest new item. In the whole ``signoff run signoff/stscl.toml -j 6``
+at commit 22d6ce3 the logic check took 352 s, and the whole run 13 min 15 s
+(``time``), while other runs shared the machine. The time of ``.ci/run`` with
+the slice and the macro is in section 1.
