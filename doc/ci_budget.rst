@@ -38,9 +38,14 @@ with stscl_keep, stscl_fa and the faults   earlier     2      578
 commit 39ee60a, ``.ci/run``                2026-12-21  2      1,754
 commit a878922, three steps                2026-12-21  2      2,224
 commit a878922, ``.ci/run``                2026-12-21  8      1,354
+commit 4a9bd81, ``.ci/run``                2026-12-21  8      1,611
 =========================================  ==========  =====  =======
 
-The run at a878922 on 2 cores ends 23 minutes inside the limit of 60.
+The run at a878922 on 2 cores ends 23 minutes inside the limit of 60. The
+run at commit 4a9bd81 holds fa_slice, stscl_add8, the pin check and the
+fault pin_shift, and ran the same command on 8 cores while a helper's pytest
+shared the machine. Its pytest held 1,082 tests in 781 s, and its sign-off
+checks took 440 s (spec), 353 s (logic), 184 s (faults) and 62 s (arcs).
 
 2. Steps of the 2-core run
 --------------------------

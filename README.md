@@ -56,7 +56,9 @@ The CI budget records the time of every step (its sections 1 and 2, runs of
 232 s, most of it the Liberty characterisation of stscl_s2c, and `make test`
 took 1,992 s: 662 s of pytest and 1,330 s of `signoff run`, 37 minutes in
 all. On 8 cores the whole `.ci/run` took 1,354 s, 23 minutes, of which pytest,
-which runs its tests one after another, took 617 s. `make views` re-runs
+which runs its tests one after another, took 617 s. With fa_slice,
+stscl_add8 and the pin check (commit 4a9bd81) it took 1,611 s on 8 cores
+while other runs shared the machine, with 781 s of pytest. `make views` re-runs
 every bench through `make datasheets`; `time make views` took 760 s on 8
 cores on 2026-12-21, while other runs shared the machine.
 
