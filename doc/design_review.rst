@@ -221,19 +221,19 @@ the reason of the matching row of signoff/pending.
        (ideal VBN and VBP, input stepped between the STSCL levels) measured a
        stage delay of 19.7 ns and an output difference of 0.091 V at 1.5·td
        after the input crossing, against 0.088 V from the single-pole model.
-       The clocked stage and the chain are not built yet; chain_hold stays
-       pending with this rule, and the period of the chain bench must let the
-       output reach the bound (about 3.8·td at tt and 4.9·td at ss by the
-       same model) or the stage must be changed, for example by equalising
-       the outputs as evaluation starts.
+       stscl_fa and the macro stscl_add8 are built, without an equaliser
+       (R15), but the chain bench is not; chain_hold stays pending with this
+       rule, and the period of the chain bench must let the output reach the
+       bound (about 3.8·td at tt and 4.9·td at ss by the same model) or the
+       stage must be changed, for example by equalising the outputs as
+       evaluation starts.
    * - 3
      - No row checks that the CMOS sum outputs follow the data rate into a
        register.
      - not built yet
      - chain.errors is to be counted at the converter output Z, loaded with
        the routed wire and an sg13g2_dfrbp_1 D pin and sampled at the
-       register's clock edge. The rule stands in the reasons of chain_rate and
-       library:cell:stscl_s2c.
+       register's clock edge. The rule stands in the reason of chain_rate.
    * - 4
      - At ss and ISS = 10 nA the allowed leakages leave a held swing of about
        0.15 V against 0.19 V, and the ISS/10 keeper fallback breaks
