@@ -39,6 +39,7 @@ commit 39ee60a, ``.ci/run``                2026-12-21  2      1,754
 commit a878922, three steps                2026-12-21  2      2,224
 commit a878922, ``.ci/run``                2026-12-21  8      1,354
 commit 4a9bd81, ``.ci/run``                2026-12-21  8      1,611
+commit 5489984, ``.ci/run``                2026-12-21  2      2,476
 =========================================  ==========  =====  =======
 
 The run at a878922 on 2 cores ends 23 minutes inside the limit of 60. The
@@ -46,6 +47,10 @@ run at commit 4a9bd81 holds fa_slice, stscl_add8, the pin check and the
 fault pin_shift, and ran the same command on 8 cores while a helper's pytest
 shared the machine. Its pytest held 1,082 tests in 781 s, and its sign-off
 checks took 440 s (spec), 353 s (logic), 184 s (faults) and 62 s (arcs).
+The run at commit 5489984, the same cells, was ``CI=true HOME=$(mktemp -d)
+taskset -c 0,1 bash .ci/run`` on a fresh clone and ended 19 minutes inside
+the limit. Its pytest took 722 s, and its sign-off checks 1,195 s (spec),
+510 s (logic) and 321 s (faults).
 
 2. Steps of the 2-core run
 --------------------------
