@@ -25,6 +25,11 @@ LIBS    := build/lib/stscl_s2c_tt.lib build/lib/stscl_s2c_ss.lib
 S2C_NET := build/extracted/stscl_s2c.spice build/extracted/stscl_bias.spice build/extracted/stscl_buf.spice
 CLOCKED := build/extracted/stscl_fa.spice build/extracted/stscl_keep.spice
 
+# pytest workers, one a core and at most four
+# nproc is asked without OMP_NUM_THREADS, which it would otherwise return.
+# Past four workers the build test alone sets the time of the suite.
+TESTJOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc | awk '{ print ($$1 < 4) ? $$1 : 4 }')
+
 .PHONY: all views datasheets test pytest pincheck signoff extract clean
 
 # ---------------------------------------------------------------- build ---
@@ -120,7 +125,7 @@ views: all datasheets
 test: pytest pincheck signoff
 
 pytest: all | $(STAMP)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TESTJOBS) tests
 
 # the committed LEFs against the template table
 pincheck:

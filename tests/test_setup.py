@@ -17,6 +17,9 @@ STAMP      = Path("build", "requirements.stamp")
 KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
 INSTALL    = f"{sys.executable} -m pip install --quiet --disable-pip-version-check -r requirements.txt"
 
+# Pinned plugins that no file imports, each with the option of make pytest that loads it.
+PLUGINS    = {"pytest-xdist": "-n"}
+
 # Targets whose own recipe runs Python, each of which must wait for the install.
 PYTHON_TARGETS = ("build/gds/stscl_buf.gds", "build/lef/stscl_buf.lef", "build/doc/template.rst",
                   "build/lib/stscl_s2c_tt.lib", "build/verilog/stscl_s2c.v", "build/doc/stscl_buf_layout.png",
@@ -162,11 +165,14 @@ def imported_packages():
 
 
 def test_every_imported_package_is_pinned():
-    assert imported_packages() == set(requirements())
+    assert imported_packages() | set(PLUGINS) == set(requirements())
+    recipe = re.search(r"(?m)^pytest:.*\n\t(.+)$", (ROOT / "Makefile").read_text())[1]
+    for package, option in PLUGINS.items():
+        assert option in recipe.split(), f"make pytest does not use {package}: {recipe}"
 
 
 def test_pins_are_those_of_the_build():
-    assert requirements() == {"klayout": "0.30.12", "numpy": "2.4.6", "pytest": "9.2.0"}
+    assert requirements() == {"klayout": "0.30.12", "numpy": "2.4.6", "pytest": "9.2.0", "pytest-xdist": "3.8.0"}
 
 
 # --------------------------------------------------------------------- ci ---

@@ -44,7 +44,7 @@ is missing, as after `make clean`. A failed install stops make.
 | `make` | builds every cell's GDS, LEF and the template document under build/, extracts stscl_s2c, stscl_bias, stscl_buf, stscl_fa and stscl_keep, and characterises the Liberty files and the Verilog timing of stscl_s2c on its extracted netlist (`LIBJOBS=N` sets the ngspice runs at a time, default 2) |
 | `make datasheets` | runs every bench with `signoff sim` on the extracted netlists and writes each cell's measured table and pictures under build/doc/ |
 | `make views` | runs `make datasheets` first, so it re-runs every bench, and then copies the built LEF files, the template document, the measured tables and pictures, the Liberty files and the Verilog model of stscl_s2c into lef/, doc/, cells/CELL/, lib/ and cells/stscl_s2c/stscl_s2c.v (the only target that writes them) |
-| `make test` | runs pytest, then the pin check and then `signoff run signoff/stscl.toml` |
+| `make test` | runs pytest, then the pin check and then `signoff run signoff/stscl.toml` (pytest runs its tests on one worker a core, at most four, and `TESTJOBS=N` sets the workers) |
 | `make pincheck` | checks the size, tracks and data pins of every committed LEF against the template table and the kit's spacing rules |
 | `make extract` | writes the extracted netlists with `signoff extract` |
 
@@ -93,8 +93,8 @@ signoff/stscl.toml. The project does not write, wrap or test those checks.
 
 The build also needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic,
 netgen and KLayout (all on the machine image), and Python 3.11 with the pip
-packages of requirements.txt (klayout, numpy and pytest), which `make`
-installs. Every named package was served by its registry, so nothing was
+packages of requirements.txt (klayout, numpy, pytest and pytest-xdist), which
+`make` installs. Every named package was served by its registry, so nothing was
 replaced. The tests of the pin check also read the ihp-sg13g2 platform of the
 OpenROAD flow under `$FLOW_HOME`, whose Metal3 tracks and Metal2 pitch they
 compare with the template table, and `.ci/run` sets `FLOW_HOME` to
