@@ -53,6 +53,7 @@ class Column:
     form:    str
     only:    tuple = ()            # ISS points where it applies; empty for all
     plain:   bool  = False         # from the run at the deck's own ISS, which signoff did not set
+    corners: tuple = ()            # corners where it applies; empty for all
 
 
 @dataclass
@@ -304,6 +305,54 @@ TABLES = {
               "delays and VSW the lesser settled swing of the same two edges, a full opposite swing settles",
               "as D(t) = VSW·(1 − 2·2^(−t/td)). The rate is 1/(2·t_min) where D(t_min) = 4·nn·UT, and the",
               "table gives the smaller of the two rates. Z does not enter the rate."]),
+    "stscl_add8": (Table(
+        [Column("Words in error",       "chain",       "errors",           "{:.0f}"),
+         Column("Wrong evaluations",    "chain",       "wrong_evaluations", "{:.0f}"),
+         Column("Evaluated ratio",      "chain",       "eval_ratio",       "{:.3f}"),
+         Column("Hold ratio",           "chain",       "hold_ratio",       "{:.3f}"),
+         Column("Held high ratio",      "chain",       "hold_ratio_high",  "{:.3f}"),
+         Column("Held low ratio",       "chain",       "hold_ratio_low",   "{:.3f}"),
+         Column("td (ns)",              "chain",       "td_running_ns",    "{:.4g}"),
+         Column("Period (ns)",          "chain",       "period_ns",        "{:.5g}"),
+         Column("Least period ratio",   "chain_least", "period_ratio",     "{:.3f}", corners=("tt",))],
+        per_iss=False,
+        subject="words, swings and periods at ISS = 10 nA",
+        text=["The chain bench runs 16 words through the macro at a data period of 3·td, each operand",
+              "of bit i skewed by i half-periods, and counts at eight sg13g2_dfrbp_1 registers. Each Z",
+              "drives 20 fF of wire and the D pin of its register, which samples at the rise of the bit's",
+              "own clock, at the end of its hold phase, and is read a fifth of a phase later. CO is read",
+              "at the end of the hold of bit 7. td is the mean A to CO delay of a held slice, an fa_slice",
+              "outside the macro held in evaluation, fed from the macro's own bias lines and loaded by a",
+              "dummy slice. The bench measures it first with the chain's clocks still, sets the period to",
+              "3·td and measures it again while the chain runs, and td in the table is that second value.",
+              "",
+              "Words in error counts the words whose eight registered sum bits or CO differ from the sum.",
+              "Wrong evaluations counts the sum and carry outputs inside the macro that end an evaluation",
+              "in the wrong sense. Evaluated ratio is the least swing at the end of an evaluation, and",
+              "hold ratio the least swing anywhere in a hold phase, each over 4·nn·UT; held high and held",
+              "low ratios give the least held swing of outputs at 1 and at 0 apart. Least period ratio",
+              "is the least error-free data period over 2·td, from the bisection of bench chain_least at",
+              "tt only. The 32-bit chain of 'Improving the power-delay performance of subthreshold",
+              "source-coupled logic circuits by two-phase pipelining' (section 4) reached 1.14."]),
+        Table(
+        [Column("Z transition (ns)",    "chain", "z_transition_ns",   "{:.3g}"),
+         Column("Adders and bias (nA)", "chain", "stscl_na",          "{:#.4g}"),
+         Column("Converters (nA)",      "chain", "converter_na",      "{:#.4g}"),
+         Column("Registers (nA)",       "chain", "register_na",       "{:#.4g}"),
+         Column("Bias step (%)",        "chain", "bias_step_pct",     "{:.2f}"),
+         Column("Tail charge (%)",      "chain", "tail_charge_pct",   "{:+.2f}")],
+        per_iss=False,
+        subject="transitions, currents and bias steps at ISS = 10 nA",
+        text=["Z transition is the longest 20 to 80% edge of any Z at its register's D pin. The currents",
+              "are means over the whole periods of the judged words. The macro and the registers each",
+              "have a supply of their own. An STSCL gate draws the same current whatever its data, so",
+              "the adders, buffers and bias cell of the macro are measured on copies in the same run, a",
+              "stscl_bias and one clocked stscl_fa with its sum buffer on supplies of their own, taken",
+              "once and eight times. Converters is the macro's current less that share. Bias step is the",
+              "largest deviation of VBN, VBN0, VBP or VBPL after any clock edge from its value at the",
+              "edge, over its value with the chain's clocks still. Tail charge is the worst error of the",
+              "tail charge over one phase, from VBN by the subthreshold law with nn of the same run."]),
+    ),
 }
 
 
@@ -568,7 +617,7 @@ def table_rows(table, runs, corners):
             iss = spice_number(point) if point else None
             cells = [corner] + ([f"{iss * 1e9:g}"] if point else [])
             for column in table.columns:
-                if column.only and point not in column.only:
+                if column.only and point not in column.only or column.corners and corner not in column.corners:
                     cells.append("--")
                     continue
                 chosen = pick(runs, column.bench, corner, iss, column.plain)

@@ -624,3 +624,54 @@ def test_decade_ratio_not_printed(tmp_path):
 
 def test_adder_bench_not_given(tmp_path):
     assert "bench delay has no run here" in failure("stscl_fa", cells_folder(tmp_path), coupling_folder(tmp_path))
+
+
+# Figures of the chain runs as the post scripts print them, at 10 nA.
+CHAIN_POST = {
+    "tt": {"errors": 1, "wrong_evaluations": 4, "eval_ratio": -1.084, "hold_ratio": -1.142, "hold_ratio_high": -1.142,
+           "hold_ratio_low": -1.036, "td_running_ns": 934.9, "period_ns": 2804.3, "z_transition_ns": 0.412,
+           "stscl_nA": 195.6, "converter_nA": 583.2, "register_nA": 112.3, "bias_step_pct": 6.88,
+           "tail_charge_pct": 4.94},
+    "ss": {"errors": 3, "wrong_evaluations": 25, "eval_ratio": -1.535, "hold_ratio": -1.596, "hold_ratio_high": -1.55,
+           "hold_ratio_low": -1.596, "td_running_ns": 1006.1, "period_ns": 3017.9, "z_transition_ns": 0.655,
+           "stscl_nA": 185.5, "converter_nA": 276.7, "register_nA": 99.88, "bias_step_pct": 13.94,
+           "tail_charge_pct": -4.23},
+}
+
+
+def chain_folders(tmp_path):
+    """signoff sim folders of bench chain at both corners and of bench chain_least at tt, all at 10 nA."""
+    found = []
+    for bench, points in (("chain", CHAIN_POST), ("chain_least", {"tt": {"period_ratio": 1.6875}})):
+        folder = tmp_path / f"stscl.sim.{bench}"
+        (folder / "spec" / bench).mkdir(parents=True)
+        (folder / ".signoff").write_text("")
+        for corner, figures in points.items():
+            run = folder / "spec" / bench / f"{corner}_iss_10n"
+            run.mkdir()
+            vdd = "1.2 V, 25 C" if corner == "tt" else "1.08 V, 125 C"
+            (run / "run.sp").write_text(f"* run at {corner}, {vdd}\n.param iss=10n\n")
+            (run / "cells.spice").write_text("* stscl_add8, extracted by Magic\n.subckt stscl_add8 A0 Z0\n.ends\n")
+            (run / "post.log.cmd").write_text(f"cd /work/main && python3 characterise/{bench}.py\n")
+            (run / "run.log").write_text("No. of Data Rows : 1560\n")
+            (run / "post.log").write_text("".join(f"{name} = {value:g}\n" for name, value in figures.items()))
+        found.append(folder)
+    return found
+
+
+def test_macro_tables(tmp_path):
+    done = generate("stscl_add8", *chain_folders(tmp_path))
+    assert done.returncode == 0, done.stderr
+    first, second = table_rows(done.stdout, 2, 0), table_rows(done.stdout, 2, 1)
+    assert first[0] == ["tt", "1", "4", "-1.084", "-1.142", "-1.142", "-1.036", "934.9", "2804.3", "1.688"]
+    assert first[1] == ["ss", "3", "25", "-1.535", "-1.596", "-1.550", "-1.596", "1006", "3017.9", "--"]
+    assert second[1] == ["ss", "0.655", "185.5", "276.7", "99.88", "13.94", "-4.23"]
+    assert "bench chain_least gives least period ratio, on extracted netlists." in done.stdout
+
+
+def test_least_period_only_at_tt(tmp_path):
+    chain, least = chain_folders(tmp_path)
+    run = least / "spec" / "chain_least" / "tt_iss_10n"
+    (run / "post.log").write_text("")
+    error = failure("stscl_add8", chain, least, "--pending", pending_file(tmp_path))
+    assert "gives no period_ratio at tt" in error

@@ -16,14 +16,19 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 
+import render_chain                                                  # noqa: E402
 import render_hold                                                   # noqa: E402
 import render_layout                                                 # noqa: E402
+import test_chain                                                    # noqa: E402
 import test_hold                                                     # noqa: E402
 import test_keep                                                     # noqa: E402
+from characterise import chain, chain_words as words                 # noqa: E402
+from test_nfit import exponential_sweep, write_sweep, write_table    # noqa: E402
 
 ROOT       = Path(__file__).resolve().parent.parent
 LAYOUT     = ROOT / "doc" / "render_layout.py"
 HOLD       = ROOT / "doc" / "render_hold.py"
+CHAIN      = ROOT / "doc" / "render_chain.py"
 TITLE      = "* run at tt, 1.2 V, 25 C\n.param iss=10n\n"
 PNG_START  = b"\x89PNG\r\n\x1a\n"
 
@@ -210,7 +215,8 @@ def test_adder_hold_renders(tmp_path):
 
 def test_committed_pictures_name_their_generator():
     for path in sorted(ROOT.glob("cells/*/*.png")):
-        generator = "render_hold.py" if path.stem.endswith("_hold") else "render_layout.py"
+        generator = ("render_hold.py" if path.stem.endswith("_hold") else
+                     "render_chain.py" if path.stem.endswith("_chain") else "render_layout.py")
         assert png_text(path)["Software"] == f"doc/{generator} of cedar-slice", path
         assert path.stat().st_size < 60_000, f"{path} is over 60 kB"
 
@@ -327,10 +333,11 @@ def test_views_copies_the_pictures_beside_the_datasheets():
     assert plan.returncode == 0, plan.stderr
     assert "for cell in stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa stscl_s2c fa_slice stscl_add8; " \
            "do cp build/doc/${cell}_layout.png cells/$cell/ || exit 1; done" in plan.stdout
-    assert "for cell in stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa stscl_s2c fa_slice; " \
+    assert "for cell in stscl_bias stscl_nfit stscl_buf stscl_keep stscl_fa stscl_s2c fa_slice stscl_add8; " \
            "do cp build/doc/${cell}_table.rst cells/$cell/measured.rst; done" in plan.stdout
     assert "for cell in stscl_fa stscl_keep; do cp build/doc/${cell}_hold.png cells/$cell/ || exit 1; done" \
            in plan.stdout
+    assert "cp build/doc/stscl_add8_chain.png cells/stscl_add8/" in plan.stdout
 
 
 def test_datasheets_draws_every_picture_and_writes_no_view():
@@ -341,6 +348,8 @@ def test_datasheets_draws_every_picture_and_writes_no_view():
         assert f"doc/render_layout.py build/gds/{cell}.gds -o build/doc/{cell}_layout.png" in plan.stdout
     assert "render_hold.py stscl_fa build/datasheet/cells/spec/hold/tt_iss_10n" in plan.stdout
     assert "render_hold.py stscl_keep build/datasheet/cells/spec/keep/tt_iss_10n" in plan.stdout
+    assert "render_chain.py build/datasheet/chain/spec/chain/tt_iss_10n -o build/doc/stscl_add8_chain.png" \
+           in plan.stdout
     for line in plan.stdout.splitlines():
         writes = re.search(r"-o\s+cells/|\bcp\b.*\scells/", line)
         assert not writes, f"make datasheets writes a committed view: {line}"
@@ -353,3 +362,87 @@ def test_datasheets_show_their_pictures():
         assert f".. image:: {cell}_layout.png" in text, cell
     for cell in ("stscl_fa", "stscl_keep"):
         assert f".. image:: {cell}_hold.png" in (ROOT / "cells" / cell / "datasheet.rst").read_text(), cell
+
+
+# ------------------------------------------------------------------ chain ---
+
+def chain_folder(tmp_path, flipped=(), deck=TITLE):
+    """A small chain run folder: the clocks over the whole run, the carries sampled around word 2, the rest at VDD."""
+    folder = tmp_path / "spec" / "chain" / "tt_iss_10n"
+    folder.mkdir(parents=True)
+    half, vdd = test_chain.HALF, test_chain.VDD
+    end = (words.stop_phase() + words.FIRST_EDGE) * half
+    knots = {test_chain.column_name(name): ([0.0], [vdd]) for name in chain.WAVE_NAMES[1:]}
+
+    ck = test_chain.clock_knots(half, end)
+    knots["ck"], knots["ckb"] = ck, (ck[0], [vdd - value for value in ck[1]])
+    for bit in range(words.BITS):
+        true, complement = chain.carry_nets(bit)
+        knots[true], knots[complement] = test_chain.split(test_chain.output_knots(bit, True, half, {}, {}, flipped))
+
+    # rows at the clock knots and around word 2
+    first = words.phase_start(words.phase(0, 2) - 1, half)
+    last = words.phase_start(words.phase(words.BITS - 1, 2) + 3, half)
+    grid = np.concatenate([[0.0, end], ck[0], np.linspace(first, last, 111)])
+    time = np.unique([float(f"{moment:.8e}") for moment in grid if 0 <= moment <= end])
+    table = np.column_stack([time] + [np.interp(time, *knots[test_chain.column_name(name)])
+                                      for name in chain.WAVE_NAMES[1:]])
+
+    still = np.zeros((3, len(chain.TD_NAMES)))
+    still[:, 0] = [0.0, 1e-9, 2e-9]
+    gate, current = exponential_sweep(test_chain.NN, test_chain.TEMP)
+    write_table(folder / chain.TD_FILE, chain.TD_NAMES, still)
+    write_table(folder / chain.WAVE_FILE, chain.WAVE_NAMES, table)
+    write_sweep(folder / "nfit_sweep.txt", gate, current)
+    (folder / "run.sp").write_text(deck)
+    (folder / "run.log").write_text("".join(f"No. of Data Rows : {len(rows)}\n" for rows in (still, table, gate)))
+    return folder
+
+
+def test_chain_renders(tmp_path):
+    out = tmp_path / "chain.png"
+    result = run_script(CHAIN, chain_folder(tmp_path), "-o", out, "--width", 800, "--height", 400)
+    assert result.returncode == 0, result.stderr
+    assert png_size(out) == (800, 400)
+    assert png_text(out)["Software"] == "doc/render_chain.py of cedar-slice"
+
+
+@pytest.mark.parametrize("name", ["chain_wave.txt", "nfit_sweep.txt", "run.sp", "run.log"])
+def test_chain_missing_file_fails(tmp_path, name):
+    folder = chain_folder(tmp_path)
+    (folder / name).unlink()
+    with pytest.raises(render_chain.PictureError, match=f"{name}: no such file"):
+        render_chain.read_plot(folder)
+
+
+def test_chain_truncated_rows_fail(tmp_path):
+    folder = chain_folder(tmp_path)
+    cut_rows(folder / "chain_wave.txt", 10)
+    result = run_script(CHAIN, folder, "-o", tmp_path / "chain.png")
+    assert result.returncode == 1
+    assert "chain_wave.txt: " in result.stderr and "the log reports" in result.stderr
+    assert not (tmp_path / "chain.png").exists()
+
+
+def test_chain_carries_in_their_own_sense(tmp_path):
+    """Every carry of word 2 is 1 and ends its evaluation at 250 mV, except C3, evaluated the wrong way."""
+    plot = render_chain.read_plot(chain_folder(tmp_path, flipped={("C3", 2)}))
+    ends = {}
+    for trace, phase in zip(plot.traces, plot.phases):
+        assert trace.label.split()[0] == phase.evaluates
+        ends[trace.label] = round(float(np.interp(phase.end, trace.time, trace.swing)), 6)
+    assert ends == {"C1 at 1": 250.0, "C2 at 1": 250.0, "C3 at 1": -250.0, "C4 at 1": 250.0, "C5 at 1": 250.0,
+                    "C6 at 1": 250.0, "C7 at 1": 250.0, "CO at 1": 250.0}
+    assert [phase.holds for phase in plot.phases] == ["", "C1", "C2", "C3", "C4", "C5", "C6", "C7", "CO"]
+
+
+def test_chain_bound_against_hand_value(tmp_path):
+    """4*nn*UT with nn = 1.4 fitted from the sweep at 25 C: 4 * 1.4 * 25.69 mV = 143.9 mV."""
+    assert render_chain.read_plot(chain_folder(tmp_path)).bound == pytest.approx(143.9, abs=0.1)
+
+
+def test_chain_title_takes_the_iss_of_signoff(tmp_path):
+    """signoff sets ISS before and after the deck, whose own default lies between."""
+    deck = "* run at tt, 1.2 V, 25 C\n.param iss=100n\n.param iss    = 10n\n.param iss=100n\n"
+    plot = render_chain.read_plot(chain_folder(tmp_path, deck=deck))
+    assert plot.title.startswith("stscl_add8, chain bench at tt, 1.2 V, 25 C, ISS = 100 nA")
