@@ -754,3 +754,35 @@ def test_a_lone_register_holds_while_its_clock_is_low(tmp_path):
     assert len(changes) == 1
     assert changes[0][1] and 1.0005e-6 <= changes[0][0] <= 1.01e-6
     assert float(np.min(table[table[:, 0] > 1.1e-6, 3])) > 1.0
+
+
+# ------------------------------------------------------- the real runs ---
+
+# The post scripts' output of the runs of make datasheets at tt and 10 nA,
+# each under a line naming its run, copied unchanged from the run folders
+# spec/chain/tt_iss_10n and spec/chain_least/tt_iss_10n.
+REAL_RUN   = ROOT / "tests" / "cases" / "chain_tt_10n"
+DELAY_RUN  = ROOT / "tests" / "cases" / "delay_tt_10n"
+
+
+def real_figures(path):
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# post.log of 'signoff sim signoff/"), lines[0]
+    return figures("\n".join(lines[1:]))
+
+
+def test_td_against_the_delay_bench():
+    """The chain bench's td, A to CO of the held slice with the clocks still, against the delay bench's carry delay.
+
+    Both are the mean of a rising and a falling edge of the extracted adder
+    at tt and 10 nA, loaded by a second adder's carry input; the chain
+    bench's path starts at A, the delay bench's at CI, so they agree only
+    roughly. Within 25% a factor of 2 or a wrong edge of the held slice
+    fails.
+    """
+    chain_td = real_figures(REAL_RUN / "chain_post_log.txt")["td_still_ns"]
+    carry = real_figures(DELAY_RUN / "post_log.txt")["carry_delay_ns"]
+    assert chain_td == pytest.approx(carry, rel=0.25)
+    assert not 2 * chain_td == pytest.approx(carry, rel=0.25)
+    assert not chain_td / 2 == pytest.approx(carry, rel=0.25)
+
