@@ -95,7 +95,7 @@ datasheets: all $(LAYOUTS) | $(STAMP)
 	signoff sim $(CONFIG) slice --at iss=10n,100n --out build/datasheet/slice
 	signoff sim $(CONFIG) coupling coupling_buf coupling_keep --out build/datasheet/coupling
 	signoff sim $(CONFIG) chain --at iss=10n --out build/datasheet/chain
-	signoff sim signoff/stscl_datasheet.toml chain_least --corner tt --at iss=10n --out build/datasheet/least
+	$(PYTHON) characterise/chain_least.py build/datasheet/chain/spec/chain/tt_iss_10n --work build/datasheet/least -j 4 > build/datasheet/least.txt
 	@mkdir -p build/doc
 	$(PYTHON) characterise/datasheet.py stscl_nfit build/datasheet/nfit -o build/doc/stscl_nfit_table.rst
 	$(PYTHON) characterise/datasheet.py stscl_bias build/datasheet/iss -o build/doc/stscl_bias_table.rst
@@ -104,7 +104,7 @@ datasheets: all $(LAYOUTS) | $(STAMP)
 	$(PYTHON) characterise/datasheet.py stscl_fa build/datasheet/cells build/datasheet/delay build/datasheet/coupling -o build/doc/stscl_fa_table.rst
 	$(PYTHON) characterise/datasheet.py stscl_s2c build/datasheet/s2c -o build/doc/stscl_s2c_table.rst
 	$(PYTHON) characterise/datasheet.py fa_slice build/datasheet/slice -o build/doc/fa_slice_table.rst
-	$(PYTHON) characterise/datasheet.py stscl_add8 build/datasheet/chain build/datasheet/least -o build/doc/stscl_add8_table.rst
+	$(PYTHON) characterise/datasheet.py stscl_add8 build/datasheet/chain -o build/doc/stscl_add8_table.rst
 	$(PYTHON) doc/render_hold.py stscl_fa build/datasheet/cells/spec/hold/tt_iss_10n -o build/doc/stscl_fa_hold.png
 	$(PYTHON) doc/render_hold.py stscl_keep build/datasheet/cells/spec/keep/tt_iss_10n -o build/doc/stscl_keep_hold.png
 	$(PYTHON) doc/render_chain.py build/datasheet/chain/spec/chain/tt_iss_10n -o build/doc/stscl_add8_chain.png
@@ -122,6 +122,7 @@ views: all datasheets
 	for cell in $(PICTURED); do cp build/doc/$${cell}_layout.png cells/$$cell/ || exit 1; done
 	for cell in $(HOLDS); do cp build/doc/$${cell}_hold.png cells/$$cell/ || exit 1; done
 	cp build/doc/stscl_add8_chain.png cells/stscl_add8/
+	cp build/datasheet/least.txt cells/stscl_add8/least_period.txt
 	cp $(LIBS) lib/
 	cp build/verilog/stscl_s2c.v cells/stscl_s2c/stscl_s2c.v
 

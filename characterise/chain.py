@@ -13,8 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from characterise import chain_words as words                                     # noqa: E402
 from characterise.bias import LOG_FILE                                             # noqa: E402
+from characterise.chain4 import least                                              # noqa: E402
 from characterise.deck import deck_lines, instance_nodes                           # noqa: E402
-from characterise.fa import analysis_rows, read_counted, read_counted_sweep        # noqa: E402
+from characterise.fa import analysis_rows, read_counted, read_counted_sweep, sensed  # noqa: E402
 from characterise.nfit import (SWEEP_FILE, MeasurementError, check_time,           # noqa: E402
                                corner_number, fit_slope, run_folder, thermal_voltage)
 from characterise.swing import swing_ratio                                         # noqa: E402
@@ -218,12 +219,12 @@ def held_delay(time, a, a_n, co, co_n):
     return sum(means) / 2
 
 
-def check_period(period, td):
-    """The data period against PERIOD_RATIO*td of the same run."""
+def check_period(period, td, wanted=PERIOD_RATIO):
+    """The data period against wanted*td of the same run."""
     ratio = period / td
-    if not abs(ratio / PERIOD_RATIO - 1) <= PERIOD_SLACK:
+    if not abs(ratio / wanted - 1) <= PERIOD_SLACK:
         raise MeasurementError(f"the data period is {period * 1e9:.4f} ns, {ratio:.4f} times td = {td * 1e9:.4f} ns, "
-                               f"outside {PERIOD_RATIO:g}*td +- {PERIOD_SLACK:.0%}")
+                               f"outside {wanted:g}*td +- {PERIOD_SLACK:.0%}")
     return ratio
 
 
@@ -354,10 +355,6 @@ def errors(found):
 
 # ----------------------------------------------------------------- swings ---
 
-def sensed(true, complement, bit):
-    return true - complement if bit else complement - true
-
-
 def carry_nets(bit):
     return ("co", "co_n") if bit == words.BITS - 1 else (f"xadd.c{bit + 1}", f"xadd.c_n{bit + 1}")
 
@@ -382,13 +379,6 @@ def swings(table, half):
                 evaluated = float(np.interp(end - END_MARGIN * half, time, difference))
                 found.append(Output(name, value, index, evaluated, float(difference[hold].min())))
     return found
-
-
-def least(found, attribute, bit=None):
-    chosen = [one for one in found if bit is None or one.bit == bit]
-    if not chosen:
-        raise MeasurementError(f"no output evaluated to {bit}")
-    return min(chosen, key=lambda one: getattr(one, attribute))
 
 
 def wrong_evaluations(found):
@@ -510,7 +500,7 @@ def tail_charge(table, quiet, nn, temp, half):
 
 # ------------------------------------------------------------------- main ---
 
-def measure(folder, temp, vdd):
+def measure(folder, temp, vdd, wanted=PERIOD_RATIO):
     folder = Path(folder)
     rows = analysis_rows(folder / LOG_FILE, ANALYSES)
     printed = deck_figures(folder / LOG_FILE, DECK_FIGURES)
@@ -525,7 +515,7 @@ def measure(folder, temp, vdd):
     half = phase_length(table, vdd)
     agree("period_ns", 2 * half * 1e9, printed["period_ns"], PERIOD_AGREEMENT)
     again = held_delay(table.time, *(table.v(name) for name in ("ha", "ha_n", "hco", "hco_n")))
-    ratio = check_period(2 * half, again)
+    ratio = check_period(2 * half, again, wanted)
 
     check_operands(table, half)
     strays = stray_changes(table, vdd, half)

@@ -2,49 +2,67 @@
 # ----------------------------------------------------------------------------
 # chain_least.py                   least error-free period of the 8-bit chain
 # ----------------------------------------------------------------------------
+# usage: chain_least.py CHAIN_RUN --work FOLDER [-j JOBS]
+#
+# CHAIN_RUN is the tt run folder of the chain bench that signoff sim wrote
+# (spec/chain/tt_iss_10n), whose deck, cells and start-up file each run here
+# takes with only its data period changed.
 
-import math
+import argparse
+import os
 import re
+import shutil
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from characterise import chain_words as words                                     # noqa: E402
-from characterise.bias import LOG_FILE                                             # noqa: E402
-from characterise.chain import (TD_AGREEMENT, TD_FILE, TD_NAMES, agree,          # noqa: E402
-                                errors, stray_changes, held_delay, phase_length, read_wave, read_words)
-from characterise.fa import analysis_rows                                          # noqa: E402
-from characterise.nfit import MeasurementError, corner_number, run_folder         # noqa: E402
-from characterise.timing import NUMBER, deck_figures                               # noqa: E402
+from characterise import chain                                                     # noqa: E402
+from characterise.nfit import MeasurementError                                     # noqa: E402
 
 # -------------------------------------------------------------- constants ---
 
-LEAST_NAMES   = ("time",) + tuple(words.least_vectors())
-RUN_FILES     = tuple(f"least_wave_{run}" for run in range(words.RUNS))
-ANALYSES      = (TD_FILE,) + RUN_FILES
+DECK_FILE    = "run.sp"
+CELLS_FILE   = "cells.spice"
+START_FILE   = ".spiceinit"
+TITLE        = re.compile(r"\* run at (\S+), ([-+.\deE]+) V, ([-+.\deE]+) C\b")
+RATIO_LINE   = re.compile(r"(?m)^\.param ratio  = \S+$")
+STEPS_LINE   = re.compile(r"(?m)^\.param steps  = (\d+)$")
+STOPPED      = re.compile(r"timestep too small", re.I)
 
-# The deck keeps each ratio to 6 digits in a shell variable and runs with
-# that value, and prints td to 7.
-RATIO_AGREEMENT  = 1e-5
-PERIOD_AGREEMENT = 1e-3
+# The search starts above a period of 2*td, which leaves each evaluation
+# only td, when its output has just crossed zero, so it is taken as failing.
+# Until a run passes, each round tries the next JOBS ratios STEP apart from
+# FIRST; then each round splits the bracket between the greatest failing
+# and the least passing ratio into JOBS + 1 equal parts.
+FLOOR        = 2.0
+FIRST        = 3.0
+STEP         = 0.75
+ROUNDS       = 2
 
-# The least period over 2*td that the 32-bit chain of 'Improving the
-# power-delay performance of subthreshold source-coupled logic circuits by
-# two-phase pipelining' reached (section 4, 14 of the ideal 16).
-PAPER_RATIO   = 1.14
+# A transient that ngspice stops with "timestep too small" is run again
+# with a step limit of STEPS_MORE more steps a phase, at most RETRIES times;
+# a ratio that still stops is undecided and fails the search.
+STEPS_MORE   = 10
+RETRIES      = 2
+
+# The least period that the 32-bit chain of 'Improving the power-delay
+# performance of subthreshold source-coupled logic circuits by two-phase
+# pipelining' reached, over 2*td (section 4, 14 of the ideal 16).
+PAPER_RATIO  = 1.14
 
 
 @dataclass
 class Run:
-    number:    int
-    ratio:     float               # data period over td, as the deck set it
-    errors:    int                 # words in error, as the deck counted them
-    period:    float = 0.0         # s, from the clock
-    td:        float = 0.0         # s, of the held slice in this run
-    counted:   int = -1            # words in error, as counted here
-    strays:    int = 0             # register output changes off their own clock
+    ratio:     float               # data period over td, as set
+    folder:    Path
+    errors:    int                 # words in error
+    period:    float               # s, from the clock
+    td:        float               # s, of the held slice in this run
+    tries:     int                 # transients run, the last of which ended
 
     @property
     def period_ratio(self):
@@ -53,114 +71,139 @@ class Run:
 
 # ------------------------------------------------------------------ input ---
 
-def printed_runs(path):
-    """(ratio, errors) of every run, each printed once by the deck."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*run_(ratio|errors)_(\d+)\s*=\s*(\S+)\s*", line)
-        if match:
-            found.setdefault((match[1], int(match[2])), []).append(match[3])
-    runs = []
-    for number in range(words.RUNS):
-        values = {}
-        for kind in ("ratio", "errors"):
-            texts = found.get((kind, number), [])
-            if len(texts) != 1:
-                raise MeasurementError(f"{path}: 'run_{kind}_{number} = number' appears {len(texts)} times, not once")
-            if not NUMBER.fullmatch(texts[0]) or not math.isfinite(float(texts[0])):
-                raise MeasurementError(f"{path}: run_{kind}_{number} is '{texts[0]}', not a finite number")
-            values[kind] = float(texts[0])
-        if values["errors"] != int(values["errors"]) or values["errors"] < 0:
-            raise MeasurementError(f"{path}: run {number} gives {values['errors']:g} errors, not a count")
-        runs.append(Run(number, values["ratio"], int(values["errors"])))
-    extra = sorted(number for _, number in found if number >= words.RUNS)
-    if extra:
-        raise MeasurementError(f"{path}: run {extra[0]} is printed, but the bisection has {words.RUNS} runs")
-    return runs
+def chain_run(folder):
+    """(deck text, cells path, start-up path, corner, vdd, temp) of a chain bench run folder."""
+    folder = Path(folder).resolve()
+    deck, cells = folder / DECK_FILE, folder / CELLS_FILE
+    start = folder.parents[2] / "spice" / START_FILE
+    for path in (deck, cells, start):
+        if not path.is_file():
+            raise MeasurementError(f"{path}: no such file")
+    text = deck.read_text(errors="replace")
+    title = TITLE.match(text)
+    if not title:
+        raise MeasurementError(f"{deck}: the first line does not name the corner, VDD and temperature")
+    for pattern, name in ((RATIO_LINE, "ratio"), (STEPS_LINE, "steps")):
+        if len(pattern.findall(text)) != 1:
+            raise MeasurementError(f"{deck}: '.param {name}' is set {len(pattern.findall(text))} times, not once")
+    return text, cells, start, title[1], float(title[2]), float(title[3])
 
 
-# -------------------------------------------------------------- bisection ---
+def trial_deck(text, ratio, steps):
+    """The chain deck with its data period set to ratio*td and its step limit to a phase over steps."""
+    text = RATIO_LINE.sub(f".param ratio  = {ratio:.6g}", text)
+    return STEPS_LINE.sub(f".param steps  = {steps}", text)
 
-def next_ratio(ratio, low, high):
-    """The ratio after a run, from the greatest failing and least passing ratios so far (None where none)."""
+
+# -------------------------------------------------------------------- run ---
+
+def simulate(text, cells, start, folder, ratio):
+    """Run the deck at one ratio until ngspice ends its transients, and return the tries it took."""
+    steps = int(STEPS_LINE.search(text)[1])
+    for tries in range(1, RETRIES + 2):
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        shutil.copy(cells, folder / CELLS_FILE)
+        shutil.copy(start, folder / START_FILE)
+        (folder / DECK_FILE).write_text(trial_deck(text, ratio, steps))
+        environment = os.environ | {"OMP_NUM_THREADS": "1"}
+        with open(folder / chain.LOG_FILE, "w") as log:
+            done = subprocess.run(["ngspice", "-b", DECK_FILE], cwd=folder, env=environment, stdout=log,
+                                  stderr=subprocess.STDOUT)
+        if not STOPPED.search((folder / chain.LOG_FILE).read_text(errors="replace")):
+            if done.returncode != 0:
+                raise MeasurementError(f"ngspice exited with {done.returncode} at {ratio:g}*td; see "
+                                       f"{folder / chain.LOG_FILE}")
+            return tries
+        steps += STEPS_MORE
+    raise MeasurementError(f"ngspice stopped with 'timestep too small' at {ratio:g}*td in each of {RETRIES + 1} "
+                           f"tries; see {folder / chain.LOG_FILE}")
+
+
+def judge(folder, ratio, tries, vdd, temp):
+    result = chain.measure(folder, temp, vdd, wanted=ratio)
+    return Run(ratio, folder, chain.errors(result["words"]), 2 * result["half"], result["td"], tries)
+
+
+def run_ratio(source, work, ratio):
+    text, cells, start, _, vdd, temp = source
+    folder = Path(work) / f"ratio_{ratio:.6g}"
+    tries = simulate(text, cells, start, folder, ratio)
+    return judge(folder, ratio, tries, vdd, temp)
+
+
+# ----------------------------------------------------------------- search ---
+
+def bracket(runs):
+    """(greatest failing ratio, least passing ratio) so far; FLOOR and None where no run decides."""
+    failing = [run.ratio for run in runs if run.errors]
+    passing = [run.ratio for run in runs if not run.errors]
+    return max(failing, default=FLOOR), min(passing, default=None)
+
+
+def candidates(runs, jobs):
+    """The ratios of the next round."""
+    low, high = bracket(runs)
     if high is None:
-        return ratio * words.GROWTH
-    return ((low if low is not None else words.FLOOR) + high) / 2
-
-
-def check_sequence(runs):
-    """Each run's ratio is the one the bisection gives after the runs before it, as counted here."""
-    ratio, low, high = float(words.FIRST_RATIO), None, None
-    for run in runs:
-        if abs(run.ratio - ratio) > RATIO_AGREEMENT * ratio:
-            raise MeasurementError(f"run {run.number} ran at {run.ratio:.6g}*td, but the bisection gives "
-                                   f"{ratio:.6g}*td")
-        if run.counted == 0:
-            high = run.ratio if high is None else min(high, run.ratio)
-        else:
-            low = run.ratio if low is None else max(low, run.ratio)
-        ratio = next_ratio(run.ratio, low, high)
+        start = max([FIRST - STEP] + [run.ratio for run in runs])
+        return [start + STEP * (number + 1) for number in range(jobs)]
+    if high <= low:
+        raise MeasurementError(f"a run at {high:g}*td passes, but one at the longer {low:g}*td fails")
+    return [low + (high - low) * (number + 1) / (jobs + 1) for number in range(jobs)]
 
 
 def least_passing(runs):
-    """The run of least ratio that is error-free, with every run of a greater ratio error-free too."""
-    passing = [run for run in runs if run.counted == 0]
+    """The error-free run of least ratio, with every run of a greater ratio error-free too."""
+    passing = [run for run in runs if not run.errors]
     if not passing:
         greatest = max(runs, key=lambda run: run.ratio)
         raise MeasurementError(f"no run was error-free, up to a data period of {greatest.ratio:.4g}*td")
     best = min(passing, key=lambda run: run.ratio)
-    failing = [run for run in runs if run.counted != 0 and run.ratio > best.ratio]
+    failing = [run for run in runs if run.errors and run.ratio > best.ratio]
     if failing:
         worse = min(failing, key=lambda run: run.ratio)
-        raise MeasurementError(f"run {worse.number} at {worse.ratio:.4g}*td has {worse.counted} words in error, "
-                               f"but run {best.number} at the shorter {best.ratio:.4g}*td has none")
+        raise MeasurementError(f"the run at {worse.ratio:.4g}*td has {worse.errors} words in error, but the one "
+                               f"at the shorter {best.ratio:.4g}*td has none")
     return best
+
+
+def search(source, work, jobs, runner=run_ratio):
+    """Every run of the search, round by round, and the least passing one."""
+    runs = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for _ in range(ROUNDS):
+            ratios = candidates(runs, jobs)
+            runs += list(pool.map(lambda ratio: runner(source, work, ratio), ratios))
+    return runs, least_passing(runs)
 
 
 # ------------------------------------------------------------------- main ---
 
-def measure(folder, vdd):
-    folder = Path(folder)
-    rows = analysis_rows(folder / LOG_FILE, ANALYSES)
-    printed = deck_figures(folder / LOG_FILE, ("td_ns",))
-    held = read_wave(folder / TD_FILE, TD_NAMES, rows[TD_FILE])
-    still = held_delay(held.time, *(held.v(name) for name in ("ha", "ha_n", "hco", "hco_n")))
-    agree("td_ns", still * 1e9, printed["td_ns"], TD_AGREEMENT)
-
-    runs = printed_runs(folder / LOG_FILE)
-    for run, name in zip(runs, RUN_FILES):
-        table = read_wave(folder / name, LEAST_NAMES, rows[name])
-        half = phase_length(table, vdd)
-        run.period = 2 * half
-        agree(f"period of run {run.number} in ns", run.period * 1e9, run.ratio * printed["td_ns"], PERIOD_AGREEMENT)
-        run.td = held_delay(table.time, *(table.v(net) for net in ("ha", "ha_n", "hco", "hco_n")))
-        run.strays = len(stray_changes(table, vdd, half))
-        run.counted = errors(read_words(table, vdd, half))
-        if run.counted != run.errors:
-            raise MeasurementError(f"run {run.number}: the deck counted {run.errors} words in error, "
-                                   f"and the waveform gives {run.counted}")
-    check_sequence(runs)
-    return still, runs, least_passing(runs)
-
-
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="least error-free data period of the chain bench's deck")
+    parser.add_argument("chain_run", type=Path)
+    parser.add_argument("--work", type=Path, required=True)
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    arguments = parser.parse_args(argv)
     try:
-        folder = run_folder()
-        vdd = corner_number("SIGNOFF_VDD")
-        still, runs, best = measure(folder, vdd)
+        if arguments.jobs < 1:
+            raise MeasurementError(f"-j {arguments.jobs}: at least one run at a time")
+        source = chain_run(arguments.chain_run)
+        if source[3] != "tt":
+            raise MeasurementError(f"{arguments.chain_run}: a run at {source[3]}, and the search runs at tt only")
+        runs, best = search(source, arguments.work, arguments.jobs)
     except MeasurementError as error:
         print(f"chain_least.py: {error}", file=sys.stderr)
         return 1
 
-    print(f"td {still * 1e9:.4f} ns with the chain's clocks still")
-    for run in runs:
-        print(f"run {run.number}: period {run.period * 1e9:.4f} ns ({run.ratio:.5g}*td as set), held slice td "
-              f"{run.td * 1e9:.4f} ns, {run.counted} words in error, {run.strays} stray register changes")
-    print(f"least error-free period: run {best.number}, {best.period_ratio:.4f} times 2*td; "
-          f"the two-phase pipelining paper's 32-bit chain reached {PAPER_RATIO}")
+    print(f"chain_least.py: {len(runs)} runs of {arguments.chain_run / DECK_FILE} in {ROUNDS} rounds of "
+          f"{arguments.jobs}, in {arguments.work}")
+    for run in sorted(runs, key=lambda run: run.ratio):
+        print(f"{run.ratio:.5g}*td: period {run.period * 1e9:.4f} ns, held slice td {run.td * 1e9:.4f} ns, "
+              f"{run.errors} words in error, {run.tries} {'try' if run.tries == 1 else 'tries'}")
+    print(f"least error-free period: {best.ratio:.5g}*td as set, {best.period_ratio:.4f} times 2*td; the two-phase "
+          f"pipelining paper's 32-bit chain reached {PAPER_RATIO}")
     print(f"period_ratio = {best.period_ratio:.4f}")
     print(f"period_ns = {best.period * 1e9:.5g}")
     print(f"td_ns = {best.td * 1e9:.5g}")

@@ -176,3 +176,21 @@ the largest new item. In the whole ``signoff run signoff/stscl.toml -j 6``
 at commit 22d6ce3 the logic check took 352 s, and the whole run 13 min 15 s
 (``time``), while other runs shared the machine. The time of ``.ci/run`` with
 the slice and the macro is in section 1.
+
+6. Chain benches
+----------------
+
+The chain bench runs the extracted stscl_add8 with eight kit registers, a
+held slice, its load slice and reference copies of one adder, one buffer and
+one bias cell, about 1,200 transistors, over two transients at each corner:
+one of 12 us with the chain's clocks still and one of 45 phases of 1.5·td.
+The datasheet run of 2026-12-21 (``signoff sim signoff/stscl.toml chain
+--at iss=10n --out build/datasheet/chain``, tt and ss at once on the 8-core
+machine while other runs shared it) took 966 s of wall time and 1,634 s of
+processor time for its two runs, about 13.6 minutes of one core for each.
+``signoff run`` runs it at tt and ss for the rows chain_rate and chain_hold,
+so it is the largest single bench of the spec check.
+
+The least-period search (characterise/chain_least.py) runs the same deck at
+eight data periods, four at a time, and is run by ``make datasheets`` only,
+because on 2 cores it alone would take most of the CI budget (section 7).

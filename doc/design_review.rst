@@ -156,18 +156,37 @@ the test or run that covers each one.
      - high
      - Operands applied to all bits at once mix words in the pipeline.
      - Skewed operands in the chain bench.
-     - Not built yet: the chain bench.
+     - Built. The chain bench (benches/chain.sp, generated with its words by
+       characterise/chain_words.py) applies the operands of bit i of each of
+       16 words i half-periods after those of bit 0, and its post script
+       fails when an operand does not hold its word over the whole
+       evaluation of its bit (tests/test_chain.py). Every sum bit is checked
+       at its register and CO at the end of the hold of bit 7.
    * - R11
      - high
      - At a period of 2·td the output has only just crossed zero.
      - Error-free operation gated at 3·td, least period by bisection.
-     - Not built yet: the chain bench (see also case 2 of the second review).
+     - Built, and not met. chain_rate is judged on the chain bench at 3·td at
+       tt and ss and 10 nA. In the run of ``make datasheets`` on 2026-12-21
+       (the stscl_add8 datasheet, section 5) it counted 1 word in error at tt
+       and 3 at ss, the words whose carry runs through all or most of the
+       chain, so the row stays in signoff/pending (see case 2 of the second
+       review). The least error-free period is found by
+       characterise/chain_least.py, which runs the chain bench's deck at tt
+       at other periods and judges each run with the chain bench's own post
+       script, and narrows the bracket between the longest failing and the
+       shortest passing period by splitting it into five parts, with four
+       runs a round (tests/test_chain_least.py).
    * - R12
      - high
      - Bisections at every corner and current overrun the CI budget.
      - One fixed-period transient per corner; bisection at tt only.
-     - Not built yet: the chain benches. doc/ci_budget.rst records every
-       check's time from the first full run.
+     - Built. ``signoff run`` runs the chain bench once at each corner at
+       10 nA. The least-period search runs eight transients of the chain at
+       tt only, four at a time, so ``make datasheets`` alone runs it;
+       signoff run notes the stretch row chain_least as not measured, and
+       the row library:report:chain_least of signoff/pending says why.
+       doc/ci_budget.rst, section 6, gives the times.
    * - R13
      - high
      - A pin moved one track stays on grid and passes every other check.
@@ -206,13 +225,15 @@ the reason of the matching row of signoff/pending.
    * - 1
      - td taken inside the clocked chain, from one bit's carry crossing to the
        next, is half the clock period, so the chain rows pass at any speed.
-     - holds for the plan; not built yet
+     - holds for the plan; fixed
      - Neighbouring bits evaluate on opposite phases, so the crossing of bit
        i+1 follows that of bit i by one half-period whatever the gate delay.
-       The chain benches will take td from a mid-chain slice held in
-       evaluation, from an A or B crossing to the resulting CO crossing, and
-       derive every chain period from it. The rule stands in the reasons of
-       chain_rate and chain_least in signoff/pending.
+       The chain benches take td from a held slice, an fa_slice outside the
+       macro held in evaluation, fed from the macro's bias lines and loaded
+       by a second slice, from the crossing of A to that of CO, and derive
+       the period from it. At tt and 10 nA this td (933.7 ns) lies within 1%
+       of the delay bench's carry delay (942.8 ns), a comparison that
+       tests/test_chain.py repeats on the committed post logs.
    * - 2
      - At a data period of 3·td a toggling output reaches only about 0.09 V
        in its evaluation phase, below the hold-swing bound.
@@ -230,10 +251,15 @@ the reason of the matching row of signoff/pending.
    * - 3
      - No row checks that the CMOS sum outputs follow the data rate into a
        register.
-     - not built yet
-     - chain.errors is to be counted at the converter output Z, loaded with
-       the routed wire and an sg13g2_dfrbp_1 D pin and sampled at the
-       register's clock edge. The rule stands in the reason of chain_rate.
+     - fixed
+     - chain.errors is counted at eight sg13g2_dfrbp_1 registers of the kit,
+       each D pin on a Z with 20 fF of wire, each clocked by the rise of its
+       bit's own clock at the end of the hold phase; the post script checks
+       that wiring from the run's deck. Z's worst 20 to 80% edge at the D
+       pins was 2.04 ns at tt and 2.23 ns at ss, under the D pin's
+       max_transition of 2.5 ns in the kit's Liberty files, and the
+       converters and registers drew 583 and 112 nA at tt beside 196 nA for
+       the adders, buffers and bias cell.
    * - 4
      - At ss and ISS = 10 nA the allowed leakages leave a held swing of about
        0.15 V against 0.19 V, and the ISS/10 keeper fallback breaks
@@ -306,8 +332,15 @@ from the first extracted cells, R20, are listed below with their status.
        by a VSS track and, inside stscl_fa and stscl_keep, the clocks and
        biases run on separate Metal3 rails with supply rails between them,
        which cut the VBN step of the hold bench from 36 to 45 mV to about
-       10 mV (R4). The chain bench, which is to report each line's step and
-       the tail charge error per edge, is not built yet.
+       10 mV (R4). The chain bench reports the largest step of each bias
+       line after any clock edge of the judged words, over its value with
+       the chain's clocks still, and the worst error of the tail charge over
+       one phase. In the run of ``make datasheets`` on 2026-12-21 the
+       largest steps were 6.9% at tt and 13.9% at ss, both on VBN0 (VBN
+       6.1% and 13.3%, VBP and VBPL under 0.8%), and the tail charge error
+       was +4.9% at tt and -4.2% at ss. No line is driven from a lower
+       impedance yet; the chain misses its rows for the want of precharge
+       first (R11).
    * - R17
      - high
      - Loads sized to the worst of 30 mismatch samples leave no yield
@@ -343,8 +376,11 @@ from the first extracted cells, R20, are listed below with their status.
      - The chain study measures td in its own first transient at each
        corner and sets the period from it; its post script fails when the
        clock period lies outside 3·td ± 5% (tests/test_chain4.py, 6% off
-       fails and 4% off passes). The chain bench of stscl_add8 is not built
-       yet.
+       fails and 4% off passes). The chain bench of stscl_add8 does the
+       same on a held fa_slice outside the macro, on the macro's own bias
+       lines, and measures it again while the chain runs; the period of the
+       run of ``make datasheets`` was 3.008·td at tt and 3.019·td at ss, and
+       a period 5.1% or 6% off fails (tests/test_chain.py).
    * - R20
      - high
      - The extracted chain of four stuck at CO low: CI and CI_N run beside

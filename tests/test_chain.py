@@ -584,13 +584,12 @@ def test_no_converter_current_fails(tmp_path, macro):
 
 # ------------------------------------------------------------------ words ---
 
-@pytest.mark.parametrize("deck", ["chain", "chain_least"])
-def test_committed_deck_equals_the_generator(tmp_path, deck):
-    output = tmp_path / f"{deck}.sp"
-    done = subprocess.run([sys.executable, str(GENERATOR), deck, "-o", str(output)], cwd=ROOT,
-                          capture_output=True, text=True)
+def test_committed_deck_equals_the_generator(tmp_path):
+    output = tmp_path / "chain.sp"
+    done = subprocess.run([sys.executable, str(GENERATOR), "-o", str(output)], cwd=ROOT, capture_output=True,
+                          text=True)
     assert done.returncode == 0, done.stderr
-    assert output.read_bytes() == (ROOT / "benches" / f"{deck}.sp").read_bytes()
+    assert output.read_bytes() == (ROOT / "benches" / "chain.sp").read_bytes()
 
 
 def test_every_sum_bit_toggles_both_ways_between_consecutive_words():
@@ -758,9 +757,10 @@ def test_a_lone_register_holds_while_its_clock_is_low(tmp_path):
 
 # ------------------------------------------------------- the real runs ---
 
-# The post scripts' output of the runs of make datasheets at tt and 10 nA,
-# each under a line naming its run, copied unchanged from the run folders
-# spec/chain/tt_iss_10n and spec/chain_least/tt_iss_10n.
+# The post script's output of the chain run of make datasheets at tt and
+# 10 nA, under a line naming its run, copied unchanged from the run folder
+# spec/chain/tt_iss_10n, and the output of the least-period search on that
+# run folder under a line naming its command.
 REAL_RUN   = ROOT / "tests" / "cases" / "chain_tt_10n"
 DELAY_RUN  = ROOT / "tests" / "cases" / "delay_tt_10n"
 

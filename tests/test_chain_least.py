@@ -1,260 +1,286 @@
 # ----------------------------------------------------------------------------
-# test_chain_least.py              tests of the least error-free chain period
+# test_chain_least.py              tests of the least error-free period search
 # ----------------------------------------------------------------------------
 
 import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import pytest
 
-from characterise import chain, chain_least, chain_words as words
-from characterise.chain_least import Run
+from characterise import chain_least, chain_words as words
+from characterise.chain_least import FIRST, FLOOR, RETRIES, ROUNDS, STEP, STEPS_MORE, Run
 from characterise.nfit import MeasurementError
-from characterise.swing_load import run_ngspice
-from test_chain import GRID, TD, VDD, chain_table, td_table
-from test_nfit import write_table
 
 ROOT     = Path(__file__).resolve().parent.parent
 SCRIPT   = ROOT / "characterise" / "chain_least.py"
-DECK     = ROOT / "benches" / "chain_least.sp"
+TITLE    = "* run at tt, 1.2 V, 25 C"
+TD       = 400e-9                      # s, td of every fake run
+WAIT     = 10                          # s, before a fake run gives up on its turn
 
-# Two bisections worked by hand from a first ratio of 3, as (ratio, words in
-# error) of each run. The first passes at once and halves towards the floor
-# of 2; the second grows by 1.5 until it passes.
-FALLING  = ((3, 0), (2.5, 0), (2.25, 1), (2.375, 0), (2.3125, 2))
-RISING   = ((3, 1), (4.5, 3), (6.75, 0), (5.625, 1), (6.1875, 0))
-
-# Registers that capture the wrong value, in the order a run's errors take them.
-WRONG    = ((3, 6), (5, 5), (0, 12))
+# Stands in for ngspice on PATH. It counts its tries in a file, records the
+# step line of each deck it is given, and stops the first STOPS tries the
+# way ngspice does, with its own exit code.
+FAKE_NGSPICE = """\
+#!/bin/sh
+tries=$(( $(cat {counter}) + 1 ))
+echo $tries > {counter}
+grep '^\\.param steps' "$2" >> {record}
+[ -f .spiceinit ] && [ -f cells.spice ] && [ "$OMP_NUM_THREADS" = 1 ] || exit 3
+if [ $tries -le {stops} ]; then
+  echo 'doAnalyses: TRAN:  Timestep too small; time = 1.2e-06, timestep = 1.25e-22: trouble with node "iref"'
+  exit 1
+fi
+echo 'No. of Data Rows : 100'
+exit {code}
+"""
 
 
 # ---------------------------------------------------------------- helpers ---
 
-def run_table(ratio, errors):
-    """least_wave_K of a run at a data period of ratio*td, with the first errors of WRONG."""
-    return chain_table(ratio * TD / 2, names=chain_least.LEAST_NAMES, wrong=list(WRONG[:errors]))
+def run_deck(title=TITLE):
+    """The chain deck as signoff sim writes it into a run folder, its title line replaced."""
+    return title + "\n" + words.chain_deck().split("\n", 1)[1]
 
 
-def run_lines(number, ratio, errors):
-    return [f"run_ratio_{number} = {ratio:.15g}", f"run_errors_{number} = {errors}"]
-
-
-def write_least(folder, runs=FALLING, printed=None, tables=None):
-    """A run folder of the chain_least bench; printed replaces the run lines of each run."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    still = td_table()
-    write_table(folder / chain.TD_FILE, chain.TD_NAMES, still)
-    log = [f"No. of Data Rows : {len(still)}", f"td_ns = {TD * 1e9:.7g}"]
-    for number, (ratio, errors) in enumerate(runs):
-        table = run_table(ratio, errors) if tables is None else tables[number]
-        write_table(folder / f"least_wave_{number}", chain_least.LEAST_NAMES, table)
-        log.append(f"No. of Data Rows : {len(table)}")
-        log += run_lines(number, ratio, errors) if printed is None else printed[number]
-    (folder / chain_least.LOG_FILE).write_text("\n".join(log) + "\n")
+def write_chain_run(root, deck=None, name="tt_iss_10n"):
+    """A run folder of the chain bench under root, with its cells and the start-up file."""
+    folder = Path(root) / "spec" / "chain" / name
+    folder.mkdir(parents=True)
+    (folder / chain_least.DECK_FILE).write_text(run_deck() if deck is None else deck)
+    (folder / chain_least.CELLS_FILE).write_text("* cells\n")
+    start = Path(root) / "spice" / chain_least.START_FILE
+    start.parent.mkdir()
+    start.write_text("set num_threads=1\n")
     return folder
 
 
-def write_log(folder, lines):
-    path = Path(folder) / chain_least.LOG_FILE
-    path.write_text("\n".join(lines) + "\n")
-    return path
+def edited_deck(old, new):
+    """The run deck with one whole line replaced by new lines."""
+    text = run_deck()
+    assert text.count(f"\n{old}\n") == 1
+    return text.replace(f"\n{old}\n", "\n" + "".join(line + "\n" for line in new))
 
 
-def printed_log(runs=FALLING):
-    return [line for number, (ratio, errors) in enumerate(runs) for line in run_lines(number, ratio, errors)]
+def fake_run(ratio, errors):
+    return Run(ratio, Path(f"ratio_{ratio:g}"), errors, ratio * TD, TD, 1)
 
 
-def counted_runs(runs):
-    return [Run(number, float(ratio), errors, counted=errors) for number, (ratio, errors) in enumerate(runs)]
+def runs_of(pairs):
+    return [fake_run(ratio, errors) for ratio, errors in pairs]
 
 
-def run_script(folder):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+def ordered_runner(threshold, jobs, descending):
+    """A stand-in for run_ratio whose runs of a round end in ascending or descending ratio, and that order.
+
+    A run below threshold*td has words in error, more the shorter its period.
+    """
+    started, ended = [], []
+    barrier = threading.Barrier(jobs, timeout=WAIT)
+    turn = threading.Condition()
+
+    def runner(source, work, ratio):
+        with turn:
+            started.append(ratio)
+        barrier.wait()
+        with turn:
+            order = sorted(started[-jobs:], reverse=descending)
+            place = len(started) - jobs + order.index(ratio)
+            assert turn.wait_for(lambda: len(ended) == place, timeout=WAIT)
+            ended.append(ratio)
+            turn.notify_all()
+        return fake_run(ratio, 0 if ratio >= threshold else 1 + int((threshold - ratio) * 10))
+
+    return runner, ended
 
 
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+def fake_ngspice(tmp_path, monkeypatch, stops, code=0):
+    """Put the fake ngspice first on PATH; (counter file, record of the step lines)."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    counter, record = tmp_path / "tries", tmp_path / "steps"
+    counter.write_text("0\n")
+    script = folder / "ngspice"
+    script.write_text(FAKE_NGSPICE.format(counter=counter, record=record, stops=stops, code=code))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return counter, record
 
 
-# -------------------------------------------------------------- whole run ---
-
-def test_falling_bisection_is_read(tmp_path):
-    """Runs at 3, 2.5 and 2.375*td pass: the least is 2.375*td, 1.1875 times 2*td, 950 ns."""
-    done = run_script(write_least(tmp_path))
-    assert done.returncode == 0, done.stderr
-    found = figures(done.stdout)
-    assert found["period_ratio"] == pytest.approx(1.1875, abs=1e-4)
-    assert found["period_ns"] == pytest.approx(950, rel=1e-4)
-    assert found["td_ns"] == pytest.approx(TD * 1e9, rel=1e-4)
+def simulate(tmp_path, ratio=2.5):
+    text, cells, start = chain_least.chain_run(write_chain_run(tmp_path))[:3]
+    return chain_least.simulate(text, cells, start, tmp_path / "work" / f"ratio_{ratio:g}", ratio)
 
 
-def test_rising_bisection_is_read(tmp_path):
-    """Runs fail at 3, 4.5 and 5.625*td and pass at 6.75 and 6.1875*td: the least is 6.1875*td."""
-    still, runs, best = chain_least.measure(write_least(tmp_path, RISING), VDD)
-    assert still == pytest.approx(TD, rel=1e-4)
-    assert [run.counted for run in runs] == [errors for _, errors in RISING]
-    assert best.number == 4
-    assert best.period_ratio == pytest.approx(6.1875 / 2, rel=1e-4)
+# ------------------------------------------------------------------ input ---
+
+def test_chain_run_reads_the_corner(tmp_path):
+    folder = write_chain_run(tmp_path)
+    text, cells, start, corner, vdd, temp = chain_least.chain_run(folder)
+    assert text == run_deck()
+    assert (corner, vdd, temp) == ("tt", 1.2, 25)
+    assert cells == folder / chain_least.CELLS_FILE
+    assert start == tmp_path / "spice" / chain_least.START_FILE
 
 
-def test_a_deck_count_that_differs_from_the_waveform_fails(tmp_path):
-    """Run 2 has one register wrong in its waveform, and the deck printed 0."""
-    tables = [run_table(ratio, errors) for ratio, errors in FALLING]
-    printed = [run_lines(number, ratio, 0 if number == 2 else errors)
-               for number, (ratio, errors) in enumerate(FALLING)]
-    folder = write_least(tmp_path, printed=printed, tables=tables)
-    with pytest.raises(MeasurementError, match="run 2: the deck counted 0 words in error, and the waveform gives 1"):
-        chain_least.measure(folder, VDD)
-    assert run_script(folder).returncode == 1
+@pytest.mark.parametrize("name", ["deck", "cells", "start-up"])
+def test_chain_run_fails_on_a_missing_file(tmp_path, name):
+    folder = write_chain_run(tmp_path)
+    path = {"deck": folder / chain_least.DECK_FILE, "cells": folder / chain_least.CELLS_FILE,
+            "start-up": tmp_path / "spice" / chain_least.START_FILE}[name]
+    path.unlink()
+    with pytest.raises(MeasurementError, match=re.escape(f"{path}: no such file")):
+        chain_least.chain_run(folder)
 
 
-def test_a_run_at_another_period_than_its_ratio_fails(tmp_path):
-    """Run 1 printed 2.5*td but ran at 2.6*td."""
-    tables = [run_table(2.6 if number == 1 else ratio, errors) for number, (ratio, errors) in enumerate(FALLING)]
-    with pytest.raises(MeasurementError, match="period of run 1"):
-        chain_least.measure(write_least(tmp_path, tables=tables), VDD)
+@pytest.mark.parametrize("deck", [words.chain_deck(), run_deck("* run at tt, 1.2 V"),
+                                  ".option klu\n" + run_deck()], ids=["bench-title", "no-temperature", "second-line"])
+def test_chain_run_fails_on_a_first_line_without_the_corner(tmp_path, deck):
+    with pytest.raises(MeasurementError, match="the first line does not name the corner"):
+        chain_least.chain_run(write_chain_run(tmp_path, deck=deck))
 
 
-def test_a_missing_run_wave_fails(tmp_path):
-    folder = write_least(tmp_path)
-    (folder / "least_wave_3").unlink()
-    with pytest.raises(MeasurementError, match="least_wave_3: no such file"):
-        chain_least.measure(folder, VDD)
-
-
-# -------------------------------------------------------------- run lines ---
-
-def test_printed_runs_of_a_whole_log(tmp_path):
-    runs = chain_least.printed_runs(write_log(tmp_path, ["td_ns = 400", *printed_log()]))
-    assert [(run.number, run.ratio, run.errors) for run in runs] == [(number, ratio, errors) for number, (ratio, errors)
-                                                                    in enumerate(FALLING)]
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda lines: lines[:5] + lines[6:], "run_errors_2 = number' appears 0 times"),
-    (lambda lines: lines + [lines[2]], "run_ratio_1 = number' appears 2 times"),
-    (lambda lines: lines[:6] + ["run_ratio_3 = 2.375x"] + lines[7:], "run_ratio_3 is '2.375x'"),
-    (lambda lines: lines[:3] + ["run_errors_1 = 0.5"] + lines[4:], "run 1 gives 0.5 errors"),
-    (lambda lines: lines + run_lines(5, 2.34375, 0), "run 5 is printed"),
-], ids=["missing", "repeated", "garbled", "fraction", "extra"])
-def test_printed_runs_fail_on_a_bad_line(tmp_path, change, message):
-    path = write_log(tmp_path, change(printed_log()))
+@pytest.mark.parametrize("old, new, message", [
+    (".param ratio  = 3", [".param ratio  = 3", ".param ratio  = 4"], "'.param ratio' is set 2 times"),
+    (".param ratio  = 3", [], "'.param ratio' is set 0 times"),
+    (".param steps  = 50", [], "'.param steps' is set 0 times"),
+], ids=["ratio-twice", "no-ratio", "no-steps"])
+def test_chain_run_fails_unless_the_deck_sets_a_parameter_once(tmp_path, old, new, message):
     with pytest.raises(MeasurementError, match=re.escape(message)):
-        chain_least.printed_runs(path)
+        chain_least.chain_run(write_chain_run(tmp_path, deck=edited_deck(old, new)))
 
 
-def test_a_missing_log_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="no such file"):
-        chain_least.printed_runs(tmp_path / chain_least.LOG_FILE)
+def test_trial_deck_changes_only_the_ratio_and_steps_lines():
+    text = run_deck()
+    before, after = text.split("\n"), chain_least.trial_deck(text, 2.4375, 70).split("\n")
+    assert len(after) == len(before)
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert changed == [(".param ratio  = 3", ".param ratio  = 2.4375"), (".param steps  = 50", ".param steps  = 70")]
 
 
-# -------------------------------------------------------------- bisection ---
+# ----------------------------------------------------------------- search ---
 
-@pytest.mark.parametrize("runs", [FALLING, RISING], ids=["falling", "rising"])
-def test_check_sequence_passes_the_hand_sequence(runs):
-    chain_least.check_sequence(counted_runs(runs))
-
-
-@pytest.mark.parametrize("runs, number, ratio", [(FALLING, 2, 2.2), (RISING, 1, 4.0), (FALLING, 0, 2.0),
-                                                 (RISING, 4, 6.0)])
-def test_check_sequence_fails_a_wrong_ratio(runs, number, ratio):
-    changed = counted_runs(runs)
-    changed[number].ratio = ratio
-    with pytest.raises(MeasurementError, match=f"run {number} ran at"):
-        chain_least.check_sequence(changed)
+@pytest.mark.parametrize("jobs", [1, 4])
+def test_first_round_steps_up_from_first(jobs):
+    assert FIRST == 3 and STEP == 0.75
+    assert chain_least.candidates([], jobs) == pytest.approx([3, 3.75, 4.5, 5.25][:jobs])
 
 
-def test_check_sequence_follows_the_count_not_the_printed_errors():
-    """Run 0 counted 1 error here though the deck printed 0, so run 1 must have grown to 4.5."""
-    changed = counted_runs(FALLING)
-    changed[0].counted = 1
-    with pytest.raises(MeasurementError, match="run 1 ran at 2.5\\*td, but the bisection gives 4.5\\*td"):
-        chain_least.check_sequence(changed)
+def test_a_round_without_a_pass_steps_on():
+    runs = runs_of(((3, 4), (3.75, 2), (4.5, 1)))
+    assert chain_least.candidates(runs, 3) == pytest.approx([5.25, 6, 6.75])
+
+
+@pytest.mark.parametrize("pairs, jobs, expected", [
+    (((3, 0), (3.75, 0), (4.5, 0), (5.25, 0)), 4, [2.2, 2.4, 2.6, 2.8]),
+    (((3, 2), (3.75, 1), (4.5, 0), (5.25, 0)), 4, [3.9, 4.05, 4.2, 4.35]),
+    (((5.25, 0), (4.5, 0), (3.75, 1), (3, 2)), 3, [3.9375, 4.125, 4.3125]),
+], ids=["from-the-floor", "four-jobs", "three-jobs"])
+def test_a_round_after_a_pass_splits_the_bracket(pairs, jobs, expected):
+    """Into JOBS + 1 equal parts, from FLOOR where no run has failed yet."""
+    assert FLOOR == 2
+    assert chain_least.candidates(runs_of(pairs), jobs) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("pairs", [((3, 0), (3, 1)), ((3, 0), (3.75, 2)), ((3.75, 1), (3, 0), (4.5, 0))],
+                         ids=["at", "above", "between"])
+def test_a_pass_at_or_below_a_failing_ratio_fails(pairs):
+    with pytest.raises(MeasurementError, match="passes, but one at the longer"):
+        chain_least.candidates(runs_of(pairs), 4)
+
+
+@pytest.mark.parametrize("counts", [(3, 1), (1, 3)], ids=["falling-count", "rising-count"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["ascending", "descending"])
+def test_least_passing_in_both_orders(counts, reverse):
+    pairs = [(2.4, counts[0]), (2.6, counts[1]), (2.8, 0), (3, 0)]
+    runs = runs_of(pairs[::-1] if reverse else pairs)
+    best = chain_least.least_passing(runs)
+    assert best is next(run for run in runs if run.ratio == 2.8)
 
 
 def test_least_passing_fails_when_no_run_passed():
-    runs = counted_runs(((3, 1), (4.5, 2), (6.75, 1), (10.125, 1), (15.1875, 1)))
-    with pytest.raises(MeasurementError, match="no run was error-free, up to a data period of 15.19\\*td"):
+    runs = runs_of(((3, 2), (3.75, 1), (5.25, 1), (4.5, 3)))
+    with pytest.raises(MeasurementError, match="no run was error-free, up to a data period of 5.25\\*td"):
         chain_least.least_passing(runs)
 
 
-@pytest.mark.parametrize("runs", [((3, 2), (2.5, 0)), ((2.5, 0), (3, 2)), ((2.5, 0), (2.25, 0), (2.75, 1))],
-                         ids=["failing-first", "passing-first", "between"])
-def test_least_passing_fails_a_failing_run_above_a_passing_one(runs):
-    with pytest.raises(MeasurementError, match="words in error, but run"):
-        chain_least.least_passing(counted_runs(runs))
+@pytest.mark.parametrize("pairs", [((2.6, 0), (2.8, 2), (3, 0)), ((3, 0), (2.8, 2), (2.6, 0))],
+                         ids=["ascending", "descending"])
+def test_least_passing_fails_a_failing_run_above_a_passing_one(pairs):
+    with pytest.raises(MeasurementError, match="the run at 2.8\\*td has 2 words in error, but the one at the "
+                                               "shorter 2.6\\*td has none"):
+        chain_least.least_passing(runs_of(pairs))
 
 
-@pytest.mark.parametrize("runs, number", [(((2.5, 0), (2.25, 0)), 1), (((2.25, 0), (2.5, 0)), 0),
-                                          (((2.2, 1), (2.5, 0), (2.3, 0)), 2), (((2.3, 0), (2.5, 0), (2.2, 1)), 0)])
-def test_least_passing_in_both_orders(runs, number):
-    best = chain_least.least_passing(counted_runs(runs))
-    assert best.number == number
-    assert best.ratio == min(ratio for ratio, errors in runs if errors == 0)
+@pytest.mark.parametrize("jobs, threshold", [(4, 4.1), (4, 2.45), (3, 3.2), (2, 2.9)])
+@pytest.mark.parametrize("descending", [False, True], ids=["ascending", "descending"])
+def test_search_finds_the_least_passing_ratio(tmp_path, jobs, threshold, descending):
+    """The first round brackets the threshold, and each later round divides the bracket by JOBS + 1."""
+    runner, ended = ordered_runner(threshold, jobs, descending)
+    runs, best = chain_least.search(None, tmp_path, jobs, runner=runner)
+    assert len(runs) == len(ended) == ROUNDS * jobs
+    for start in range(0, len(ended), jobs):
+        assert ended[start:start + jobs] == sorted(ended[start:start + jobs], reverse=descending)
+
+    width = STEP if threshold > FIRST else FIRST - FLOOR
+    resolution = width / (jobs + 1) ** (ROUNDS - 1)
+    assert best.errors == 0
+    assert threshold <= best.ratio < threshold + resolution
+    assert all(run.errors for run in runs if run.ratio < best.ratio)
 
 
-# -------------------------------------------------- deck count on ngspice ---
+# -------------------------------------------------------------------- run ---
 
-COUNT_DECK = """\
-count: the counting lines of benches/chain_least.sp on synthetic register outputs
-.param vdd = {vdd:g}
-{parameters}
-{sources}
-.control
-set halfs = "{half:.9g}"
-tran {step:.6g} {stop:.6g} 0 {step:.6g}
-let nerr = 0
-{count}
-echo counted_errors = $&nerr
-.endc
-.end
-"""
+@pytest.mark.parametrize("stops", range(RETRIES + 1))
+def test_simulate_retries_a_stopped_run_with_more_steps(tmp_path, monkeypatch, stops):
+    counter, record = fake_ngspice(tmp_path, monkeypatch, stops)
+    assert simulate(tmp_path) == stops + 1
+    assert int(counter.read_text()) == stops + 1
+    assert record.read_text().splitlines() == [f".param steps  = {words.STEPS + STEPS_MORE * number}"
+                                               for number in range(stops + 1)]
+    deck = (tmp_path / "work" / "ratio_2.5" / chain_least.DECK_FILE).read_text()
+    assert ".param ratio  = 2.5\n" in deck
 
 
-def pwl_source(name, node, time, values):
-    pairs = [f"{moment:.9g} {value:.6g}" for moment, value in zip(time, values)]
-    rows = [" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
-    return f"v{name} {node} 0 pwl(\n+ " + "\n+ ".join(rows) + " )"
+@pytest.mark.parametrize("stops", [RETRIES + 1, RETRIES + 5])
+def test_simulate_gives_up_after_the_last_retry(tmp_path, monkeypatch, stops):
+    counter, _ = fake_ngspice(tmp_path, monkeypatch, stops)
+    with pytest.raises(MeasurementError, match=f"'timestep too small' at 2.5\\*td in each of {RETRIES + 1} tries"):
+        simulate(tmp_path)
+    assert int(counter.read_text()) == RETRIES + 1
 
 
-def deck_count_block():
-    """The lines of the committed deck's bisection loop that count one run's words in error."""
-    text = DECK.read_text()
-    start = text.index("  let nerr = 0\n") + len("  let nerr = 0\n")
-    return text[start:text.index("  echo run_ratio_$run")]
+def test_simulate_fails_on_another_ngspice_error(tmp_path, monkeypatch):
+    counter, _ = fake_ngspice(tmp_path, monkeypatch, 0, code=1)
+    with pytest.raises(MeasurementError, match="ngspice exited with 1 at 2.5\\*td"):
+        simulate(tmp_path)
+    assert int(counter.read_text()) == 1
 
 
-@pytest.mark.parametrize("errors, wrong, flipped", [
-    (0, [], []),
-    (1, [(3, 6)], []),
-    (1, [(5, 5)], []),
-    (1, [], [("CO", 9)]),
-    (2, [(0, 12)], [("CO", 2)]),
-], ids=["ideal", "Q3-high", "Q5-low", "CO", "Q0-and-CO"])
-def test_deck_counts_the_words_in_error(tmp_path, errors, wrong, flipped):
-    """ngspice runs the committed deck's parameters and counting lines on PWL copies of the outputs.
+# ------------------------------------------------------------------- main ---
 
-    Q3 of word 6 (sum 0x00) reads high and Q5 of word 5 (sum 0xFF) low; CO
-    of word 9 reads 0 for a carry of 1. Each wrong word counts once, as
-    the post script counts it from the same waveform.
-    """
-    half = 3 * TD / 2
-    names = ("time",) + tuple(f"v(q{bit})" for bit in range(words.BITS)) + ("v(co)", "v(co_n)")
-    table = chain_table(half, names=names, wrong=wrong, flipped=flipped)
-    parameters = [line for line in DECK.read_text().split(".control")[0].splitlines()
-                  if line.startswith((".param", ".csparam"))]
-    sources = [pwl_source(name[2:-1], name[2:-1], table[:, 0], table[:, column])
-               for column, name in enumerate(names) if column]
-    deck = COUNT_DECK.format(vdd=VDD, parameters="\n".join(parameters), sources="\n".join(sources), half=half,
-                             step=GRID * half, stop=table[-1, 0], count=deck_count_block())
-    log = run_ngspice(deck, tmp_path, "count.sp")
-    counted = re.findall(r"(?m)^counted_errors = (\S+)\s*$", log)
-    assert len(counted) == 1
-    assert float(counted[0]) == errors
-    assert "not available" not in log
+def test_main_refuses_no_jobs(tmp_path, capsys):
+    work = tmp_path / "work"
+    assert chain_least.main([str(write_chain_run(tmp_path)), "--work", str(work), "-j", "0"]) == 1
+    assert "chain_least.py: -j 0: at least one run at a time" in capsys.readouterr().err
+    assert not work.exists()
+
+
+def test_main_refuses_a_run_at_ss(tmp_path, capsys):
+    folder = write_chain_run(tmp_path, deck=run_deck("* run at ss, 1.08 V, 125 C"), name="ss_iss_10n")
+    work = tmp_path / "work"
+    assert chain_least.main([str(folder), "--work", str(work)]) == 1
+    assert "a run at ss, and the search runs at tt only" in capsys.readouterr().err
+    assert not work.exists()
+
+
+@pytest.mark.parametrize("name", ["spec/chain/tt_iss_10n", "tt_iss_10n"], ids=["path", "bare-name"])
+def test_a_missing_chain_run_fails(tmp_path, name):
+    done = subprocess.run([sys.executable, str(SCRIPT), name, "--work", "work"], cwd=tmp_path, capture_output=True,
+                          text=True)
+    assert done.returncode == 1
+    assert done.stderr.startswith("chain_least.py: ") and "no such file" in done.stderr, done.stderr
+    assert not done.stdout

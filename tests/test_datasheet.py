@@ -626,7 +626,8 @@ def test_adder_bench_not_given(tmp_path):
     assert "bench delay has no run here" in failure("stscl_fa", cells_folder(tmp_path), coupling_folder(tmp_path))
 
 
-# Figures of the chain runs as the post scripts print them, at 10 nA.
+
+# Figures of the chain runs as the post script prints them, at 10 nA.
 CHAIN_POST = {
     "tt": {"errors": 1, "wrong_evaluations": 4, "eval_ratio": -1.084, "hold_ratio": -1.142, "hold_ratio_high": -1.142,
            "hold_ratio_low": -1.036, "td_running_ns": 934.9, "period_ns": 2804.3, "z_transition_ns": 0.412,
@@ -639,39 +640,48 @@ CHAIN_POST = {
 }
 
 
-def chain_folders(tmp_path):
-    """signoff sim folders of bench chain at both corners and of bench chain_least at tt, all at 10 nA."""
-    found = []
-    for bench, points in (("chain", CHAIN_POST), ("chain_least", {"tt": {"period_ratio": 1.6875}})):
-        folder = tmp_path / f"stscl.sim.{bench}"
-        (folder / "spec" / bench).mkdir(parents=True)
-        (folder / ".signoff").write_text("")
-        for corner, figures in points.items():
-            run = folder / "spec" / bench / f"{corner}_iss_10n"
-            run.mkdir()
-            vdd = "1.2 V, 25 C" if corner == "tt" else "1.08 V, 125 C"
-            (run / "run.sp").write_text(f"* run at {corner}, {vdd}\n.param iss=10n\n")
-            (run / "cells.spice").write_text("* stscl_add8, extracted by Magic\n.subckt stscl_add8 A0 Z0\n.ends\n")
-            (run / "post.log.cmd").write_text(f"cd /work/main && python3 characterise/{bench}.py\n")
-            (run / "run.log").write_text("No. of Data Rows : 1560\n")
-            (run / "post.log").write_text("".join(f"{name} = {value:g}\n" for name, value in figures.items()))
-        found.append(folder)
-    return found
+def chain_folder(tmp_path):
+    """A signoff sim folder of bench chain at both corners at 10 nA."""
+    folder = tmp_path / "stscl.sim.chain"
+    (folder / "spec" / "chain").mkdir(parents=True)
+    (folder / ".signoff").write_text("")
+    for corner, figures in CHAIN_POST.items():
+        run = folder / "spec" / "chain" / f"{corner}_iss_10n"
+        run.mkdir()
+        vdd = "1.2 V, 25 C" if corner == "tt" else "1.08 V, 125 C"
+        (run / "run.sp").write_text(f"* run at {corner}, {vdd}\n.param iss=10n\n")
+        (run / "cells.spice").write_text("* stscl_add8, extracted by Magic\n.subckt stscl_add8 A0 Z0\n.ends\n")
+        (run / "post.log.cmd").write_text("cd /work/main && python3 characterise/chain.py\n")
+        (run / "run.log").write_text("No. of Data Rows : 1560\n")
+        (run / "post.log").write_text("".join(f"{name} = {value:g}\n" for name, value in figures.items()))
+    return folder
 
 
 def test_macro_tables(tmp_path):
-    done = generate("stscl_add8", *chain_folders(tmp_path))
+    done = generate("stscl_add8", chain_folder(tmp_path))
     assert done.returncode == 0, done.stderr
     first, second = table_rows(done.stdout, 2, 0), table_rows(done.stdout, 2, 1)
-    assert first[0] == ["tt", "1", "4", "-1.084", "-1.142", "-1.142", "-1.036", "934.9", "2804.3", "1.688"]
-    assert first[1] == ["ss", "3", "25", "-1.535", "-1.596", "-1.550", "-1.596", "1006", "3017.9", "--"]
+    assert first[0] == ["tt", "1", "4", "-1.084", "-1.142", "-1.142", "-1.036", "934.9", "2804.3"]
+    assert first[1] == ["ss", "3", "25", "-1.535", "-1.596", "-1.550", "-1.596", "1006", "3017.9"]
     assert second[1] == ["ss", "0.655", "185.5", "276.7", "99.88", "13.94", "-4.23"]
-    assert "bench chain_least gives least period ratio, on extracted netlists." in done.stdout
+    assert "Bench chain gives Z transition, adders and bias, converters, registers, bias step and tail charge" \
+           in done.stdout
 
 
-def test_least_period_only_at_tt(tmp_path):
-    chain, least = chain_folders(tmp_path)
-    run = least / "spec" / "chain_least" / "tt_iss_10n"
-    (run / "post.log").write_text("")
-    error = failure("stscl_add8", chain, least, "--pending", pending_file(tmp_path))
-    assert "gives no period_ratio at tt" in error
+def test_macro_figure_missing(tmp_path):
+    folder = chain_folder(tmp_path)
+    replace_in(folder / "spec/chain/ss_iss_10n/post.log", "hold_ratio = -1.596\n", "")
+    error = failure("stscl_add8", folder, "--pending", pending_file(tmp_path))
+    assert "gives no hold_ratio at ss" in error
+
+
+@pytest.mark.parametrize("corners", [("tt",), ()])
+def test_a_column_of_one_corner(tmp_path, monkeypatch, corners):
+    """A column that names its corners gives -- at the others."""
+    folder = chain_folder(tmp_path)
+    table = datasheet.Table([datasheet.Column("Errors", "chain", "errors", "{:.0f}", corners=corners)], per_iss=False)
+    monkeypatch.setitem(datasheet.TABLES, "stscl_add8", table)
+    text = datasheet.write("stscl_add8", [folder], ["tt", "ss"])
+    rows = table_rows(text)
+    assert rows[0] == ["tt", "1"]
+    assert rows[1] == ["ss", "--" if corners else "3"]

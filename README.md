@@ -16,10 +16,12 @@ stscl_s2c. The bit slice fa_slice (stscl_fa, stscl_buf on the sum and
 stscl_s2c, with crossed clocks and supply spines) and the 8-bit macro
 stscl_add8 (eight fa_slice and one stscl_bias, assembled by
 flow/assemble_add8.py) are drawn and pass the layout and logic checks. The
-bench slice measures fa_slice held in evaluation, so its datasheet gives a
-measured table, but no bench measures stscl_add8 yet, so its datasheet gives
-none. The chain benches, the later gates (stscl_and2, stscl_xor2,
-stscl_aoxor) and the non-pipelined reference chain are not built.
+bench slice measures fa_slice held in evaluation, and the bench chain runs 16
+skewed words through stscl_add8 at a data period of 3·td, counted at kit
+registers, so both datasheets give measured tables. The macro does not yet add
+every word correctly at that period: its cells carry no precharge, and the
+rows chain_rate and chain_hold stay open. The later gates (stscl_and2,
+stscl_xor2, stscl_aoxor) and the non-pipelined reference chain are not built.
 signoff/pending names every open item with its reason.
 
 Two arrays are built beside the cells. They are test structures that prove
@@ -42,7 +44,7 @@ is missing, as after `make clean`. A failed install stops make.
 | command | what it does |
 |---|---|
 | `make` | builds every cell's GDS, LEF and the template document under build/, extracts stscl_s2c, stscl_bias, stscl_buf, stscl_fa and stscl_keep, and characterises the Liberty files and the Verilog timing of stscl_s2c on its extracted netlist (`LIBJOBS=N` sets the ngspice runs at a time, default 2) |
-| `make datasheets` | runs every bench with `signoff sim` on the extracted netlists and writes each cell's measured table and pictures under build/doc/ |
+| `make datasheets` | runs every bench with `signoff sim` on the extracted netlists, then the least-period search of the chain (characterise/chain_least.py, four ngspice runs at a time, which `signoff run` does not run), and writes each cell's measured table and pictures under build/doc/ |
 | `make views` | runs `make datasheets` first, so it re-runs every bench, and then copies the built LEF files, the template document, the measured tables and pictures, the Liberty files and the Verilog model of stscl_s2c into lef/, doc/, cells/CELL/, lib/ and cells/stscl_s2c/stscl_s2c.v (the only target that writes them) |
 | `make test` | runs pytest, then the pin check and then `signoff run signoff/stscl.toml` (pytest runs its tests on one worker a core, at most four, and `TESTJOBS=N` sets the workers) |
 | `make pincheck` | checks the size, tracks and data pins of every committed LEF against the template table and the kit's spacing rules |
