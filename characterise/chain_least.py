@@ -44,8 +44,9 @@ STEP         = 0.75
 ROUNDS       = 2
 
 # A transient that ngspice stops with "timestep too small" is run again
-# with a step limit of STEPS_MORE more steps a phase, at most RETRIES times;
-# a ratio that still stops is undecided and fails the search.
+# with a step limit of STEPS_MORE more steps a phase, at most RETRIES times.
+# A ratio that still stops is undecided: it is listed, counts neither as
+# failing nor as passing, and the search goes on with the ratios it has.
 STEPS_MORE   = 10
 RETRIES      = 2
 
@@ -55,14 +56,22 @@ RETRIES      = 2
 PAPER_RATIO  = 1.14
 
 
+class Stopped(MeasurementError):
+    pass
+
+
 @dataclass
 class Run:
     ratio:     float               # data period over td, as set
     folder:    Path
-    errors:    int                 # words in error
+    errors:    int                 # words in error; None where undecided
     period:    float               # s, from the clock
     td:        float               # s, of the held slice in this run
     tries:     int                 # transients run, the last of which ended
+
+    @property
+    def decided(self):
+        return self.errors is not None
 
     @property
     def period_ratio(self):
@@ -117,8 +126,8 @@ def simulate(text, cells, start, folder, ratio):
                                        f"{folder / chain.LOG_FILE}")
             return tries
         steps += STEPS_MORE
-    raise MeasurementError(f"ngspice stopped with 'timestep too small' at {ratio:g}*td in each of {RETRIES + 1} "
-                           f"tries; see {folder / chain.LOG_FILE}")
+    raise Stopped(f"ngspice stopped with 'timestep too small' at {ratio:g}*td in each of {RETRIES + 1} "
+                  f"tries; see {folder / chain.LOG_FILE}")
 
 
 def judge(folder, ratio, tries, vdd, temp):
@@ -129,7 +138,10 @@ def judge(folder, ratio, tries, vdd, temp):
 def run_ratio(source, work, ratio):
     text, cells, start, _, vdd, temp = source
     folder = Path(work) / f"ratio_{ratio:.6g}"
-    tries = simulate(text, cells, start, folder, ratio)
+    try:
+        tries = simulate(text, cells, start, folder, ratio)
+    except Stopped:
+        return Run(ratio, folder, None, 0.0, 0.0, RETRIES + 1)
     return judge(folder, ratio, tries, vdd, temp)
 
 
@@ -137,8 +149,8 @@ def run_ratio(source, work, ratio):
 
 def bracket(runs):
     """(greatest failing ratio, least passing ratio) so far; FLOOR and None where no run decides."""
-    failing = [run.ratio for run in runs if run.errors]
-    passing = [run.ratio for run in runs if not run.errors]
+    failing = [run.ratio for run in runs if run.decided and run.errors]
+    passing = [run.ratio for run in runs if run.decided and not run.errors]
     return max(failing, default=FLOOR), min(passing, default=None)
 
 
@@ -154,13 +166,16 @@ def candidates(runs, jobs):
 
 
 def least_passing(runs):
-    """The error-free run of least ratio, with every run of a greater ratio error-free too."""
-    passing = [run for run in runs if not run.errors]
+    """The error-free run of least ratio, with every decided run of a greater ratio error-free too."""
+    decided = [run for run in runs if run.decided]
+    passing = [run for run in decided if not run.errors]
     if not passing:
-        greatest = max(runs, key=lambda run: run.ratio)
+        if not decided:
+            raise MeasurementError("no run was decided: ngspice stopped in every one")
+        greatest = max(decided, key=lambda run: run.ratio)
         raise MeasurementError(f"no run was error-free, up to a data period of {greatest.ratio:.4g}*td")
     best = min(passing, key=lambda run: run.ratio)
-    failing = [run for run in runs if run.errors and run.ratio > best.ratio]
+    failing = [run for run in decided if run.errors and run.ratio > best.ratio]
     if failing:
         worse = min(failing, key=lambda run: run.ratio)
         raise MeasurementError(f"the run at {worse.ratio:.4g}*td has {worse.errors} words in error, but the one "
@@ -200,10 +215,15 @@ def main(argv=None):
     print(f"chain_least.py: {len(runs)} runs of {arguments.chain_run / DECK_FILE} in {ROUNDS} rounds of "
           f"{arguments.jobs}, in {arguments.work}")
     for run in sorted(runs, key=lambda run: run.ratio):
+        if not run.decided:
+            print(f"{run.ratio:.5g}*td: undecided, ngspice stopped with 'timestep too small' in each of {run.tries} "
+                  f"tries")
+            continue
         print(f"{run.ratio:.5g}*td: period {run.period * 1e9:.4f} ns, held slice td {run.td * 1e9:.4f} ns, "
               f"{run.errors} words in error, {run.tries} {'try' if run.tries == 1 else 'tries'}")
     print(f"least error-free period: {best.ratio:.5g}*td as set, {best.period_ratio:.4f} times 2*td; the two-phase "
           f"pipelining paper's 32-bit chain reached {PAPER_RATIO}")
+    print(f"undecided_runs = {sum(1 for run in runs if not run.decided)}")
     print(f"period_ratio = {best.period_ratio:.4f}")
     print(f"period_ns = {best.period * 1e9:.5g}")
     print(f"td_ns = {best.td * 1e9:.5g}")

@@ -284,3 +284,37 @@ def test_a_missing_chain_run_fails(tmp_path, name):
     assert done.returncode == 1
     assert done.stderr.startswith("chain_least.py: ") and "no such file" in done.stderr, done.stderr
     assert not done.stdout
+
+
+# ---------------------------------------------------------------- undecided ---
+
+def test_a_run_that_stops_in_every_try_is_undecided(tmp_path, monkeypatch):
+    """run_ratio gives a run without a count where simulate gives up, and judges nothing."""
+    fake_ngspice(tmp_path, monkeypatch, RETRIES + 1)
+    source = chain_least.chain_run(write_chain_run(tmp_path))
+    run = chain_least.run_ratio(source, tmp_path / "work", 3.75)
+    assert not run.decided and run.errors is None and run.tries == RETRIES + 1
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_undecided_runs_count_neither_way(reverse):
+    runs = runs_of([(3.0, 2), (3.5, None), (4.0, 0), (4.5, 0)])
+    runs = runs[::-1] if reverse else runs
+    assert chain_least.bracket(runs) == (3.0, 4.0)
+    assert chain_least.least_passing(runs).ratio == 4.0
+    assert chain_least.candidates(runs, 4) == pytest.approx([3.2, 3.4, 3.6, 3.8])
+
+
+def test_only_undecided_runs_fail():
+    with pytest.raises(MeasurementError, match="no run was decided"):
+        chain_least.least_passing(runs_of([(3.0, None), (3.75, None)]))
+
+
+def test_search_goes_on_past_an_undecided_ratio(tmp_path):
+    """The ratio 3.75 stops in every try; the search still brackets a threshold of 3.6 with the others."""
+    def runner(source, work, ratio):
+        return fake_run(ratio, None if abs(ratio - 3.75) < 1e-9 else (0 if ratio >= 3.6 else 1))
+
+    runs, best = chain_least.search(None, tmp_path, 4, runner=runner)
+    assert [run.ratio for run in runs if not run.decided] == [3.75]
+    assert best.ratio == pytest.approx(3.6)
