@@ -20,9 +20,8 @@ from characterise.fa import analysis_rows, read_counted_sweep                   
 from characterise.nfit import SWEEP_FILE, MeasurementError, fit_slope             # noqa: E402
 from characterise.swing_load import spice_number                                  # noqa: E402
 from doc.render_hold import (BLACK, BOTTOM, BOUND, GRID, LEFT, LEGEND, LINE_WIDTH,  # noqa: E402
-                             MOST_PIXELS, PALETTE, SIZE, TEXT_SIZE, Canvas, PictureError,
-                             Plot, Trace, plot_ranges)
-from doc.render_layout import label_png                                           # noqa: E402
+                             PALETTE, TEXT_SIZE, Canvas, PictureError, Plot, Trace, picture_size,
+                             plot_ranges, save)
 
 # -------------------------------------------------------------- constants ---
 
@@ -202,18 +201,10 @@ def draw(plot, width, height):
 
 
 def render(folder, out, width=None, height=None):
-    width = SIZE[0] if width is None else width
-    height = SIZE[1] if height is None else height
-    for side in (width, height):
-        if not 0 < side <= MOST_PIXELS:
-            raise PictureError(f"a picture side of {side} px is outside 1 to {MOST_PIXELS} px")
+    width, height = picture_size(width, height)
     plot = read_plot(folder)
-    canvas = draw(plot, width, height)
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    canvas.save(out)
-    if not Path(out).is_file():
-        raise PictureError(f"{out}: KLayout wrote no picture")
-    label_png(out, "doc/render_chain.py", f"carries of word {WORD} of stscl_add8 from the run in {folder}")
+    save(draw(plot, width, height), out, "doc/render_chain.py",
+         f"carries of word {WORD} of stscl_add8 from the run in {folder}")
     return plot
 
 

@@ -262,21 +262,31 @@ def draw(plot, width, height):
     return canvas
 
 
-def render(cell, folder, out, width=None, height=None):
+def picture_size(width, height):
+    """(width, height) in px, SIZE where not given, each within MOST_PIXELS."""
     width = SIZE[0] if width is None else width
     height = SIZE[1] if height is None else height
     for side in (width, height):
         if not 0 < side <= MOST_PIXELS:
             raise PictureError(f"a picture side of {side} px is outside 1 to {MOST_PIXELS} px")
-    plot = read_plot(cell, folder)
-    if len(plot.traces) > len(PALETTE):
-        raise PictureError(f"{len(plot.traces)} traces, more than the {len(PALETTE)} colours of the legend")
-    canvas = draw(plot, width, height)
+    return width, height
+
+
+def save(canvas, out, generator, description):
+    """Write the canvas as a PNG that names its generator."""
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     canvas.save(out)
     if not Path(out).is_file():
         raise PictureError(f"{out}: KLayout wrote no picture")
-    label_png(out, "doc/render_hold.py", f"held swings of {cell} from the run in {folder}")
+    label_png(out, generator, description)
+
+
+def render(cell, folder, out, width=None, height=None):
+    width, height = picture_size(width, height)
+    plot = read_plot(cell, folder)
+    if len(plot.traces) > len(PALETTE):
+        raise PictureError(f"{len(plot.traces)} traces, more than the {len(PALETTE)} colours of the legend")
+    save(draw(plot, width, height), out, "doc/render_hold.py", f"held swings of {cell} from the run in {folder}")
     return plot
 
 
