@@ -40,6 +40,7 @@ commit a878922, three steps                2026-12-21  2      2,224
 commit a878922, ``.ci/run``                2026-12-21  8      1,354
 commit 4a9bd81, ``.ci/run``                2026-12-21  8      1,611
 commit 5489984, ``.ci/run``                2026-12-21  2      2,476
+commit f83bc58, ``.ci/run``                2026-12-21  2      3,120
 =========================================  ==========  =====  =======
 
 The run at a878922 on 2 cores ends 23 minutes inside the limit of 60. The
@@ -194,3 +195,31 @@ so it is the largest single bench of the spec check.
 The least-period search (characterise/chain_least.py) runs the same deck at
 eight data periods, four at a time, and is run by ``make datasheets`` only,
 because on 2 cores it alone would take most of the CI budget (section 7).
+
+7. The run with the chain bench
+-------------------------------
+
+The run at commit f83bc58 holds the chain bench and pytest with two workers
+(pytest-xdist). It was ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash
+.ci/run`` on a fresh clone in /work/ci_trial, timed by ``/usr/bin/time``,
+while four ngspice runs of the least-period search shared the machine on
+other cores. It ended with exit 0 and SIGNOFF OPEN after 3,120 s (52
+minutes), 8 minutes inside the limit. The following table gives its steps
+as the run printed them; the sign-off checks overlap.
+
+=========================================  =======
+step                                       seconds
+=========================================  =======
+pytest, 1,187 tests on 2 workers           439
+signoff: drc, lvs, pex (10 cells each)     44
+signoff: arcs (stscl_s2c, tt and ss)       57
+signoff: logic                             496
+signoff: spec, with the chain bench        2,249
+signoff: faults (3)                        264
+whole ``.ci/run``                          3,120
+=========================================  =======
+
+The spec check took 2,249 s against 1,195 s in the run at commit 5489984
+(section 1), so the chain bench at tt and ss adds about 17.5 minutes on 2
+cores. pytest took 439 s against 722 s there, although it now holds 105
+more tests, because it runs on both cores.

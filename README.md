@@ -53,16 +53,17 @@ is missing, as after `make clean`. A failed install stops make.
 `.ci/run` checks that the tools are on the machine and calls `make` and
 `make test`.
 
-The CI budget records the time of every step (its sections 1 and 2, runs of
-2026-12-21 on a fresh clone with an empty HOME). On 2 cores, `make` took
-232 s, most of it the Liberty characterisation of stscl_s2c, and `make test`
-took 1,992 s: 662 s of pytest and 1,330 s of `signoff run`, 37 minutes in
-all. On 8 cores the whole `.ci/run` took 1,354 s, 23 minutes, of which pytest,
-which runs its tests one after another, took 617 s. With fa_slice,
-stscl_add8 and the pin check (commit 4a9bd81) it took 1,611 s on 8 cores
-while other runs shared the machine, with 781 s of pytest. `make views` re-runs
-every bench through `make datasheets`; `time make views` took 760 s on 8
-cores on 2026-12-21, while other runs shared the machine.
+The CI budget records the time of every step (doc/ci_budget.rst, runs of
+2026-12-21 on a fresh clone with an empty HOME). With the chain bench, the
+whole `.ci/run` pinned to 2 cores (commit f83bc58) took 3,120 s, 52 minutes,
+of which pytest on its two workers took 439 s and the spec check of `signoff
+run` 2,249 s; the chain bench alone adds about 17.5 minutes there. Before the
+chain bench, on 8 cores, the whole `.ci/run` took 1,611 s with fa_slice,
+stscl_add8 and the pin check (commit 4a9bd81). `make views` re-runs every
+bench through `make datasheets`; `time make views` took 760 s on 8 cores
+before the chain benches, and it was not timed with them. The chain bench
+alone took 966 s for both corners at once, and the least-period search
+runs eight chain transients, four at a time.
 
 Each datasheet shows a picture of its cell's layout, drawn with the kit's
 layer properties, and the datasheets of stscl_fa and stscl_keep show the held
