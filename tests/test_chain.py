@@ -786,3 +786,24 @@ def test_td_against_the_delay_bench():
     assert not 2 * chain_td == pytest.approx(carry, rel=0.25)
     assert not chain_td / 2 == pytest.approx(carry, rel=0.25)
 
+
+
+def test_least_period_against_the_chain_bench():
+    """The search's run at 3*td against the chain bench at 3*td, the same deck at the same period.
+
+    The chain bench's error count at tt must be the search's count at 3*td,
+    and the least error-free period must lie above 1.5 times 2*td where that
+    count is not zero and at or below it where it is.
+    """
+    chain_run = real_figures(REAL_RUN / "chain_post_log.txt")
+    lines = (REAL_RUN / "least_output.txt").read_text().splitlines()
+    assert lines[0].startswith("# output of 'python3 characterise/chain_least.py "), lines[0]
+    text = "\n".join(lines[1:])
+    least = figures(text)
+    first = re.search(r"^3\*td: period [\d.]+ ns, held slice td [\d.]+ ns, (\d+) words in error", text, re.M)
+    assert first, text
+    assert int(first[1]) == chain_run["errors"]
+    if chain_run["errors"]:
+        assert least["period_ratio"] > 1.5 * (1 - chain.PERIOD_SLACK)
+    else:
+        assert least["period_ratio"] <= 1.5 * (1 + chain.PERIOD_SLACK)
