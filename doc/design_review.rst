@@ -341,7 +341,7 @@ from the first extracted cells, R20, are listed below with their status.
        one phase. In the run of ``make datasheets`` on 2026-12-21 the
        largest steps were 6.9% at tt and 13.9% at ss, both on VBN0 (VBN
        6.1% and 13.3%, VBP and VBPL under 0.8%), and the tail charge error
-       was +4.9% at tt and -4.2% at ss. No line is driven from a lower
+       was +4.9% at tt and -4.3% at ss. No line is driven from a lower
        impedance yet; the chain misses its rows for the want of precharge
        first (R11).
    * - R17
