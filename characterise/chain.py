@@ -244,7 +244,7 @@ def clock_edges(table, vdd):
     return rises, falls
 
 
-def phase_length(table, vdd):
+def phase_length(table, vdd, judged=words.WORDS, lead=words.LEAD):
     """Half the clock period, which must not change, with CK's edges where the schedule puts them."""
     rises, falls = clock_edges(table, vdd)
     steps = np.diff(rises)
@@ -257,7 +257,7 @@ def phase_length(table, vdd):
         if abs(moment - expected) > EDGE_SLACK * half:
             raise MeasurementError(f"clock edge {number} lies at {moment * 1e6:.4f} us, not at the start of "
                                    f"phase {number}, {expected * 1e6:.4f} us")
-    last = max(words.read_time(bit, len(words.WORDS) - 1) for bit in range(words.BITS)) * half
+    last = max(words.read_time(bit, len(judged) - 1, lead) for bit in range(words.BITS)) * half
     if table.time[-1] < last:
         raise MeasurementError(f"the run ends at {table.time[-1] * 1e6:.4f} us, before the last word is read "
                                f"at {last * 1e6:.4f} us")
@@ -276,12 +276,12 @@ def window(table, number, half):
 
 # --------------------------------------------------------------- operands ---
 
-def check_operands(table, half):
+def check_operands(table, half, judged=words.WORDS, lead=words.LEAD):
     """Every operand holds its word's value over the whole evaluation of its bit."""
-    for index, word in enumerate(words.WORDS):
+    for index, word in enumerate(judged):
         a, b, ci = word
         for bit in range(words.BITS):
-            inside = window(table, words.phase(bit, index), half)
+            inside = window(table, words.phase(bit, index, lead), half)
             pins = [(f"a{bit}", f"a_n{bit}", (a >> bit) & 1), (f"b{bit}", f"b_n{bit}", (b >> bit) & 1)]
             if bit == 0:
                 pins.append(("ci", "ci_n", ci))
@@ -315,14 +315,19 @@ def stray_changes(table, vdd, half):
     return found
 
 
-def register_bit(table, bit, index, vdd, half):
-    """The value of one register output for one word, or None where it is not at a logic level."""
-    level = float(np.interp(words.read_time(bit, index) * half, table.time, table.v(f"q{bit}")))
+def logic_level(level, vdd):
+    """1 or 0 for a CMOS level within RAIL_SHARE of VDD of a rail, else None."""
     if level >= (1 - words.RAIL_SHARE) * vdd:
         return 1
     if level <= words.RAIL_SHARE * vdd:
         return 0
     return None
+
+
+def register_bit(table, bit, index, vdd, half, lead=words.LEAD):
+    """The value of one register output for one word, or None where it is not at a logic level."""
+    level = float(np.interp(words.read_time(bit, index, lead) * half, table.time, table.v(f"q{bit}")))
+    return logic_level(level, vdd)
 
 
 def carry_out(table, index, half):

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# chain_words.py                   skewed words and deck of the chain bench
+# chain_words.py                   skewed words and decks of the chain benches
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -40,6 +40,21 @@ WORDS = (
 # evaluates from the opposite state rather than from the operating point.
 LEAD   = ((0xFF, 0x00, 0),)
 
+# (A, B, CI) of the words of the model bench, which compares Z with the
+# Verilog model. Every sum bit toggles at every word, and each carry is
+# decided in its own bit (none, propagate with no carry, generate, kill), so
+# no word waits on a long carry at the least period.
+MODEL_WORDS = (
+    (0x55, 0xAA, 0),
+    (0x00, 0x00, 0),
+    (0xFF, 0xFF, 1),
+    (0x00, 0x00, 0),
+)
+MODEL_LEAD  = ((0x00, 0x00, 0),)
+
+# The least error-free data period of the search, 3.3*td as set.
+MODEL_RATIO = 3.3
+
 # The chain starts at t = 0 in phase -1 (CKB high), CK first rises at the
 # start of phase 0, and phase n lasts from (n + 1)*half to (n + 2)*half.
 FIRST_EDGE = 1
@@ -50,6 +65,7 @@ CHANGE = 0.5
 
 # Phases after the last register sample, so the last word is read.
 TAIL   = 3
+MODEL_TAIL = 1
 
 # A register output is read this share of a phase after the clock edge at
 # which it samples, before any Z edge of the next phase, and is a logic level
@@ -69,9 +85,9 @@ def result(word):
     return total & MASK, total >> BITS
 
 
-def phase(bit, word):
+def phase(bit, word, lead=LEAD):
     """The phase in which a bit evaluates a judged word (negative indices are lead-in words)."""
-    return 2 * (word + len(LEAD)) + bit
+    return 2 * (word + len(lead)) + bit
 
 
 def phase_start(number, half):
@@ -79,18 +95,18 @@ def phase_start(number, half):
     return (number + FIRST_EDGE) * half
 
 
-def sample_phase(bit, word):
+def sample_phase(bit, word, lead=LEAD):
     """The phase at whose start the bit's register samples the word: the end of the bit's hold."""
-    return phase(bit, word) + 2
+    return phase(bit, word, lead) + 2
 
 
-def stop_phase():
+def stop_phase(table=WORDS, lead=LEAD, tail=TAIL):
     """The phase at whose start the run ends."""
-    return sample_phase(BITS - 1, len(WORDS) - 1) + TAIL
+    return sample_phase(BITS - 1, len(table) - 1, lead) + tail
 
 
-def all_words():
-    return LEAD + WORDS
+def all_words(table=WORDS, lead=LEAD):
+    return lead + table
 
 
 # ------------------------------------------------------------------- deck ---
@@ -99,30 +115,30 @@ def level(value):
     return "{vdd}" if value else "{lo}"
 
 
-def operand_source(name, node, bit, values):
+def operand_source(name, node, bit, values, lead=LEAD):
     """A PWL source that applies values[j] to the pin from the hold phase before word j's evaluation."""
     points = [f"0 {level(values[0])}"]
     for index in range(1, len(values)):
         if values[index] == values[index - 1]:
             continue
-        change = phase(bit, index - len(LEAD)) - 1 + CHANGE + FIRST_EDGE
+        change = phase(bit, index - len(lead), lead) - 1 + CHANGE + FIRST_EDGE
         points.append(f"{{{change:g}*half}} {level(values[index - 1])}")
         points.append(f"{{{change:g}*half+edge}} {level(values[index])}")
     return f"{name:<8}{node:<8}0      pwl({' '.join(points)})"
 
 
-def operand_lines():
-    words = all_words()
+def operand_lines(table=WORDS, lead=LEAD):
+    words = all_words(table, lead)
     lines = []
     for bit in range(BITS):
         for port, shift in (("A", 0), ("B", 1)):
             values = [(word[shift] >> bit) & 1 for word in words]
-            lines.append(operand_source(f"v{port.lower()}{bit}", f"{port.lower()}{bit}", bit, values))
+            lines.append(operand_source(f"v{port.lower()}{bit}", f"{port.lower()}{bit}", bit, values, lead))
             lines.append(operand_source(f"v{port.lower()}n{bit}", f"{port.lower()}_n{bit}", bit,
-                                        [1 - value for value in values]))
+                                        [1 - value for value in values], lead))
     carries = [word[2] for word in words]
-    lines.append(operand_source("vci", "ci", 0, carries))
-    lines.append(operand_source("vcin", "ci_n", 0, [1 - value for value in carries]))
+    lines.append(operand_source("vci", "ci", 0, carries, lead))
+    lines.append(operand_source("vcin", "ci_n", 0, [1 - value for value in carries], lead))
     return lines
 
 
@@ -158,6 +174,16 @@ def wave_vectors():
     return [f"v({name})" for name in names] + ["imacro", "iregs", "ibiascopy", "icopies"]
 
 
+def model_wave_vectors():
+    """The vectors of model_z_wave.txt after its time column, in order."""
+    names = ["ck", "ckb", "ha", "ha_n", "hco", "hco_n"]
+    names += [f"z{bit}" for bit in range(BITS)] + [f"q{bit}" for bit in range(BITS)]
+    names += ["ci", "ci_n"]
+    for bit in range(BITS):
+        names += [f"a{bit}", f"a_n{bit}", f"b{bit}", f"b_n{bit}"]
+    return [f"v({name})" for name in names]
+
+
 def td_vectors():
     return [f"v({name})" for name in ("ha", "ha_n", "hco", "hco_n")] + [f"v(xadd.{line})" for line in
                                                                       ("vbn", "vbn0", "vbp", "vbpl")]
@@ -185,10 +211,28 @@ chain: 16 skewed words through the 8-bit pipelined adder at a data period of 3*t
 * and the chain runs its words while the held slice is measured once more.
 """
 
+HEAD_MODEL = """\
+model_z: Z of the 8-bit pipelined adder at its least data period, against its Verilog model
+* ----------------------------------------------------------------------------
+* model_z.sp                       stscl_add8 Z at its least data period
+* ----------------------------------------------------------------------------
+
+* Generated by characterise/chain_words.py from its word table, as
+* python3 characterise/chain_words.py --bench model_z -o benches/model_z.sp;
+* edit that file and run it again rather than editing this deck.
+
+* td_wave.txt columns: time, then {td_columns}
+* model_z_wave.txt columns: time, then {wave_columns}
+
+* The circuit is the chain bench's, with its own words and a data period of
+* 3.3*td, the least error-free period that the least-period search found.
+* As there, td is measured first with the chain's clocks still.
+"""
+
 CIRCUIT = """\
 .param iss    = 10n
 .param vsw    = 0.30
-.param ratio  = 3
+.param ratio  = {ratio}
 .param half   = 1
 .param edge   = {{half/200}}
 .param cedge  = 1n
@@ -289,7 +333,7 @@ vns     ns      0      0
 
 """
 
-CONTROL_CHAIN = """\
+CONTROL_TD = """\
 .control
 set wr_singlescale
 set wr_vecnames
@@ -309,6 +353,9 @@ let period_ns = 2 * half_set * 1e9
 print td_ns period_ns
 wrdata td_wave.txt {td_vectors}
 
+"""
+
+CONTROL_CHAIN = CONTROL_TD + """\
 * step two: the chain at the data period ratio*td
 alterparam half = $&half_set
 reset
@@ -327,6 +374,18 @@ option abstol=1e-15
 dc vng 0 $&sweep_end 5m
 let id = -i(vnd)
 wrdata nfit_sweep.txt id
+.endc
+.end
+"""
+
+CONTROL_MODEL = CONTROL_TD + """\
+* step two: the words at the data period ratio*td
+alterparam half = $&half_set
+reset
+let tstop = phases * half_set
+let tmax  = half_set / steps
+tran $&tmax $&tstop 0 $&tmax
+wrdata model_z_wave.txt {wave_vectors}
 .endc
 .end
 """
@@ -355,20 +414,21 @@ def wrap(names, start, width=78, indent="* "):
     return "\n".join(lines)
 
 
-def read_time(bit, word):
+def read_time(bit, word, lead=LEAD):
     """Where a register output is read, in phases from t = 0: just after the edge at which it samples."""
-    return sample_phase(bit, word) + FIRST_EDGE + READ_AT
+    return sample_phase(bit, word, lead) + FIRST_EDGE + READ_AT
 
 
-def carry_time(word):
+def carry_time(word, lead=LEAD):
     """Where CO is read, in phases from t = 0: just before the end of the hold of bit 7."""
-    return phase(BITS - 1, word) + 2 + FIRST_EDGE - END_MARGIN
+    return phase(BITS - 1, word, lead) + 2 + FIRST_EDGE - END_MARGIN
 
 
-def circuit():
-    return CIRCUIT.format(cwire=CWIRE, cref=CREF, steps=STEPS, phases=stop_phase() + FIRST_EDGE,
+def circuit(table=WORDS, lead=LEAD, ratio=3, tail=TAIL):
+    return CIRCUIT.format(cwire=CWIRE, cref=CREF, steps=STEPS, ratio=f"{ratio:g}",
+                          phases=stop_phase(table, lead, tail) + FIRST_EDGE,
                           macro_ports=" ".join(macro_ports()),
-                          operands="\n".join(operand_lines()),
+                          operands="\n".join(operand_lines(table, lead)),
                           registers="\n".join(register_lines()))
 
 
@@ -380,11 +440,23 @@ def chain_deck():
             + CONTROL_CHAIN.format(td_vectors=" ".join(td_vectors()), wave_vectors=" ".join(waves)))
 
 
+def model_deck():
+    waves = model_wave_vectors()
+    return (HEAD_MODEL.format(td_columns=wrap(td_vectors(), len("* td_wave.txt columns: time, then ")),
+                              wave_columns=wrap(waves, len("* model_z_wave.txt columns: time, then ")))
+            + circuit(MODEL_WORDS, MODEL_LEAD, MODEL_RATIO, MODEL_TAIL)
+            + CONTROL_MODEL.format(td_vectors=" ".join(td_vectors()), wave_vectors=" ".join(waves)))
+
+
+DECKS = {"chain": chain_deck, "model_z": model_deck}
+
+
 def main():
-    parser = argparse.ArgumentParser(description="write the deck of the chain bench")
+    parser = argparse.ArgumentParser(description="write the deck of the chain bench or the model bench")
+    parser.add_argument("--bench", choices=sorted(DECKS), default="chain")
     parser.add_argument("-o", "--output", type=Path, required=True)
     arguments = parser.parse_args()
-    arguments.output.write_text(chain_deck())
+    arguments.output.write_text(DECKS[arguments.bench]())
     return 0
 
 
