@@ -158,13 +158,19 @@ def register_lines():
     return lines
 
 
-def wave_vectors():
-    """The vectors of chain_wave.txt after its time column, in order."""
+def pin_nets():
+    """Clocks, the held slice, Z, the register outputs and the operands, as both wave files begin."""
     names = ["ck", "ckb", "ha", "ha_n", "hco", "hco_n"]
     names += [f"z{bit}" for bit in range(BITS)] + [f"q{bit}" for bit in range(BITS)]
     names += ["ci", "ci_n"]
     for bit in range(BITS):
         names += [f"a{bit}", f"a_n{bit}", f"b{bit}", f"b_n{bit}"]
+    return names
+
+
+def wave_vectors():
+    """The vectors of chain_wave.txt after its time column, in order."""
+    names = pin_nets()
     for bit in range(BITS):
         names += [f"xadd.xs{bit}_s", f"xadd.xs{bit}_s_n"]
     for bit in range(1, BITS):
@@ -176,12 +182,7 @@ def wave_vectors():
 
 def model_wave_vectors():
     """The vectors of model_z_wave.txt after its time column, in order."""
-    names = ["ck", "ckb", "ha", "ha_n", "hco", "hco_n"]
-    names += [f"z{bit}" for bit in range(BITS)] + [f"q{bit}" for bit in range(BITS)]
-    names += ["ci", "ci_n"]
-    for bit in range(BITS):
-        names += [f"a{bit}", f"a_n{bit}", f"b{bit}", f"b_n{bit}"]
-    return [f"v({name})" for name in names]
+    return [f"v({name})" for name in pin_nets()]
 
 
 def td_vectors():

@@ -148,10 +148,12 @@ the test or run that covers each one.
      - Clocked vector sequence with a latch model per bit.
      - The logic check of stscl_add8 in ``signoff run`` drives skewed
        operands by a clocked sequence of vectors, one per clock phase
-       (flow/add8_vectors.py), and compares Z0 to Z7, CO and CO_N at tt and
-       ss with cells/stscl_add8/stscl_add8.v, a chain of latches with bit i
-       transparent while its own clock is high. The phases before every bit
-       has evaluated once are not judged.
+       (flow/add8_vectors.py), and compares CO and CO_N in every judged
+       phase and Z0 to Z7 in the judged phases in which their bit holds, at
+       tt and ss, with cells/stscl_add8/stscl_add8.v, a chain of latches
+       with bit i transparent while its own clock is high and Zi unknown
+       while bit i evaluates. The phases before every bit has evaluated once
+       are not judged.
    * - R10
      - high
      - Operands applied to all bits at once mix words in the pipeline.
@@ -397,3 +399,25 @@ from the first extracted cells, R20, are listed below with their status.
        AC run of ngspice on the extracted capacitors (tests/test_coupling.py).
        The extracted chain of four is given in section 7 of the stscl_fa
        datasheet.
+
+4. Findings on the built library
+--------------------------------
+
+Findings filed against the built cells are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R21
+     - low
+     - The model's Zi showed each word from the rise of the bit's clock, a
+       phase before the macro at its least period.
+     - Zi unknown while bit i evaluates.
+     - Met: rows add8_model_z and add8_model_register, both 0 (bench
+       model_z).

@@ -167,6 +167,13 @@ def test_bench_switches_both_clocks_before_any_process_runs():
     assert not re.search(r"(?m)^\s*CK = 1'b1;$", text)
 
 
+# ------------------------------------------------------------------ model ---
+
+def test_the_model_shows_no_word_while_a_bit_evaluates(tmp_path):
+    values, _ = model_z.run_model(model_z.MODEL, tmp_path)
+    assert {value for (_, _, point), value in values.items() if point == "evaluation"} == {"x"}
+
+
 def test_the_model_holds_each_word_at_the_end_of_its_hold(tmp_path):
     values, _ = model_z.run_model(model_z.MODEL, tmp_path)
     for (bit, word, point), value in values.items():
@@ -278,6 +285,21 @@ def test_a_missing_simulator_fails(tmp_path, monkeypatch):
         model_z.run_model(model_z.MODEL, tmp_path)
 
 
+# ------------------------------------------------------------ whole script ---
+
+def test_model_with_z_settling_in_the_hold_passes(tmp_path):
+    done = run_script(write_run(tmp_path))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["differences"] == 0
+    assert found["register_misses"] == 0
+    assert found["macro_register_errors"] == 0
+    assert found["samples"] == SAMPLES
+    assert found["model_words"] == SAMPLES / 2
+    assert found["settled_at_evaluation"] == 0
+    assert found["period_ratio"] == pytest.approx(words.MODEL_RATIO, abs=1e-3)
+
+
 def test_latch_model_differs_at_every_end_of_evaluation_where_z_settles_in_the_hold(tmp_path):
     done = run_script(write_run(tmp_path), "--model", str(LATCH))
     assert done.returncode == 0, done.stderr
@@ -294,6 +316,22 @@ def test_latch_model_agrees_where_z_settles_in_the_evaluation(tmp_path):
     found = figures(done.stdout)
     assert found["differences"] == 0
     assert found["settled_at_evaluation"] == SAMPLES / 2
+
+
+@pytest.mark.parametrize("start, counted", [(1.96, 0), (1.98, 1)])
+def test_z_that_settles_just_after_the_end_of_hold_sample_counts(tmp_path, start, counted):
+    """The hold sample lies 0.01 of a phase before the end, and a Z edge takes 0.02 of a phase."""
+    done = run_script(write_run(tmp_path, late={(5, 2): start}))
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["differences"] == counted
+
+
+def test_a_wrong_register_of_the_macro_is_counted_apart(tmp_path):
+    done = run_script(write_run(tmp_path, wrong={(2, 1)}))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["macro_register_errors"] == 1
+    assert found["differences"] == 0
 
 
 def test_a_run_off_the_least_period_fails(tmp_path):
@@ -334,3 +372,31 @@ def test_a_register_on_another_clock_fails(tmp_path):
     done = run_script(write_run(tmp_path, deck=deck))
     assert done.returncode == 1
     assert "samples Z0 on CKB" in done.stderr
+
+
+# ------------------------------------------------------------ committed run ---
+
+def committed_volts():
+    """The macro's Z at every sample point, from the post log of the run at tt and 10 nA."""
+    text = (ROOT / "tests" / "cases" / "model_z_tt_10n" / "post_log.txt").read_text()
+    found = {}
+    for bit, word, point, volts in re.findall(r"(?m)^Z(\d) of word (\d+) at the end of its (\w+): macro (\S+) V",
+                                              text):
+        found[int(bit), int(word), point] = float(volts)
+    assert len(found) == SAMPLES
+    return found
+
+
+def test_the_model_shows_no_word_that_the_extracted_macro_does_not(tmp_path):
+    values, _ = model_z.run_model(model_z.MODEL, tmp_path)
+    assert model_z.differences(model_z.combine(committed_volts(), values), VDD) == []
+
+
+def test_the_latch_model_shows_words_that_the_extracted_macro_does_not(tmp_path):
+    """25 of the 32 ends of evaluation in that run: the macro's Z had settled at the other 7."""
+    values, _ = model_z.run_model(LATCH, tmp_path)
+    samples = model_z.combine(committed_volts(), values)
+    found = model_z.differences(samples, VDD)
+    assert len(found) == 25
+    assert {one.point for one in found} == {"evaluation"}
+    assert len(model_z.settled_at_evaluation(samples, VDD)) == 7

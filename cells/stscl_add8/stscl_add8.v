@@ -54,6 +54,7 @@ module stscl_add8 (
     inout  VSS
 );
     reg [7:0] sum;
+    reg [7:0] held;
     reg [8:1] carry;
     wire [7:0] a = {A7, A6, A5, A4, A3, A2, A1, A0};
     wire [7:0] b = {B7, B6, B5, B4, B3, B2, B1, B0};
@@ -69,10 +70,18 @@ module stscl_add8 (
                     sum[i]     = a[i] ^ b[i] ^ carry_in[i];
                     carry[i+1] = (a[i] & b[i]) | (carry_in[i] & (a[i] ^ b[i]));
                 end
+
+            // Z passes the adder, the sum buffer and the converter, so at the
+            // least data period it settles only in the hold phase. It is
+            // unknown while the bit evaluates and takes the sum at the fall of
+            // the bit's clock. The update is nonblocking, so a register on the
+            // bit's own clock samples the held sum before the unknown.
+            always @(open)
+                held[i] <= open ? 1'bx : sum[i];
         end
     endgenerate
 
-    assign {Z7, Z6, Z5, Z4, Z3, Z2, Z1, Z0} = sum;
+    assign {Z7, Z6, Z5, Z4, Z3, Z2, Z1, Z0} = held;
     assign CO   = carry[8];
     assign CO_N = ~carry[8];
 endmodule
