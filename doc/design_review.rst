@@ -421,3 +421,10 @@ Findings filed against the built cells are listed below.
      - Zi unknown while bit i evaluates.
      - Met: rows add8_model_z and add8_model_register, both 0 (bench
        model_z).
+   * - R22
+     - low
+     - The documents said that the tails follow IREF everywhere, and gave
+       the bias settling times without their load.
+     - Both statements limited to the specification's corners and the bias
+       bench's load.
+     - Documents only.

@@ -1,12 +1,16 @@
 # cedar-slice
 
-cedar-slice is a library of subthreshold source-coupled logic (STSCL) cells for
-IHP SG13G2. Every gate steers a tail current of a few nanoamps between two
-PMOS loads, so its delay is set by the tail current and not by VDD. The first
-product is an 8-bit two-phase pipelined ripple-carry adder built from abutted
-bit slices. The cells are generated as KLayout PCells from the kit's own
-devices, and each cell carries a hand-written CDL netlist, a Verilog model, a
-block LEF written from its layout and a datasheet.
+cedar-slice is a library of subthreshold source-coupled logic (STSCL) cells
+for IHP SG13G2. Every gate steers a tail current of a few nanoamps between two
+PMOS loads, so its delay is set by the tail current and not by VDD. The tail
+current follows the reference current IREF at the two corners of the
+specification. At 125 C and ISS = 10 nA on typical and fast transistors, the
+keeper tails, and on fast transistors the gate tails too, leak more than their
+set currents, so there they do not follow IREF. The first product is an 8-bit
+two-phase pipelined ripple-carry adder built from abutted bit slices. The
+cells are generated as KLayout PCells from the kit's own devices, and each
+cell carries a hand-written CDL netlist, a Verilog model, a block LEF written
+from its layout and a datasheet.
 
 ## State of the library
 
