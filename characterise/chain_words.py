@@ -356,13 +356,18 @@ wrdata td_wave.txt {td_vectors}
 
 """
 
-CONTROL_CHAIN = CONTROL_TD + """\
-* step two: the chain at the data period ratio*td
+# The second step reads the deck again at the data period that the first set.
+CONTROL_PERIOD = """\
 alterparam half = $&half_set
 reset
 let tstop = phases * half_set
 let tmax  = half_set / steps
 tran $&tmax $&tstop 0 $&tmax
+"""
+
+CONTROL_CHAIN = CONTROL_TD + """\
+* step two: the chain at the data period ratio*td
+""" + CONTROL_PERIOD + """\
 let imacro    = -i(vvddm)
 let iregs     = -i(vvddq)
 let ibiascopy = -i(vvddb)
@@ -381,11 +386,7 @@ wrdata nfit_sweep.txt id
 
 CONTROL_MODEL = CONTROL_TD + """\
 * step two: the words at the data period ratio*td
-alterparam half = $&half_set
-reset
-let tstop = phases * half_set
-let tmax  = half_set / steps
-tran $&tmax $&tstop 0 $&tmax
+""" + CONTROL_PERIOD + """\
 wrdata model_z_wave.txt {wave_vectors}
 .endc
 .end
@@ -433,20 +434,21 @@ def circuit(table=WORDS, lead=LEAD, ratio=3, tail=TAIL):
                           registers="\n".join(register_lines()))
 
 
+def deck(head, wave_file, waves, body, control):
+    """A deck of the two-step form: its head with the columns of both wave files, its circuit and control."""
+    return (head.format(td_columns=wrap(td_vectors(), len("* td_wave.txt columns: time, then ")),
+                        wave_columns=wrap(waves, len(f"* {wave_file} columns: time, then ")))
+            + body
+            + control.format(td_vectors=" ".join(td_vectors()), wave_vectors=" ".join(waves)))
+
+
 def chain_deck():
-    waves = wave_vectors()
-    return (HEAD_CHAIN.format(td_columns=wrap(td_vectors(), len("* td_wave.txt columns: time, then ")),
-                              wave_columns=wrap(waves, len("* chain_wave.txt columns: time, then ")))
-            + circuit()
-            + CONTROL_CHAIN.format(td_vectors=" ".join(td_vectors()), wave_vectors=" ".join(waves)))
+    return deck(HEAD_CHAIN, "chain_wave.txt", wave_vectors(), circuit(), CONTROL_CHAIN)
 
 
 def model_deck():
-    waves = model_wave_vectors()
-    return (HEAD_MODEL.format(td_columns=wrap(td_vectors(), len("* td_wave.txt columns: time, then ")),
-                              wave_columns=wrap(waves, len("* model_z_wave.txt columns: time, then ")))
-            + circuit(MODEL_WORDS, MODEL_LEAD, MODEL_RATIO, MODEL_TAIL)
-            + CONTROL_MODEL.format(td_vectors=" ".join(td_vectors()), wave_vectors=" ".join(waves)))
+    return deck(HEAD_MODEL, "model_z_wave.txt", model_wave_vectors(),
+                circuit(MODEL_WORDS, MODEL_LEAD, MODEL_RATIO, MODEL_TAIL), CONTROL_MODEL)
 
 
 DECKS = {"chain": chain_deck, "model_z": model_deck}

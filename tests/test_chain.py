@@ -283,10 +283,11 @@ def reported(folder):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", "\n".join(lines))}
 
 
-def run_script(folder):
+def run_script(folder, script=SCRIPT, arguments=()):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": str(TEMP), "SIGNOFF_VDD": str(VDD)}
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(script), *arguments], cwd=ROOT, env=environment, capture_output=True,
+                          text=True)
 
 
 def figures(text):

@@ -2,7 +2,6 @@
 # test_model_z.py                  tests of the stscl_add8 model bench
 # ----------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
 import sys
@@ -12,8 +11,8 @@ import pytest
 
 from characterise import chain, chain_words as words, model_z
 from characterise.nfit import MeasurementError
-from test_chain import (CLOCK_EDGE, OPERAND_EDGE, Q_DELAY, Q_EDGE, THALF, VDD, clock_knots, held_knots, levels,
-                        pair, sampled, td_table)
+from test_chain import OPERAND_EDGE, Q_DELAY, Q_EDGE, VDD, clock_knots, held_knots, levels, pair, sampled, td_table
+from test_chain import run_script as run_chain_script
 from test_nfit import write_table
 
 ROOT       = Path(__file__).resolve().parent.parent
@@ -104,10 +103,7 @@ def write_run(folder, half=HALF, log=None, deck=None, **changes):
 
 
 def run_script(folder, *arguments):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": "25", "SIGNOFF_VDD": str(VDD)}
-    return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return run_chain_script(folder, SCRIPT, arguments)
 
 
 def figures(text):
