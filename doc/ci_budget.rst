@@ -41,6 +41,7 @@ commit a878922, ``.ci/run``                2026-12-21  8      1,354
 commit 4a9bd81, ``.ci/run``                2026-12-21  8      1,611
 commit 5489984, ``.ci/run``                2026-12-21  2      2,476
 commit f83bc58, ``.ci/run``                2026-12-21  2      3,120
+commit 43dd246, ``.ci/run``                2026-12-22  2      3,199
 =========================================  ==========  =====  =======
 
 The run at a878922 on 2 cores ends 23 minutes inside the limit of 60. The
@@ -96,7 +97,9 @@ as ``signoff run`` runs it (it adds runs at the second supply), and at both
 ISS values. The chain study is not run by CI; its figure is the wall time
 of its schematic run at 4 runs at a time (``signoff sim signoff/stscl.toml
 chain4 --schematic --at iss=10n,100n --at vsw=0.30,0.36 -j 4``), with the
-processor time beside it.
+processor time beside it. The model bench was timed on 2026-12-22 by
+``taskset -c 7 signoff sim signoff/stscl.toml model_z --corner tt --at
+iss=10n -j 1``.
 
 ==============  ==================  =======  ========================================
 bench           runs                seconds  in CI
@@ -117,6 +120,8 @@ buf_timing      4, --at             110.0    no; ``make datasheets``
 s2c             4, --at             596.8    no; ``make datasheets``
 slice           4, --at             1,539.1  no; ``make datasheets``
 chain4          8, schematic        488      no; 1,903 s of processor time
+model_z         1, tt at 10 nA      460.9    yes, rows add8_model_z and
+                                             add8_model_register
 ==============  ==================  =======  ========================================
 
 The hold bench with its four load adders takes 387 s against 82 s with two
@@ -223,3 +228,34 @@ The spec check took 2,249 s against 1,195 s in the run at commit 5489984
 (section 1), so the chain bench at tt and ss adds about 17.5 minutes on 2
 cores. pytest took 439 s against 722 s there, although it now holds 105
 more tests, because it runs on both cores.
+
+8. The run with the model bench
+-------------------------------
+
+The run at commit 43dd246 adds the model bench of stscl_add8 (section 3) and
+its tests. It was ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
+on a fresh clone in /work/ci2, timed by ``/usr/bin/time``, on 2026-12-22. A
+timing run of the model bench on another core shared the machine for its
+first 8 minutes. It ended with exit 0 and SIGNOFF OPEN after 3,199 s (53
+minutes), 6.7 minutes inside the limit. The following table gives its steps
+as the run printed them; the sign-off checks overlap.
+
+=========================================  =======
+step                                       seconds
+=========================================  =======
+pytest, 1,254 tests on 2 workers           404
+signoff: drc, lvs, pex (10 cells each)     46
+signoff: arcs (stscl_s2c, tt and ss)       65
+signoff: logic                             481
+signoff: spec, with the model bench        2,306
+signoff: faults (3)                        279
+whole ``.ci/run``                          3,199
+=========================================  =======
+
+The spec check took 2,306 s against 2,249 s at commit f83bc58. In this run
+the benches started in the order of their rows. The model bench started when
+the chain bench at ss ended, ran beside the last 3 minutes of the chain
+bench at tt and ended 4 minutes after it (run folders' times, 05:32:28 to
+05:39:25), so the spec check grew by much less than the bench's 461 s on one
+core.
+

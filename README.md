@@ -58,10 +58,11 @@ is missing, as after `make clean`. A failed install stops make.
 `make test`.
 
 The CI budget records the time of every step (doc/ci_budget.rst, runs of
-2026-12-21 on a fresh clone with an empty HOME). With the chain bench, the
-whole `.ci/run` pinned to 2 cores (commit f83bc58) took 3,120 s, 52 minutes,
-of which pytest on its two workers took 439 s and the spec check of `signoff
-run` 2,249 s; the chain bench alone adds about 17.5 minutes there. Before the
+2026-12-21 and 2026-12-22 on a fresh clone with an empty HOME). With the
+chain bench and the model bench, the whole `.ci/run` pinned to 2 cores
+(commit 43dd246) took 3,199 s, 53 minutes, of which pytest on its two
+workers took 404 s and the spec check of `signoff run` 2,306 s; the chain
+bench alone added about 17.5 minutes there (commit f83bc58). Before the
 chain bench, on 8 cores, the whole `.ci/run` took 1,611 s with fa_slice,
 stscl_add8 and the pin check (commit 4a9bd81). `make views` re-runs every
 bench through `make datasheets`; `time make views` took 760 s on 8 cores
@@ -99,7 +100,8 @@ logic, rebuilt-view and specification checks on the configuration in
 signoff/stscl.toml. The project does not write, wrap or test those checks.
 
 The build also needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic,
-netgen and KLayout (all on the machine image), and Python 3.11 with the pip
+netgen, KLayout and Icarus Verilog (all on the machine image; the model bench
+of stscl_add8 and its tests run its `iverilog` and `vvp`), and Python 3.11 with the pip
 packages of requirements.txt (klayout, numpy, pytest and pytest-xdist), which
 `make` installs. Every named package was served by its registry, so nothing was
 replaced. The tests of the pin check also read the ihp-sg13g2 platform of the
