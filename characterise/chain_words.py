@@ -115,13 +115,18 @@ def level(value):
     return "{vdd}" if value else "{lo}"
 
 
+def change_time(bit, index, lead=LEAD):
+    """Where the operands of a bit take word index of all_words, in phases from t = 0: in the bit's hold before."""
+    return phase(bit, index - len(lead), lead) - 1 + CHANGE + FIRST_EDGE
+
+
 def operand_source(name, node, bit, values, lead=LEAD):
     """A PWL source that applies values[j] to the pin from the hold phase before word j's evaluation."""
     points = [f"0 {level(values[0])}"]
     for index in range(1, len(values)):
         if values[index] == values[index - 1]:
             continue
-        change = phase(bit, index - len(lead), lead) - 1 + CHANGE + FIRST_EDGE
+        change = change_time(bit, index, lead)
         points.append(f"{{{change:g}*half}} {level(values[index - 1])}")
         points.append(f"{{{change:g}*half+edge}} {level(values[index])}")
     return f"{name:<8}{node:<8}0      pwl({' '.join(points)})"

@@ -126,8 +126,8 @@ def events():
         found.append((units(words.phase_start(number, 1)), 0, f"{low} = 1'b0; {high} = 1'b1;"))
     for bit in range(words.BITS):
         for index in range(1, len(every)):
-            change = words.phase(bit, index - len(LEAD), LEAD) - 1 + words.CHANGE + words.FIRST_EDGE
-            found.append((units(change), 1, assignments(operand_values(every[index], bit))))
+            found.append((units(words.change_time(bit, index, LEAD)), 1,
+                          assignments(operand_values(every[index], bit))))
     for word in range(len(JUDGED)):
         for bit in range(words.BITS):
             for point in POINTS:
